@@ -1,0 +1,44 @@
+PDK_ROOT ?= /opt/pdk
+PYTHON ?= python3
+SIGNOFF_JOBS ?= $(shell nproc)
+
+KIT := $(PDK_ROOT)/ihp-sg13g2
+XSCHEMRC := $(KIT)/libs.tech/xschem/xschemrc
+STDCELL_SPICE := $(KIT)/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+STDCELL_LIB := $(KIT)/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
+
+LEAVES := sd_capnet sd_fc sd_ab sd_bias sd_ls sd_por
+NETLISTS := $(LEAVES:%=build/xschem/%.spice)
+
+.PHONY: all netlists seq test unit signoff pending check demo clean
+.DELETE_ON_ERROR:
+
+all: netlists seq
+
+# LEAF NETLISTS
+netlists: $(NETLISTS)
+
+# xschem can exit 0 without writing a netlist when several start at once, so the file is tested.
+build/xschem/%.spice: xschem/%.sch
+	@mkdir -p $(@D) $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o $(abspath $(@D)) $< > build/xschem/$*.log 2>&1
+	@grep -q '^\*\*\.subckt $* ' $@ || { echo "no subcircuit $* in $@"; cat build/xschem/$*.log; exit 1; }
+
+# SEQUENCER
+seq: build/seq/sd_seq.spice
+
+# TESTS
+unit: all
+	$(PYTHON) -m pytest -q tests
+
+signoff: all
+	signoff run signoff/segue.toml -j $(SIGNOFF_JOBS)
+
+pending:
+	@echo "== signoff/pending"
+	@cat signoff/pending
+
+check: unit signoff pending
+
+clean:
+	rm -rf build

@@ -1,0 +1,39 @@
+segue-drive gain error at two DC inputs
+.include lib/core_fixture.sp
+.param x4=0
+.param gain={1+3*x4}
+.param span={0.4*(vdd-0.3)/2/gain}
+.csparam gain={gain}
+
+* SUPPLIES AND PINS
+vdd VDD 0 {vdd}
+vddd VDDD 0 {vddd}
+vref vref 0 {vdd/2}
+rcm vref VCM 10
+ccm VCM 0 100p
+iref 0 IREF 10u
+rref IREF 0 10meg
+vsrc vsrc 0 pwl(0 {vdd/2-span} 3u {vdd/2-span} 3.01u {vdd/2+span})
+rin vsrc VIN 1k
+
+* DEVICE AND LOAD
+xdut VDD VDDD 0 VIN VCM IREF OUT OUT FG pu rstn cxn pain pacm pbin pbcm pcin pccm core_ls
+cl OUT VCM 5p
+rl OUT VCM 10k
+xctl 0 pu rstn cxn pain pacm pbin pbcm pcin pccm ctl_seq x4={x4}
+
+.control
+save v(OUT) v(VIN) v(VCM)
+tran 1n 6u
+let out = v(OUT)
+let vin = v(VIN)
+let vcm = v(VCM)
+set wr_singlescale
+set wr_vecnames
+wrdata gain.dat out vin vcm
+echo "gain $&gain" > params.dat
+echo "win_a0 2.5e-6" >> params.dat
+echo "win_a1 3.0e-6" >> params.dat
+echo "win_b0 5.5e-6" >> params.dat
+echo "win_b1 6.0e-6" >> params.dat
+.endc

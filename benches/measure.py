@@ -1,0 +1,333 @@
+import cmath
+import math
+import os
+import sys
+from pathlib import Path
+
+class MeasureError(Exception):
+    pass
+
+
+# TABLES
+
+def read_table(path):
+    """Columns of a wrdata file written with wr_vecnames and wr_singlescale, by lower-case name."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such file")
+    rows = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    if len(rows) < 3:
+        raise MeasureError(f"{path}: a header and at least two rows are needed")
+    names = [name.lower() for name in rows[0]]
+    if len(set(names)) != len(names):
+        raise MeasureError(f"{path}: a column name is repeated")
+    columns = {name: [] for name in names}
+    for number, words in enumerate(rows[1:], 2):
+        if len(words) != len(names):
+            raise MeasureError(f"{path}:{number}: {len(words)} values under {len(names)} names")
+        try:
+            values = [float(word) for word in words]
+        except ValueError:
+            raise MeasureError(f"{path}:{number}: a value is not a number") from None
+        if not all(map(math.isfinite, values)):
+            raise MeasureError(f"{path}:{number}: a value is not finite")
+        for name, value in zip(names, values):
+            columns[name].append(value)
+    scale = columns[names[0]]
+    if any(later < earlier for earlier, later in zip(scale, scale[1:])):
+        raise MeasureError(f"{path}: the first column is not in order")
+    return columns
+
+
+def column(table, name):
+    if name.lower() not in table:
+        raise MeasureError(f"no column {name} (there are {', '.join(table)})")
+    return table[name.lower()]
+
+
+# WAVEFORMS
+
+def _inside(times, start, stop):
+    if not stop > start:
+        raise MeasureError(f"the window {start:g} to {stop:g} is empty")
+    if start < times[0] or stop > times[-1]:
+        raise MeasureError(f"the window {start:g} to {stop:g} lies outside the run ({times[0]:g} to {times[-1]:g})")
+
+
+def value_at(times, values, when):
+    if not times[0] <= when <= times[-1]:
+        raise MeasureError(f"{when:g} lies outside the run ({times[0]:g} to {times[-1]:g})")
+    for index in range(1, len(times)):
+        if times[index] >= when:
+            span = times[index] - times[index - 1]
+            share = (when - times[index - 1]) / span if span > 0 else 1.0
+            return values[index - 1] + share * (values[index] - values[index - 1])
+    return values[-1]
+
+
+def mean(times, values, start, stop):
+    """Time average over [start, stop], trapezoidal, on a non-uniform time step."""
+    _inside(times, start, stop)
+    points = [(start, value_at(times, values, start))]
+    points += [(time, value) for time, value in zip(times, values) if start < time < stop]
+    points.append((stop, value_at(times, values, stop)))
+    area = sum((b[0] - a[0]) * (a[1] + b[1]) / 2 for a, b in zip(points, points[1:]))
+    return area / (stop - start)
+
+
+def settling_time(times, values, start, final, band, stop):
+    """Time from start until the signal last enters final +- band, looking no later than stop."""
+    if band <= 0:
+        raise MeasureError("the settling band must be positive")
+    _inside(times, start, stop)
+    last_out = None
+    for index, (time, value) in enumerate(zip(times, values)):
+        if start <= time <= stop and abs(value - final) > band:
+            last_out = index
+    if last_out is None:
+        return 0.0
+    if times[last_out] >= stop or last_out + 1 >= len(times):
+        raise MeasureError(f"the signal is still outside the band at {stop:g}")
+    before, after = abs(values[last_out] - final) - band, abs(values[last_out + 1] - final) - band
+    share = before / (before - after) if before != after else 0.0
+    return times[last_out] + share * (times[last_out + 1] - times[last_out]) - start
+
+
+def rising_edges(times, values, threshold):
+    """Interpolated times at which the signal crosses threshold going up."""
+    edges = []
+    for index in range(1, len(times)):
+        low, high = values[index - 1], values[index]
+        if low < threshold <= high:
+            share = (threshold - low) / (high - low)
+            edges.append(times[index - 1] + share * (times[index] - times[index - 1]))
+    return edges
+
+
+# FIGURES
+
+def gain_error_pct(out_delta, vin_delta, gain):
+    """Gain error of an inverting stage from output and input changes, each taken against VCM at the pin."""
+    if vin_delta == 0 or gain <= 0:
+        raise MeasureError("the input did not move, or the gain is not positive")
+    return 100.0 * (out_delta / (-gain * vin_delta) - 1.0)
+
+
+def envelope(out, vin, vcm, gain):
+    """Output error over the allowed envelope (0.5% of the ideal step plus 4 mV)."""
+    ideal = vcm - gain * (vin - vcm)
+    return abs(out - ideal) / (0.005 * abs(ideal - vcm) + 0.004)
+
+
+def loop_gain(tv, ti):
+    """Loop gain from a voltage injection (tv = -v(driver side)/v(load side)) and a current
+    injection (ti = current into the driver side / current into the load side) at one break."""
+    denominator = tv + ti + 2
+    if abs(denominator) == 0:
+        raise MeasureError("the injections give no loop gain")
+    return (tv * ti - 1) / denominator
+
+
+def phase_margin(frequencies, gains):
+    """Phase margin in degrees at the first unity crossing of a loop gain that is positive at low frequency."""
+    if len(frequencies) != len(gains) or len(gains) < 2:
+        raise MeasureError("the loop gain needs two or more points")
+    if abs(gains[0]) <= 1:
+        raise MeasureError("the loop gain is not above one at the lowest frequency")
+    phases, previous = [], 0.0
+    for gain in gains:
+        phase = math.degrees(cmath.phase(gain))
+        phase += 360.0 * round((previous - phase) / 360.0)
+        phases.append(phase)
+        previous = phase
+    if abs(phases[0]) > 90:
+        raise MeasureError(f"the loop gain starts at {phases[0]:.0f} degrees, so the feedback is not negative")
+    for index in range(1, len(gains)):
+        high, low = abs(gains[index - 1]), abs(gains[index])
+        if high > 1 >= low:
+            share = math.log(high) / (math.log(high) - math.log(low))
+            return 180.0 + phases[index - 1] + share * (phases[index] - phases[index - 1])
+    raise MeasureError("the loop gain never falls to one")
+
+
+def noise_total_mv(amplify_v, reset_v):
+    if amplify_v < 0 or reset_v < 0:
+        raise MeasureError("a noise total is negative")
+    return 1000.0 * math.hypot(amplify_v, reset_v)
+
+
+# BENCHES
+
+def _settings(names):
+    values = {}
+    for name in names:
+        word = os.environ.get(f"SIGNOFF_{name.upper()}")
+        if word is None:
+            raise MeasureError(f"SIGNOFF_{name.upper()} is not set")
+        values[name] = float(word)
+    return values
+
+
+def _params(folder, name="params.dat"):
+    """Scalars that the deck printed with echo into params.dat, as 'name value' lines."""
+    path = Path(folder, name)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such file")
+    found = {}
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        words = line.split()
+        if not words:
+            continue
+        if len(words) != 2:
+            raise MeasureError(f"{path}:{number}: expected 'name value'")
+        try:
+            found[words[0].lower()] = float(words[1])
+        except ValueError:
+            raise MeasureError(f"{path}:{number}: {words[1]} is not a number") from None
+    return found
+
+
+def _need(params, *names):
+    missing = [name for name in names if name not in params]
+    if missing:
+        raise MeasureError(f"params.dat lacks {', '.join(missing)}")
+    return [params[name] for name in names]
+
+
+def bench_gain(folder):
+    table, params = read_table(Path(folder, "gain.dat")), _params(folder)
+    gain, a0, a1, b0, b1 = _need(params, "gain", "win_a0", "win_a1", "win_b0", "win_b1")
+    time, out, vin, vcm = (column(table, name) for name in ("time", "out", "vin", "vcm"))
+    out_rel = [mean(time, out, start, stop) - mean(time, vcm, start, stop) for start, stop in ((a0, a1), (b0, b1))]
+    vin_rel = [mean(time, vin, start, stop) - mean(time, vcm, start, stop) for start, stop in ((a0, a1), (b0, b1))]
+    return {"err_pct": [gain_error_pct(out_rel[1] - out_rel[0], vin_rel[1] - vin_rel[0], gain)]}
+
+
+def bench_offset(folder):
+    table, params = read_table(Path(folder, "offset.dat")), _params(folder)
+    start, stop = _need(params, "win_0", "win_1")
+    time, out, vcm = (column(table, name) for name in ("time", "out", "vcm"))
+    return {"vos_mv": [1000.0 * (mean(time, out, start, stop) - mean(time, vcm, start, stop))]}
+
+
+def bench_swing(folder):
+    table, params = read_table(Path(folder, "swing.dat")), _params(folder)
+    gain = _need(params, "gain")[0]
+    time, out, vin, vcm = (column(table, name) for name in ("time", "out", "vin", "vcm"))
+
+    def relative(prefix):
+        start, stop = _need(params, f"{prefix}_0", f"{prefix}_1")
+        return (mean(time, out, start, stop) - mean(time, vcm, start, stop),
+                mean(time, vin, start, stop) - mean(time, vcm, start, stop))
+
+    middle = relative("win_mid")
+    errors = []
+    for end in ("win_high", "win_low"):
+        out_rel, vin_rel = relative(end)
+        errors.append(gain_error_pct(out_rel - middle[0], vin_rel - middle[1], gain))
+    return {"end_err_pct": errors}
+
+
+def bench_wake(folder):
+    table, params = read_table(Path(folder, "wake.dat")), _params(folder)
+    t_enable, final_0, final_1 = _need(params, "t_enable", "final_0", "final_1")
+    time, out, vcm = (column(table, name) for name in ("time", "out", "vcm"))
+    final = mean(time, out, final_0, final_1)
+    step = final - value_at(time, vcm, t_enable)
+    if abs(step) < 0.1:
+        raise MeasureError(f"the output moved only {step * 1000:.1f} mV from VCM")
+    return {"t_us": [1e6 * settling_time(time, out, t_enable, final, 1e-3 * abs(step), final_0)]}
+
+
+def bench_step(folder):
+    table, params = read_table(Path(folder, "step.dat")), _params(folder)
+    band = _need(params, "band")[0]
+    time, out = column(table, "time"), column(table, "out")
+    found = []
+    for edge in ("rise", "fall"):
+        start, final_0, final_1 = _need(params, f"t_{edge}", f"{edge}_final_0", f"{edge}_final_1")
+        final = mean(time, out, final_0, final_1)
+        found.append(1e9 * settling_time(time, out, start, final, band, final_0))
+    return {"t_ns": found}
+
+
+def bench_loop(folder):
+    table = read_table(Path(folder, "loop.dat"))
+    frequency = column(table, "frequency")
+    tv = [complex(re, im) for re, im in zip(column(table, "tv_re"), column(table, "tv_im"))]
+    ti = [complex(re, im) for re, im in zip(column(table, "ti_re"), column(table, "ti_im"))]
+    return {"pm_deg": [phase_margin(frequency, [loop_gain(v, i) for v, i in zip(tv, ti)])]}
+
+
+def bench_noise(folder):
+    params = _params(folder)
+    amplify, reset = _need(params, "amplify_v", "reset_v")
+    return {"out_mvrms": [noise_total_mv(amplify, reset)]}
+
+
+def bench_supply(folder, name, figure, scale):
+    table, params = read_table(Path(folder, f"{name}.dat")), _params(folder)
+    start, stop = _need(params, "win_0", "win_1")
+    time, current = column(table, "time"), column(table, "isupply")
+    found = {figure: [scale * mean(time, current, start, stop)]}
+    if "out" in table:
+        found["out_minus_vcm_mv"] = [1000.0 * (mean(time, column(table, "out"), start, stop)
+                                               - mean(time, column(table, "vcm"), start, stop))]
+    return found
+
+
+def bench_hold(folder):
+    table, params = read_table(Path(folder, "hold.dat")), _params(folder)
+    t_0, t_1, span = _need(params, "t_start", "t_end", "span")
+    time, out, vcm = (column(table, name) for name in ("time", "out", "vcm"))
+    relative = [mean(time, out, when, when + span) - mean(time, vcm, when, when + span) for when in (t_0, t_1)]
+    return {"drift_mv": [1000.0 * (relative[1] - relative[0])]}
+
+
+def bench_function(folder, name):
+    """Worst envelope ratio over the instants at which READY rises and the listed strobes at which it is high."""
+    table, params = read_table(Path(folder, f"{name}.dat")), _params(folder)
+    threshold = _need(params, "ready_threshold")[0]
+    time, out, vin, vcm, ready, x4 = (column(table, key) for key in ("time", "out", "vin", "vcm", "ready", "range"))
+    instants = rising_edges(time, ready, threshold)
+    if not instants:
+        raise MeasureError("READY never rises")
+    instants += [value for key, value in sorted(params.items()) if key.startswith("strobe")
+                 if value_at(time, ready, value) > threshold]
+    ratios = []
+    for when in instants:
+        gain = 4.0 if value_at(time, x4, when) > threshold else 1.0
+        ratios.append(envelope(value_at(time, out, when), value_at(time, vin, when), value_at(time, vcm, when), gain))
+    return {"envelope": [max(ratios)], "ready_count": [float(len(instants))]}
+
+
+BENCHES = {
+    "gain": bench_gain, "offset": bench_offset, "swing": bench_swing, "wake": bench_wake, "step": bench_step,
+    "loop": bench_loop, "loop_reset": bench_loop, "noise": bench_noise, "hold": bench_hold,
+    "iq": lambda folder: bench_supply(folder, "iq", "idd_ua", 1e6),
+    "ipd": lambda folder: bench_supply(folder, "ipd", "idd_na", 1e9),
+    "func": lambda folder: bench_function(folder, "func"),
+    "func_long": lambda folder: bench_function(folder, "func_long"),
+}
+
+
+def main(argv):
+    if len(argv) != 2 or argv[1] not in BENCHES:
+        print(f"usage: measure.py {{{'|'.join(BENCHES)}}} (reads $SIGNOFF_DIR)", file=sys.stderr)
+        return 2
+    folder = os.environ.get("SIGNOFF_DIR")
+    try:
+        if not folder:
+            raise MeasureError("SIGNOFF_DIR is not set")
+        figures = BENCHES[argv[1]](folder)
+    except MeasureError as error:
+        print(f"measure.py {argv[1]}: error: {error}")
+        return 1
+    for name, values in figures.items():
+        for value in values:
+            print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

@@ -1,0 +1,56 @@
+sd_por block bench: thresholds on slow supply ramps, idle current and VDD_OK on a fast VDDD ramp
+
+* SUPPLIES
+* VDD ramps up over 1 ms with VDDD present. VDDD then ramps down and up over 100 us each,
+* drops within 1 us at 1.7 ms and returns within 1 us at 2.2 ms.
+vvdd vdd 0 pwl(0 0 1m {vdd})
+vvddd vddd 0 pwl(0 {vddd} 1.1m {vddd} 1.2m 0 1.3m 0 1.4m {vddd}
++ 1.7m {vddd} 1.701m 0 2.2m 0 2.201m {vddd})
+
+xdut vdd vddd 0 lost vdd_ok sd_por
+
+* LOADS
+* LOST drives the FORCE inputs of nine sd_ls, VDD_OK one sg13g2 input
+clost lost 0 30f
+cok vdd_ok 0 5f
+
+.control
+save v(vdd) v(vddd) v(lost) v(vdd_ok) i(vvdd) i(vvddd)
+tran 50n 2.4m
+meas tran vdd_v find v(vdd) at=1.05m
+meas tran vddd_v find v(vddd) at=1.05m
+let idd = -(i(vvdd) + i(vvddd))
+
+* THRESHOLDS
+meas tran t_ok_rise when v(vdd_ok)=vddd_v/2 rise=1
+meas tran vdd_ok_rise_v find v(vdd) at=t_ok_rise
+meas tran t_lost_rise when v(lost)=vdd_v/2 rise=1 td=1.1m
+meas tran lost_rise_v find v(vddd) at=t_lost_rise
+meas tran t_lost_fall when v(lost)=vdd_v/2 fall=1 td=1.3m
+meas tran lost_fall_v find v(vddd) at=t_lost_fall
+
+* STATES WITH VDDD ABSENT
+meas tran lost_absent_min min v(lost) from=1.25m to=1.3m
+meas tran lost_dropout_min min v(lost) from=2.1m to=2.2m
+
+* IDLE CURRENT
+meas tran ipor avg idd from=1.5m to=1.69m
+
+* VDD_OK ON A FAST VDDD RETURN
+meas tran t_ok_return when v(vdd_ok)=vddd_v/2 rise=1 td=2.2m
+meas tran vddd_ok_delay_v find v(vddd) at=t_ok_return
+let vddd_ok_delay_ns = (t_ok_return - 2.2m) * 1e9
+
+let ipor_na = ipor * 1e9
+let lost_absent_ok = lost_absent_min gt 0.9 * vdd_v
+let lost_dropout_ok = lost_dropout_min gt 0.9 * vdd_v
+echo "vdd_ok_rise_v = $&vdd_ok_rise_v"
+echo "lost_fall_v = $&lost_fall_v"
+echo "lost_rise_v = $&lost_rise_v"
+echo "ipor_na = $&ipor_na"
+echo "vddd_ok_delay_v = $&vddd_ok_delay_v"
+echo "vddd_ok_delay_ns = $&vddd_ok_delay_ns"
+echo "lost_absent_ok = $&lost_absent_ok"
+echo "lost_dropout_ok = $&lost_dropout_ok"
+.endc
+.end

@@ -25,7 +25,23 @@ build/xschem/%.spice: xschem/%.sch
 	@grep -q '^\*\*\.subckt $* ' $@ || { echo "no subcircuit $* in $@"; cat build/xschem/$*.log; exit 1; }
 
 # SEQUENCER
+SEQ_PORTS := CLK,EN,RANGE,VDD_OK,PU,RST_N,CX_N,PA_IN,PA_CM,PB_IN,PB_CM,PC_IN,PC_CM,READY
+
 seq: build/seq/sd_seq.spice
+
+build/seq/stdcell.lib: $(STDCELL_LIB)
+	@mkdir -p $(@D)
+	ln -sfn $< $@
+
+# abc can hang with a long TMPDIR, so it gets /tmp.
+build/seq/sd_seq_syn.v: rtl/sd_seq.sv tools/synth_seq.ys build/seq/stdcell.lib
+	@mkdir -p $(@D)
+	TMPDIR=/tmp yosys -q -l build/seq/sd_seq_synth.log -s tools/synth_seq.ys
+	@cat build/seq/sd_seq_stat.txt
+
+build/seq/sd_seq.spice: build/seq/sd_seq_syn.v tools/vlog2spice.py $(STDCELL_SPICE)
+	$(PYTHON) tools/vlog2spice.py $< --kit $(STDCELL_SPICE) --top sd_seq \
+		--ports $(SEQ_PORTS) --power VDDD --ground VSS --out $@
 
 # TESTS
 unit: all

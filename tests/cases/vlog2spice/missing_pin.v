@@ -1,0 +1,5 @@
+module tiny (a, y);
+  input a;
+  output y;
+  sg13g2_nand2_1 u1 (.A(a), .Y(y));
+endmodule

@@ -1,0 +1,5 @@
+module tiny (a, y);
+  input a;
+  output y;
+  sg13g2_inv_3 u1 (.A(a), .Y(y));
+endmodule

@@ -10,7 +10,7 @@ STDCELL_LIB := $(KIT)/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.l
 LEAVES := sd_capnet sd_fc sd_ab sd_bias sd_ls sd_por
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 
-.PHONY: all netlists seq test unit signoff pending check demo clean
+.PHONY: all deps netlists seq unit signoff pending check demo clean
 .DELETE_ON_ERROR:
 
 all: netlists seq
@@ -43,8 +43,19 @@ build/seq/sd_seq.spice: build/seq/sd_seq_syn.v tools/vlog2spice.py $(STDCELL_SPI
 	$(PYTHON) tools/vlog2spice.py $< --kit $(STDCELL_SPICE) --top sd_seq \
 		--ports $(SEQ_PORTS) --power VDDD --ground VSS --out $@
 
+# PYTHON PACKAGES
+deps:
+	$(PYTHON) -m pip install --quiet -r requirements.txt
+
+# MAIN JOB
+# The whole circuit wakes at x1, changes to x4 and settles, at the typical corner.
+demo: deps all
+	signoff sim signoff/segue.toml func --corner tt --out build/signoff/demo
+	$(PYTHON) tools/plot_func.py build/signoff/demo/spec/func/tt/func.dat build/func_tt.png
+	@echo "plot: build/func_tt.png"
+
 # TESTS
-unit: all
+unit: deps all
 	$(PYTHON) -m pytest -q tests
 
 signoff: all
@@ -54,7 +65,10 @@ pending:
 	@echo "== signoff/pending"
 	@cat signoff/pending
 
-check: unit signoff pending
+# The open items are printed whatever the verdict.
+check: unit
+	@status=0; $(MAKE) --no-print-directory signoff || status=$$?; \
+	$(MAKE) --no-print-directory pending; exit $$status
 
 clean:
 	rm -rf build

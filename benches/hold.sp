@@ -22,8 +22,8 @@ xctl 0 pu rstn cxn pain pacm pbin pbcm pcin pccm ctl_seq x4={x4}
 
 .control
 save v(OUT) v(VCM)
-* No maximum step is set, so the step grows once the release edges are past.
-tran 1n 1.0035m
+* ngspice caps the step at TSTEP unless TMAX is given, so TMAX lets the step grow after release.
+tran 1n 1.0035m 0 5u
 let out = v(OUT)
 let vcm = v(VCM)
 set wr_singlescale

@@ -152,24 +152,36 @@ C {lab_pin.sym} 240 1560 0 0 {name=l96 lab=PU_B}
 C {lab_pin.sym} 280 1590 0 1 {name=l97 lab=VSS}
 C {lab_pin.sym} 280 1560 0 1 {name=l98 lab=VSS}
 T {NMOS output off in power-down} 300 1600 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 520 1560 0 0 {name=MCA l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 540 1530 0 1 {name=l99 lab=VABN}
+C {lab_pin.sym} 500 1560 0 0 {name=l100 lab=PU_B}
+C {lab_pin.sym} 540 1590 0 1 {name=l101 lab=VSS}
+C {lab_pin.sym} 540 1560 0 1 {name=l102 lab=VSS}
+T {floating pair off, or it conducts between the clamps} 560 1600 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 780 1560 0 0 {name=MCB l=0.4u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 800 1590 0 1 {name=l103 lab=VABP}
+C {lab_pin.sym} 760 1560 0 0 {name=l104 lab=PU}
+C {lab_pin.sym} 800 1530 0 1 {name=l105 lab=VDD}
+C {lab_pin.sym} 800 1560 0 1 {name=l106 lab=VDD}
+T {floating pair off} 820 1600 0 0 0.2 0.2 {}
 T {WIRE LOADS} 0 1730 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cpara.sym} 0 1820 0 0 {name=CW1 model=cparasitic C=50f spiceprefix=X}
-C {lab_pin.sym} 0 1790 0 1 {name=l99 lab=AO}
-C {lab_pin.sym} 0 1850 0 1 {name=l100 lab=VSS}
+C {lab_pin.sym} 0 1790 0 1 {name=l107 lab=AO}
+C {lab_pin.sym} 0 1850 0 1 {name=l108 lab=VSS}
 T {est. output routing} 40 1860 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 260 1820 0 0 {name=CW2 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 260 1790 0 1 {name=l101 lab=VABN}
-C {lab_pin.sym} 260 1850 0 1 {name=l102 lab=VSS}
+C {lab_pin.sym} 260 1790 0 1 {name=l109 lab=VABN}
+C {lab_pin.sym} 260 1850 0 1 {name=l110 lab=VSS}
 T {est. routing} 300 1860 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 520 1820 0 0 {name=CW3 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 520 1790 0 1 {name=l103 lab=VABP}
-C {lab_pin.sym} 520 1850 0 1 {name=l104 lab=VDD}
+C {lab_pin.sym} 520 1790 0 1 {name=l111 lab=VABP}
+C {lab_pin.sym} 520 1850 0 1 {name=l112 lab=VDD}
 T {est. routing} 560 1860 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 780 1820 0 0 {name=CW4 model=cparasitic C=30f spiceprefix=X}
-C {lab_pin.sym} 780 1790 0 1 {name=l105 lab=PX}
-C {lab_pin.sym} 780 1850 0 1 {name=l106 lab=VSS}
+C {lab_pin.sym} 780 1790 0 1 {name=l113 lab=PX}
+C {lab_pin.sym} 780 1850 0 1 {name=l114 lab=VSS}
 T {bottom plate} 820 1860 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 1040 1820 0 0 {name=CW5 model=cparasitic C=30f spiceprefix=X}
-C {lab_pin.sym} 1040 1790 0 1 {name=l107 lab=NX}
-C {lab_pin.sym} 1040 1850 0 1 {name=l108 lab=VSS}
+C {lab_pin.sym} 1040 1790 0 1 {name=l115 lab=NX}
+C {lab_pin.sym} 1040 1850 0 1 {name=l116 lab=VSS}
 T {bottom plate} 1080 1860 0 0 0.2 0.2 {}

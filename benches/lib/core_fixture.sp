@@ -33,4 +33,14 @@ rpbcm spbcm pbcm 50
 rpbin spbin pbin 50
 rpccm spbcm pccm 50
 rpcin spbin pcin 50
+* pad and wiring
+cpu pu VSS 0.5p
+crst rstn VSS 0.5p
+ccx cxn VSS 0.5p
+cpacm pacm VSS 0.5p
+cpain pain VSS 0.5p
+cpbcm pbcm VSS 0.5p
+cpbin pbin VSS 0.5p
+cpccm pccm VSS 0.5p
+cpcin pcin VSS 0.5p
 .ends ctl_seq

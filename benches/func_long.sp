@@ -1,0 +1,71 @@
+segue-drive whole circuit: inputs, range changes, a disable during settling and a re-enable
+.include ../spice/segue_drive.spice
+.param ten=200n
+.param toff=6.6u
+.param ton2=7.4u
+.csparam vddd_cs={vddd}
+
+* SUPPLIES AND PINS
+vdd VDD 0 {vdd}
+vddd VDDD 0 {vddd}
+vref vref 0 {vdd/2}
+rcm vref VCM 10
+ccm VCM 0 100p
+vsrc vsrc 0 pwl(0 {vdd/2+0.5} 2.5u {vdd/2+0.5} 2.51u {vdd/2-0.6} 3.2u {vdd/2-0.6} 3.21u {vdd/2+0.2} 5.6u {vdd/2+0.2} 5.61u {vdd/2-0.3} 6.3u {vdd/2-0.3} 6.31u {vdd/2+0.4})
+rin vsrc VIN 1k
+
+* IREF AND CLK, off in power-down and started at the EN edge
+* The IREF pin, its wiring and the source are taken as 2 pF in all.
+iref 0 IREF pwl(0 0 {ten} 0 {ten+10n} 10u {toff} 10u {toff+10n} 0 {ton2} 0 {ton2+10n} 10u)
+rref IREF 0 10meg
+cref IREF 0 2p
+* CLK stops a few cycles after the disable and restarts at the re-enable.
+vclk1 sclk clkmid pulse(0 {vddd} {ten+25n} 2n 2n 23n 50n 127)
+vclk2 clkmid 0 pulse(0 {vddd} {ton2+25n} 2n 2n 23n 50n)
+rclk sclk CLK 50
+cclk CLK 0 0.5p
+
+* CONTROLS
+* Each logic pin has 0.5 pF of pad and wiring behind its 50 Ohm source.
+ven sen 0 pwl(0 0 {ten} 0 {ten+2n} {vddd} {toff} {vddd} {toff+2n} 0 {ton2} 0 {ton2+2n} {vddd})
+ren sen EN 50
+cen EN 0 0.5p
+vrange srange 0 pwl(0 0 3.2u 0 3.202u {vddd} 6.3u {vddd} 6.302u 0)
+rrange srange RANGE 50
+crange RANGE 0 0.5p
+
+* DEVICE AND LOAD
+xdut VDD VDDD 0 VIN VCM OUT IREF EN RANGE CLK READY segue_drive
+cl OUT VCM 5p
+rl OUT VCM 10k
+cready READY 0 10f
+
+* SOLVER
+* A node that floats in power-down stalls the operating point, so every node gets 1e12 Ohm to
+* ground. It adds about 2 pA a node at mid-supply, a few nA at most to the supply currents.
+* The whole circuit stops with 'timestep too small' at clock edges unless the step is held
+* to 0.2 ns. A looser reltol, trtol = 1, a larger itl4 and slower clock edges did not help.
+.option rshunt=1e12
+
+.control
+save v(OUT) v(VIN) v(VCM) v(READY) v(RANGE)
+tran 0.2n 9.8u
+let out = v(OUT)
+let vin = v(VIN)
+let vcm = v(VCM)
+let ready = v(READY)
+let range = v(RANGE)
+set wr_singlescale
+set wr_vecnames
+wrdata func_long.dat out vin vcm ready range
+let threshold = vddd_cs/2
+echo "ready_threshold $&threshold" > params.dat
+echo "strobe_1 2.45e-6" >> params.dat
+echo "strobe_2 3.1e-6" >> params.dat
+echo "strobe_3 3.205e-6" >> params.dat
+echo "strobe_4 5.55e-6" >> params.dat
+echo "strobe_5 6.25e-6" >> params.dat
+echo "strobe_6 6.305e-6" >> params.dat
+echo "strobe_7 6.7e-6" >> params.dat
+echo "strobe_8 9.75e-6" >> params.dat
+.endc

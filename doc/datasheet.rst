@@ -1,0 +1,78 @@
+segue-drive datasheet
+=====================
+
+segue-drive drives the input of a 10-bit SAR ADC from a 3.3 V supply in IHP SG13G2. It is
+an inverting amplifier about VCM with a gain of 1 or 4, set by MIM unit capacitors summed on
+the floating gate of a PMOS input pair. The gate is reset to the output on every wake and
+range change, so the amplifier needs no bleed resistor and its offset appears at the output
+unamplified. A sequencer clocked at 20 MHz runs the reset, the input switches and READY.
+
+Every figure here is from schematic simulation (leaf netlists from xschem with estimated
+wire loads, no layout yet) and names the run that made it.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Domain
+     - Function
+   * - VDD, VSS
+     - 3.0 to 3.6 V
+     - analog supply and ground
+   * - VDDD
+     - 1.08 to 1.32 V
+     - sequencer and level-shifter inputs
+   * - VIN
+     - analog
+     - input. x1: 0.15 V to VDD - 0.15 V. x4: VCM +- (VDD - 0.3)/8
+   * - VCM
+     - analog
+     - mid-supply reference, also the return of the load
+   * - OUT
+     - analog
+     - VCM - G (VIN - VCM), G = 1 or 4, into 5 pF parallel 10 kOhm to VCM
+   * - IREF
+     - analog
+     - 10 uA into a diode-connected NMOS
+   * - EN, RANGE, CLK
+     - VDDD logic
+     - enable (asynchronous), range (0 = x1, 1 = x4), 20 MHz clock
+   * - READY
+     - VDDD logic
+     - high while OUT may be sampled
+
+Operation
+---------
+
+EN rising starts a wake. After two clock edges of synchronisation the bias turns on and the
+gate is held at the output for 16 cycles with every input plate at VCM. The reset switch
+then opens, and one cycle later the extra Miller capacitance is removed and the selected
+plates leave VCM. They join VIN one cycle after that (break before make), and READY rises 12
+cycles later, about 33 cycles after EN. A change of RANGE drops READY at once, with or
+without a clock, and the wake sequence repeats with the new range. EN low, or a supply out
+of range, opens every plate switch, turns the bias off and holds the reset switch closed.
+
+Conditions of use
+-----------------
+
+- CLK is stopped and the IREF source is off while EN is low. Both start at the EN edge.
+- The IREF pin, its wiring and the source must not exceed 2 pF, because the bias settles from
+  the reference current itself.
+- The VCM source impedance must stay at or below 10 Ohm with 100 pF at the pin. The load
+  current returns through VCM.
+- The gate holds its charge only between resets. OUT drifts by leakage, so a new wake or a
+  range change is needed after at most the hold time given below.
+- EN is ignored while VDD reads below its good threshold (2.56 to 2.90 V over the corners,
+  from por_block) or while VDDD is coming up.
+
+Characteristics
+---------------
+
+The table of results with the runs that made them is in the README, and the sign-off
+tables are written to build/signoff/segue/spec/table.md by ``make check``. The main curve
+is OUT and READY through a wake at x1 and a range change to x4 (func_tt.png).
+
+.. image:: func_tt.png

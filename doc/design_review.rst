@@ -1,0 +1,143 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had no part in it. A second
+reading of the plan and the specification added five cases (S1 to S5). Each finding below
+has its failing case, its severity, the fix, and the test or run that covers it. Where no
+run covers it yet, the row says so, and the open item stands in signoff/pending.
+
+Findings of the first review
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - With the reset switch closed, Co across the switch gives a pole at 1/(2 pi Ron Ctot)
+       below its zero. At 25 MHz GBW the reset loop keeps about 41 degrees.
+     - serious
+     - cx adds 3 pF of Miller capacitance to each output gate while rst is high (GBW about
+       5 MHz), and is removed one cycle after release.
+     - loop_reset (row stability_reset) at every corner, with the switch in the schematic.
+   * - R2
+     - The amplifier's noise, sampled at release, reaches OUT times (Ctot/Co - 1). With
+       kT/C and the amplify term the total reached 0.63 mV at fast_hot.
+     - serious
+     - Cu of 400 fF, cx narrows the reset bandwidth, and the noise row includes a reset
+       term from .noise with the switch and cx closed.
+     - noise (row noise) at every corner. It reads 0.515 mV at tt, so the hot corners are
+       close to the 0.6 mV limit.
+   * - R3
+     - pu reached sd_bias only, so the output gates kept their charge in power-down and up to
+       180 uA flowed into the load.
+     - serious
+     - pu clamps PG to VDD and NG to VSS in sd_ab. The gates of the floating class-AB pair
+       are pulled off as well, after the first ipd run read 12 uA through that pair.
+     - ipd (row power_down), entered from amplify with OUT at 0.15 V, prints OUT - VCM.
+   * - R4
+     - Power-down current counted VDD only, while the sequencer leaks in VDDD.
+     - serious
+     - ipd sums VDD and VDDD, with CLK stopped and IREF off. At most 20 flops.
+     - ipd at 85 C at every corner. The kit's flops leak far more at fast_hot than the
+       plan assumed, so the row is open.
+   * - R5
+     - With VDDD absent the shifter latches power up at random. VDDD first with EN high lets
+       READY rise over a gate reset while VDD was ramping.
+     - serious
+     - sd_por forces the off pattern into every sd_ls while VDDD is absent, and VDD_OK
+       gates EN in sd_seq.
+     - por_block and ls_block (block benches). The supply-order bench is not built yet.
+   * - R6
+     - READY fell 2 to 3 clock edges after RANGE moved, and never with CLK stopped.
+     - serious
+     - READY = ready_q AND (RANGE equals the latched range).
+     - The Icarus unit test of sd_seq (CLK running and stopped), and func_long, which
+       strobes OUT right after each range change.
+   * - R7
+     - 165 uA of load current through the 10 Ohm VCM source moves VCM, which appears at OUT
+       times 6.
+     - minor
+     - Ideals from v(VCM) at the pin. The FG shield is on VCM.
+     - gain, swing, func and func_long take VCM at the pin.
+   * - R8
+     - The offset budget summed to the limit and left out the top sources.
+     - minor
+     - Input devices of 80 um2, injection under 0.6 mV at every corner, FG parasitic budget
+       of 350 fF.
+     - offset (30 samples at four corners), and capnet_block for the injection.
+   * - R9
+     - An asynchronous disable cleared every flop at once, so pa_in fell as pa_cm rose.
+     - minor
+     - The off state opens every plate switch.
+     - The Icarus unit test checks break before make at every time step, and func_long
+       disables during settling.
+   * - R10
+     - Charge cancellation of the reset switch depended on two shifter edges.
+     - minor
+     - Both gates of every switch are driven from one shifter output by local inverters.
+     - capnet_block prints the gate skew (74 ps at most), and offset at slow_cold.
+   * - R11
+     - IREF flowed in power-down.
+     - minor
+     - IREF is off while EN is low (datasheet condition).
+     - ipd switches the IREF source off with EN.
+   * - R12
+     - The x1 gain error is the tighter range (two single units).
+     - minor
+     - Budget x1 at 400 fF units.
+     - gain at both ranges.
+   * - R13
+     - The hold deck at a fixed 1 ns step dominates CI.
+     - minor
+     - The hold deck sets no maximum step, so the step grows after release.
+     - The CI time recorded in the README.
+
+Cases of the second reading
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - The wake row fed IREF and CLK before EN, a state that the datasheet forbids. With
+       the IREF pin capacitance the bias settles later than the plan's 400 ns.
+     - serious
+     - The wake, func, func_long, iq and ipd benches start from power-down and switch CLK
+       and IREF on at the EN edge, with 2 pF at the IREF pin. The datasheet states both.
+     - wake at every corner.
+   * - S2
+     - VDDD lost and back with EN high leaves the flops in any state, one of them amplify
+       with READY high. VDD read good from 1.5 V.
+     - serious
+     - VDD_OK is low while VDDD is coming up and while VDD is below about 2.6 V (2.56 to
+       2.90 V over the corners), and it holds sd_seq in reset.
+     - por_block reads the thresholds. The supply-order bench with slow ramps and a preset
+       amplify state is not built yet.
+   * - S3
+     - READY stays high while FG drifts by leakage, with no maximum enabled time.
+     - minor
+     - The datasheet gives a maximum time in amplify before a new wake or range change.
+     - hold (drift at 85 C). The maximum time is taken from tt until the corners are run.
+   * - S4
+     - A short RANGE pulse gives READY for about 100 ns just before a new reset.
+     - serious
+     - READY also requires both RANGE synchroniser stages to equal the latched range.
+     - The Icarus unit test sweeps such a pulse across the clock phase.
+   * - S5
+     - One section ties the FG shield to VCM and another to ground. A grounded shield moves
+       OUT by 25 mV when VDD moves by 200 mV.
+     - minor
+     - The shield is on VCM, drawn as the FG load from FG to VCM in sd_capnet.
+     - No bench moves VDD yet. The layout is not drawn, so LVS does not check it yet.

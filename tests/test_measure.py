@@ -1,0 +1,231 @@
+import cmath
+import math
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+import measure  # noqa: E402
+from measure import MeasureError  # noqa: E402
+
+
+def write_table(folder, name, header, rows):
+    lines = [" ".join(header)] + [" ".join(f"{value:.12e}" for value in row) for row in rows]
+    path = Path(folder, name)
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def write_params(folder, values):
+    Path(folder, "params.dat").write_text("".join(f"{name} {value}\n" for name, value in values.items()))
+
+
+# TABLES
+
+def test_table_reads_columns(tmp_path):
+    path = write_table(tmp_path, "a.dat", ["time", "out"], [(0, 1.0), (1, 2.0)])
+    assert measure.read_table(path) == {"time": [0.0, 1.0], "out": [1.0, 2.0]}
+
+
+def test_missing_table_fails(tmp_path):
+    with pytest.raises(MeasureError, match="no such file"):
+        measure.read_table(tmp_path / "absent.dat")
+
+
+@pytest.mark.parametrize("text, words", [
+    ("time out\n0 1\n1 x\n", "not a number"),
+    ("time out\n0 1\n1\n", "values under"),
+    ("time out\n0 1\n", "at least two rows"),
+    ("time out\n1 1\n0 2\n", "not in order"),
+    ("time out\n0 1\n1 nan\n", "not finite"),
+])
+def test_garbled_table_fails(tmp_path, text, words):
+    path = tmp_path / "bad.dat"
+    path.write_text(text)
+    with pytest.raises(MeasureError, match=words):
+        measure.read_table(path)
+
+
+def test_missing_column_fails():
+    with pytest.raises(MeasureError, match="no column vin"):
+        measure.column({"time": [0, 1]}, "vin")
+
+
+# WAVEFORMS
+
+def test_mean_of_a_ramp_is_its_midpoint():
+    times = [0.0, 0.3e-6, 1.0e-6, 2.0e-6]
+    values = [2.0 * time * 1e6 for time in times]
+    assert measure.mean(times, values, 0.5e-6, 1.5e-6) == pytest.approx(2.0)
+
+
+def test_mean_outside_the_run_fails():
+    with pytest.raises(MeasureError, match="outside the run"):
+        measure.mean([0.0, 1.0], [0.0, 1.0], 0.5, 1.5)
+
+
+def exponential(tau, step, start=0.0, points=20000, stop=20e-6):
+    times = [stop * index / points for index in range(points + 1)]
+    values = [0.0 if time < start else step * (1 - math.exp(-(time - start) / tau)) for time in times]
+    return times, values
+
+
+@pytest.mark.parametrize("step", [1.0, -1.0])
+def test_settling_of_an_exponential(step):
+    tau = 1e-6
+    times, values = exponential(tau, step, start=1e-6)
+    found = measure.settling_time(times, values, 1e-6, step, 1e-3 * abs(step), 15e-6)
+    assert found == pytest.approx(tau * math.log(1000), rel=0.01)
+
+
+def test_settling_tells_a_time_constant_twice_as_long():
+    fast = measure.settling_time(*exponential(1e-6, 1.0), 0.0, 1.0, 1e-3, 15e-6)
+    slow = measure.settling_time(*exponential(2e-6, 1.0), 0.0, 1.0, 1e-3, 18e-6)
+    assert slow / fast == pytest.approx(2.0, rel=0.01)
+
+
+def test_settling_finds_the_last_entry_not_the_first():
+    times = [0.0, 1.0, 2.0, 3.0, 4.0, 5.0]
+    values = [0.0, 1.0, 1.0, 1.5, 1.0, 1.0]
+    assert measure.settling_time(times, values, 0.0, 1.0, 0.1, 5.0) == pytest.approx(3.8)
+
+
+def test_unsettled_signal_fails():
+    times, values = exponential(5e-6, 1.0)
+    with pytest.raises(MeasureError, match="still outside"):
+        measure.settling_time(times, values, 0.0, 1.0, 1e-3, 10e-6)
+
+
+def test_rising_edges_ignore_falling_ones():
+    times = [0.0, 1.0, 2.0, 3.0, 4.0]
+    values = [0.0, 1.2, 0.0, 0.0, 1.2]
+    assert measure.rising_edges(times, values, 0.6) == pytest.approx([0.5, 3.5])
+
+
+# FIGURES
+
+def test_gain_error_of_an_exact_inverting_gain_is_zero():
+    assert measure.gain_error_pct(-4.0 * 0.25, 0.25, 4) == pytest.approx(0.0)
+
+
+def test_gain_error_catches_a_factor_of_two_and_a_sign():
+    assert measure.gain_error_pct(-2.0 * 0.25, 0.25, 4) == pytest.approx(-50.0)
+    assert measure.gain_error_pct(4.0 * 0.25, 0.25, 4) == pytest.approx(-200.0)
+
+
+def test_envelope_is_one_at_its_edge():
+    vcm, vin, gain = 1.65, 1.75, 4.0
+    ideal = vcm - gain * (vin - vcm)
+    limit = 0.005 * abs(ideal - vcm) + 0.004
+    assert measure.envelope(ideal + limit, vin, vcm, gain) == pytest.approx(1.0)
+    assert measure.envelope(ideal - 2 * limit, vin, vcm, gain) == pytest.approx(2.0)
+
+
+def two_pole_loop(frequencies, a0, pole_1, pole_2, source_ratio):
+    """Injection ratios of a loop with a driver of output impedance r times the load's."""
+    tvs, tis, exact = [], [], []
+    for frequency in frequencies:
+        s = 2j * math.pi * frequency
+        k = a0 / ((1 + s / pole_1) * (1 + s / pole_2))
+        tvs.append(k + source_ratio)
+        tis.append((1 + k) / source_ratio)
+        exact.append(k / (1 + source_ratio))
+    return tvs, tis, exact
+
+
+def test_loop_gain_from_two_injections_is_exact():
+    frequencies = [10 ** (3 + index / 20) for index in range(120)]
+    tvs, tis, exact = two_pole_loop(frequencies, 1e4, 2 * math.pi * 1e3, 2 * math.pi * 10e6, 0.3)
+    for tv, ti, loop in zip(tvs, tis, exact):
+        assert abs(measure.loop_gain(tv, ti) - loop) < 1e-9 * abs(loop)
+
+
+def test_phase_margin_of_a_two_pole_loop():
+    frequencies = [10 ** (2 + index / 200) for index in range(1400)]
+    pole_1, pole_2 = 2 * math.pi * 1e3, 2 * math.pi * 10e6
+    gains = [1e4 / ((1 + 2j * math.pi * f / pole_1) * (1 + 2j * math.pi * f / pole_2)) for f in frequencies]
+    crossing = min(frequencies, key=lambda f: abs(abs(1e4 / ((1 + 2j * math.pi * f / pole_1) * (1 + 2j * math.pi * f / pole_2))) - 1))
+    expected = 180 - math.degrees(math.atan(crossing * 2 * math.pi / pole_1) + math.atan(crossing * 2 * math.pi / pole_2))
+    assert measure.phase_margin(frequencies, gains) == pytest.approx(expected, abs=0.2)
+    assert 50 < expected < 60
+
+
+def test_phase_margin_rejects_positive_feedback_and_a_short_gain():
+    frequencies = [1e3, 1e6, 1e9]
+    with pytest.raises(MeasureError, match="not negative"):
+        measure.phase_margin(frequencies, [-100, -1, -0.01])
+    with pytest.raises(MeasureError, match="lowest frequency"):
+        measure.phase_margin(frequencies, [0.5, 0.1, 0.01])
+    with pytest.raises(MeasureError, match="never falls"):
+        measure.phase_margin(frequencies, [100, 50, 10])
+
+
+def test_noise_adds_in_power():
+    assert measure.noise_total_mv(0.3e-3, 0.4e-3) == pytest.approx(0.5)
+    with pytest.raises(MeasureError):
+        measure.noise_total_mv(-1e-3, 0.0)
+
+
+# BENCHES
+
+def function_case(folder, errors):
+    """READY rises twice, at 1 us and 3 us; the output misses its ideal by the given errors there."""
+    vcm, vin, gain = 1.65, 1.95, 1.0
+    ideal = vcm - gain * (vin - vcm)
+    rows = []
+    for step in range(401):
+        time = step * 1e-8
+        ready = 1.2 if 1e-6 <= time < 2e-6 or time >= 3e-6 else 0.0
+        error = errors[0] if time < 2.5e-6 else errors[1]
+        rows.append((time, ideal + error, vin, vcm, ready, 0.0))
+    write_table(folder, "func.dat", ["time", "out", "vin", "vcm", "ready", "range"], rows)
+    write_params(folder, {"ready_threshold": 0.6})
+
+
+@pytest.mark.parametrize("errors, worst", [((0.002, 0.006), 0.006), ((0.006, 0.002), 0.006)])
+def test_function_picks_the_worst_ready_in_either_order(tmp_path, errors, worst):
+    function_case(tmp_path, errors)
+    limit = 0.005 * 0.3 + 0.004
+    figures = measure.bench_function(tmp_path, "func")
+    assert figures["envelope"][0] == pytest.approx(worst / limit, rel=1e-6)
+    assert figures["ready_count"] == [2.0]
+
+
+def test_function_without_ready_fails(tmp_path):
+    rows = [(step * 1e-8, 1.0, 1.0, 1.65, 0.0, 0.0) for step in range(10)]
+    write_table(tmp_path, "func.dat", ["time", "out", "vin", "vcm", "ready", "range"], rows)
+    write_params(tmp_path, {"ready_threshold": 0.6})
+    with pytest.raises(MeasureError, match="READY never rises"):
+        measure.bench_function(tmp_path, "func")
+
+
+def test_wake_of_a_known_exponential(tmp_path):
+    tau, vcm = 100e-9, 1.65
+    times, values = exponential(tau, -1.2, start=0.2e-6, stop=4e-6)
+    write_table(tmp_path, "wake.dat", ["time", "out", "vcm"], [(t, vcm + v, vcm) for t, v in zip(times, values)])
+    write_params(tmp_path, {"t_enable": 0.2e-6, "final_0": 3.2e-6, "final_1": 3.8e-6})
+    assert measure.bench_wake(tmp_path)["t_us"][0] == pytest.approx(tau * math.log(1000) * 1e6, rel=0.01)
+
+
+def test_supply_current_sign_and_scale(tmp_path):
+    rows = [(step * 1e-7, 45e-9) for step in range(11)]
+    write_table(tmp_path, "ipd.dat", ["time", "isupply"], rows)
+    write_params(tmp_path, {"win_0": 0.2e-6, "win_1": 0.8e-6})
+    assert measure.bench_supply(tmp_path, "ipd", "idd_na", 1e9)["idd_na"] == [pytest.approx(45.0)]
+
+
+def test_missing_params_fail(tmp_path):
+    write_table(tmp_path, "offset.dat", ["time", "out", "vcm"], [(0, 1.65, 1.65), (1e-6, 1.65, 1.65)])
+    with pytest.raises(MeasureError, match="params.dat"):
+        measure.bench_offset(tmp_path)
+    write_params(tmp_path, {"win_0": 0.0})
+    with pytest.raises(MeasureError, match="lacks win_1"):
+        measure.bench_offset(tmp_path)
+
+
+def test_main_fails_without_a_folder(monkeypatch, capsys):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    assert measure.main(["measure.py", "offset"]) == 1
+    assert "error:" in capsys.readouterr().out
+    assert measure.main(["measure.py", "nonsense"]) == 2

@@ -1,0 +1,65 @@
+# segue-drive
+
+segue-drive is a duty-cycled class-AB driver for the input of a microcontroller's 10-bit SAR
+ADC, in IHP SG13G2 on 3.3 V sg13_hv devices. It is an inverting amplifier about VCM with a
+gain of 1 or 4, set by MIM unit capacitors summed on the floating gate (FG) of a PMOS input
+pair. A switch resets FG to the output on every wake and range change, so no bleed resistor
+sets the gate and the amplifier's offset reaches the output unamplified. A 20 MHz sequencer
+in sg13g2_stdcell logic runs the reset, the plate switches and READY.
+
+```
+            VDD 3.3 V                                      VDDD 1.2 V
+  IREF --> sd_bias --bias--+                   EN ---+
+  (10 uA)   (pu)           |                   RANGE-+--> sd_seq (SystemVerilog, sg13g2 cells) --> READY
+                           v                   CLK --+      | pu rst cx pa_in pa_cm pb_in pb_cm pc_in pc_cm
+  VIN --+-[A: 1 Cu]--+   +------------- sd_core ----------+ v
+        +-[B: 1 Cu]--+   | FG  sd_fc    --> sd_ab     ----+-- 9 x sd_ls (1.2 V to 3.3 V, true and complement)
+        +-[C: 2 Cu]--+---+->(-) folded      class-AB     |     gate drives to every switch in sd_capnet
+  VCM --(plates)     |   |  (+)<-VCM cascode Monticelli  +--> AO --+-- OUT --+-- 5 pF
+                     +---+--[Co: 1 Cu]<--------------------- FB ---+         +-- 10 kOhm to VCM
+                         |  [reset switch: FG to FB]      |
+                         +--------------------------------+
+  sd_por: VDDD absent forces every sd_ls to the off pattern; VDD good (in VDDD) gates EN
+```
+
+Cu is 400 fF of cap_cmim. x1 selects group A and x4 selects A, B and C, so all four input
+units stay on the gate and the feedback factor is about 0.17 on both ranges.
+
+## Results
+
+RESULTS_TABLE
+
+## Set-up and use
+
+Two commands do all the set-up on a fresh machine of this kind (tools and the IHP SG13G2 kit
+under `PDK_ROOT`), from the repository's root:
+
+| Command | What it does |
+|---|---|
+| `make demo` | The main job. Builds the netlists and the sequencer, then runs the whole circuit at tt through a wake at x1 and a range change to x4, and plots OUT and READY to `build/func_tt.png` (`doc/func_tt.png` is one such plot). |
+| `make check` | The tests. Builds everything from source, runs the project's own unit tests, runs `signoff run signoff/segue.toml` whole and prints `signoff/pending`. CI runs this command. |
+
+The tools the project needs are `signoff` (the sign-off command), ngspice, xschem, Yosys,
+Icarus Verilog, make and Python 3 with the packages in `requirements.txt`. Only a
+`signoff run` whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every
+failure stands in `signoff/pending` with its reason.
+
+While designing, one bench runs at one corner with
+`signoff sim signoff/segue.toml BENCH --corner tt`.
+
+## Files
+
+| Folder | Contents |
+|---|---|
+| `xschem/` | leaf schematics: sd_capnet, sd_fc, sd_ab, sd_bias, sd_ls, sd_por |
+| `spice/` | sd_amp, sd_core and segue_drive, the levels above the leaves |
+| `rtl/` | the sequencer sd_seq |
+| `tools/` | Yosys script, the Verilog-to-SPICE netlister, the plot script |
+| `benches/` | one ngspice deck a row, block benches, and `measure.py`, which turns each deck's vectors into figures |
+| `tests/` | unit tests of the measurements, the netlister and the sequencer; the planted fault |
+| `signoff/` | `segue.toml`, the locked limits and `pending` |
+| `doc/` | datasheet, design review, design notes, plots |
+
+## CI time
+
+CI_TIME

@@ -63,8 +63,10 @@ Conditions of use
   the reference current itself.
 - The VCM source impedance must stay at or below 10 Ohm with 100 pF at the pin. The load
   current returns through VCM.
-- The gate holds its charge only between resets. OUT drifts by leakage, so a new wake or a
-  range change is needed after at most the hold time given below.
+- The gate holds its charge only between resets. OUT drifts by leakage, up to 5.1 mV per ms
+  at 85 C (hold bench, fast_hot), so a new wake or a range change is needed within 0.2 ms of
+  the last one where the drift must stay under 1 mV. The hold bench has run at mid-range
+  output only, so this limit is provisional.
 - EN is ignored while VDD reads below its good threshold (2.56 to 2.90 V over the corners,
   from por_block) or while VDDD is coming up.
 

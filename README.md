@@ -27,7 +27,34 @@ units stay on the gate and the feedback factor is about 0.17 on both ranges.
 
 ## Results
 
-RESULTS_TABLE
+All figures come from schematic simulation (xschem leaves with estimated wire loads, no
+layout yet) in the run `signoff run signoff/segue.toml` of this commit, on this machine, over
+the corners tt (3.3 V, 27 C), slow_cold (ss, 3.0 V, -40 C), slow_hot (ss, 3.0 V, 85 C) and
+fast_hot (ff, 3.6 V, 85 C). Worst values are given, with the corner that gave them.
+
+| Row | Limit | Worst | Where | Status |
+|---|---|---|---|---|
+| gain error, x1 and x4 | within 0.5% | -0.131% | fast_hot, x4 | met |
+| offset, 30 samples a corner, with injection | within 4 mV | +3.19 mV | slow_hot, sample 5 | met |
+| gain error at the swing ends | within 1% | -0.145% | fast_hot, x1 | met |
+| wake to 0.1% | 2 us | 1.347 us | slow_hot, x4 | 5 of 8 runs; 3 stopped in ngspice (pending) |
+| wake to 0.1% (stretch) | 1 us | 1.347 us | slow_hot, x4 | missed (stretch) |
+| 1 V step at x4 to 0.1% | 500 ns | 265 ns | slow_hot | met |
+| phase margin, x1 and x4 | 55 deg or more | 75.3 deg | fast_hot, x1 | met |
+| phase margin in reset | 45 deg or more | 64.8 deg | slow_cold | met |
+| output noise at x4 (.noise estimate) | 0.6 mV | 0.582 mV | fast_hot | met |
+| quiescent current | 250 uA | 147.7 uA | tt | met |
+| power-down current at 85 C | 100 nA | 494 nA | fast_hot | missed (pending) |
+| drift over 1 ms at 85 C (stretch) | 0.5 mV | -5.09 mV | fast_hot | missed (stretch) |
+| function (envelope) | 1 | 0.110 | slow_hot | 3 of 4 corners met; fast_hot stopped in ngspice (pending) |
+| function, long sequence (envelope) | 1 | 0.089 | tt | met |
+| model, sequencer bench, reset test, flow | | | | not built (pending) |
+
+The noise row is an estimate from .noise, because ngspice has no periodic noise analysis:
+the amplify-phase noise at OUT plus the noise of (Ctot/Co) v(FG) - v(FB) with the reset
+switch and cx closed, added in power. Power-down at fast_hot is dominated by the leakage of
+the sequencer's 17 flops (about 20 nA each in the kit's models at 85 C). The drift limits
+how long READY may be trusted, so the datasheet gives a maximum time in amplify.
 
 ## Set-up and use
 

@@ -89,4 +89,6 @@ While designing, one bench runs at one corner with
 
 ## CI time
 
-CI_TIME
+The CI run of `.ci/run` on a clean clone of commit bf11d7f (8 cores) took 2511 s, of which
+the spec check took 2499 s. Its critical path is function_long at tt, about 27 minutes of one
+core at a 0.2 ns step. It ended SIGNOFF OPEN: every miss stands in `signoff/pending`.

@@ -158,16 +158,6 @@ def noise_total_mv(amplify_v, reset_v):
 
 # BENCHES
 
-def _settings(names):
-    values = {}
-    for name in names:
-        word = os.environ.get(f"SIGNOFF_{name.upper()}")
-        if word is None:
-            raise MeasureError(f"SIGNOFF_{name.upper()} is not set")
-        values[name] = float(word)
-    return values
-
-
 def _params(folder, name="params.dat"):
     """Scalars that the deck printed with echo into params.dat, as 'name value' lines."""
     path = Path(folder, name)

@@ -34,9 +34,11 @@ def test_kit_file_present():
     assert KIT.is_file(), f"{KIT} is missing"
 
 
-def test_gates(tmp_path):
+# The swapped case names its connections out of the kit's order, and must give the same netlist.
+@pytest.mark.parametrize("source", ["gates.v", "swapped.v"])
+def test_gates_follow_kit_order(tmp_path, source):
     out = tmp_path / "tiny.spice"
-    result = convert(CASES / "gates.v", out)
+    result = convert(CASES / source, out)
     assert result.returncode == 0, result.stderr
     assert body(out) == expected("gates.sp")
 
@@ -46,13 +48,6 @@ def test_header_names_command(tmp_path):
     assert convert(CASES / "gates.v", out).returncode == 0
     header = out.read_text().splitlines()[0]
     assert "gates.v" in header and "--kit" in header and "--ports" in header
-
-
-def test_swapped_named_connections_follow_kit(tmp_path):
-    out = tmp_path / "tiny.spice"
-    result = convert(CASES / "swapped.v", out)
-    assert result.returncode == 0, result.stderr
-    assert body(out) == expected("gates.sp")
 
 
 def test_order_comes_from_kit_file(tmp_path):

@@ -39,15 +39,11 @@ rl OUT VCM 10k
 cready READY 0 10f
 
 * SOLVER
-* A node that floats in power-down stalls the operating point, so every node gets 1e12 Ohm to
-* ground. It adds about 2 pA a node at mid-supply, a few nA at most to the supply currents.
-* The whole circuit stops with 'timestep too small' at clock edges unless the step is held
-* to 0.2 ns. A looser reltol, trtol = 1, a larger itl4 and slower clock edges did not help.
-.option rshunt=1e12
+.include lib/whole_solver.sp
 
 .control
 save v(OUT) v(VCM) v(READY)
-tran 0.2n 3.2u
+tran 0.2n 3.2u 0 10n
 let out = v(OUT)
 let vcm = v(VCM)
 let ready = v(READY)

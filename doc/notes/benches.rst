@@ -19,11 +19,91 @@ output. The logic ports now end in _l.
 Timestep too small in the whole circuit
 ---------------------------------------
 
-Whole-circuit transients stopped with 'timestep too small' at rising CLK edges, where the
-sequencer's flops switch, at times that moved with small edits. The operating point in
-power-down also failed until every node had 1e12 Ohm to ground (rshunt). Each failure came
-about 0.7 ns into a clock edge, with every node inside its rails, so it is the solver and not
-the circuit. Slower clock edges (5 ns), reltol = 1e-3, trtol = 1, maxord = 2, a larger gmin or
-itl4, cshunt and the KLU solver each let some runs finish and not others. A maximum step of
-0.2 ns let the function run finish under gear and under trap, so every whole-circuit deck now
-holds the step to 0.2 ns, at about 160 s of CPU a simulated microsecond.
+Whole-circuit transients stopped with 'timestep too small' about 1 ns into a rising CLK
+edge, when CLK crosses mid-rail and the sequencer's flops switch. The step was cut by 8 after
+each failed Newton solve down to 2.5e-22 s, so the iteration failed at any step size, and
+the node named changed from run to run (clk, iref, vin, vcm). The first cut held the step to
+0.2 ns, which let some runs finish and not others: wake at tt, x1 still stopped at 1.476 us.
+
+We reduced it outside the benches to one sg13g2_dfrbpq_1 toggling through an inverter at ff,
+85 C and 1.32 V (gear, reltol = 1e-4), which stops at 1.576 us. The flop's clock stage alone
+runs clean. In copies of the kit's lv parameter file, turning off the NMOS gate-to-channel
+tunnelling current (iginvlw = 0, or swigate = 0 on the NMOS) removes the stop, while the
+same on the PMOS, or the overlap current alone, does not. At the stop, several fully-on NMOS
+in each flop have Vds crossing zero. DC sweeps of one lv NMOS in 1 uV steps across Vds = 0
+and across Vgs show that current smooth, with no jump or kink, and a larger itl4 gives the
+identical stop. So the equations are continuous, and the fault is more likely an
+inconsistency between the stamped current and its Jacobian in the compiled model, which we
+could not confirm without an ngspice build that prints each Newton iteration.
+
+The kit's models are used as they are. The mend is ``chgtol = 1e-16`` in the whole-circuit
+benches (``benches/lib/whole_solver.sp``). The default of 10 fC is above the gate charge of
+a minimum device (about 1 fC), so the flops' charges escaped the step control, and the edge
+was crossed in long steps. With the smaller value the edge is taken in short steps, and the
+failing state is not reached. It is a cure of the path, not of the defect, so a new bench can
+still meet it. The reduction decks show the difference:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Deck (ff, 85 C, 1.32 V)
+     - Default options
+     - chgtol = 1e-16
+     - maxord = 1
+   * - one flop, 10 us
+     - stop at 1.576 us
+     - finished, 48 s CPU
+     - finished, 57 s CPU
+   * - 17 flops in a ring, 10 us
+     - stop at 576 ns
+     - finished, 804 s CPU
+     - finished, 963 s CPU
+
+rshunt and cshunt only moved the stop. Backward Euler (maxord = 1) also cures it but costs
+more. On the wake bench with the 0.2 ns step, ``signoff sim`` at tt gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Default options
+     - chgtol = 1e-16
+   * - tt, x1
+     - stop at 1.476 us
+     - 1.220 us (544 s wall time)
+   * - tt, x4
+     - 1.28064 us
+     - 1.28064 us (615 s wall time)
+   * - fast_hot, x1
+     - stop at 650.976 ns
+     - 1.218 us
+   * - fast_hot, x4
+     - stop
+     - 1.277 us
+
+The x4 run at tt reads the same figure to six digits, so the smaller chgtol costs no
+accuracy. With the 0.2 ns clamp kept it cost about 70% more CPU (tt, x4: 615 s against
+367 s), and func_long then passed the 30 minute run limit of the sign-off run. The clamp
+was only there to dodge the stop, so the whole-circuit benches now run with a 10 ns maximum
+step and the step control alone. Every run of wake, func, func_long, iq and ipd finished at
+every corner that way (``signoff sim``, one bench at a time, ipd and iq alongside the CI
+run), and the figures moved by under 1 ns or under 1%:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - 0.2 ns clamp
+     - 10 ns maximum step
+   * - wake, tt, x1
+     - 1.22034 us
+     - 1.21989 us
+   * - wake, tt, x4
+     - 1.28064 us
+     - 1.28018 us
+   * - func, fast_hot
+     - 0.2604
+     - 0.2607
+   * - func, slow_hot
+     - 0.1105
+     - 0.1106

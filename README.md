@@ -28,7 +28,7 @@ units stay on the gate and the feedback factor is about 0.17 on both ranges.
 ## Results
 
 All figures come from schematic simulation (xschem leaves with estimated wire loads, no
-layout yet) in the run `signoff run signoff/segue.toml` of this commit, on this machine, over
+layout yet) in `signoff run signoff/segue.toml` within the CI run of commit 42d4c4e, over
 the corners tt (3.3 V, 27 C), slow_cold (ss, 3.0 V, -40 C), slow_hot (ss, 3.0 V, 85 C) and
 fast_hot (ff, 3.6 V, 85 C). Worst values are given, with the corner that gave them.
 
@@ -37,7 +37,7 @@ fast_hot (ff, 3.6 V, 85 C). Worst values are given, with the corner that gave th
 | gain error, x1 and x4 | within 0.5% | -0.131% | fast_hot, x4 | met |
 | offset, 30 samples a corner, with injection | within 4 mV | +3.19 mV | slow_hot, sample 5 | met |
 | gain error at the swing ends | within 1% | -0.145% | fast_hot, x1 | met |
-| wake to 0.1% | 2 us | 1.347 us | slow_hot, x4 | 5 of 8 runs; 3 stopped in ngspice (pending) |
+| wake to 0.1% | 2 us | 1.347 us | slow_hot, x4 | met (1.216 to 1.347 us over 8 runs) |
 | wake to 0.1% (stretch) | 1 us | 1.347 us | slow_hot, x4 | missed (stretch) |
 | 1 V step at x4 to 0.1% | 500 ns | 265 ns | slow_hot | met |
 | phase margin, x1 and x4 | 55 deg or more | 75.3 deg | fast_hot, x1 | met |
@@ -46,8 +46,9 @@ fast_hot (ff, 3.6 V, 85 C). Worst values are given, with the corner that gave th
 | quiescent current | 250 uA | 147.7 uA | tt | met |
 | power-down current at 85 C | 100 nA | 494 nA | fast_hot | missed (pending) |
 | drift over 1 ms at 85 C (stretch) | 0.5 mV | -5.09 mV | fast_hot | missed (stretch) |
-| function (envelope) | 1 | 0.110 | slow_hot | 3 of 4 corners met; fast_hot stopped in ngspice (pending) |
-| function, long sequence (envelope) | 1 | 0.089 | tt | met |
+| function (envelope) | 1 | 0.261 | fast_hot | met |
+| function, long sequence (envelope) | 1 | 0.091 | tt | met |
+| supply detector start-up | 1 | | | not built (pending) |
 | model, sequencer bench, reset test, flow | | | | not built (pending) |
 
 The noise row is an estimate from .noise, because ngspice has no periodic noise analysis:
@@ -89,6 +90,9 @@ While designing, one bench runs at one corner with
 
 ## CI time
 
-The CI run of `.ci/run` on a clean clone of commit bf11d7f (8 cores) took 2511 s, of which
-the spec check took 2499 s. Its critical path is function_long at tt, about 27 minutes of one
-core at a 0.2 ns step. It ended SIGNOFF OPEN: every miss stands in `signoff/pending`.
+The CI run of `.ci/run` on a clean clone of commit 42d4c4e (8 cores, empty HOME) took
+3553 s, of which the spec check took 3540 s. It ended SIGNOFF OPEN: every miss stands in
+`signoff/pending`. The spec check starts func_long, the longest single run (about 28 minutes
+of one core), only after most other benches, so it sets the end of the run. The
+whole-circuit benches run with chgtol = 1e-16 and no step clamp, as the bench notes
+explain under 'Timestep too small in the whole circuit'.

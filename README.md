@@ -28,7 +28,8 @@ units stay on the gate and the feedback factor is about 0.17 on both ranges.
 ## Results
 
 All figures come from schematic simulation (xschem leaves with estimated wire loads, no
-layout yet) in `signoff run signoff/segue.toml` within the CI run of commit 42d4c4e, over
+layout yet) in `signoff run signoff/segue.toml` within a CI run of the circuits and
+benches of commit f1cf8bb (run on an earlier commit of the same sources, which was lost), over
 the corners tt (3.3 V, 27 C), slow_cold (ss, 3.0 V, -40 C), slow_hot (ss, 3.0 V, 85 C) and
 fast_hot (ff, 3.6 V, 85 C). Worst values are given, with the corner that gave them.
 
@@ -90,7 +91,7 @@ While designing, one bench runs at one corner with
 
 ## CI time
 
-The CI run of `.ci/run` on a clean clone of commit 42d4c4e (8 cores, empty HOME) took
+The CI run of `.ci/run` on a clean clone of the sources of commit f1cf8bb (8 cores, empty HOME) took
 3553 s, of which the spec check took 3540 s. It ended SIGNOFF OPEN: every miss stands in
 `signoff/pending`. The spec check starts func_long, the longest single run (about 28 minutes
 of one core), only after most other benches, so it sets the end of the run. The

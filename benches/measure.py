@@ -226,7 +226,14 @@ def bench_wake(folder):
     step = final - value_at(time, vcm, t_enable)
     if abs(step) < 0.1:
         raise MeasureError(f"the output moved only {step * 1000:.1f} mV from VCM")
-    return {"t_us": [1e6 * settling_time(time, out, t_enable, final, 1e-3 * abs(step), final_0)]}
+    t_settle = settling_time(time, out, t_enable, final, 1e-3 * abs(step), final_0)
+    found = {"t_us": [1e6 * t_settle]}
+    threshold = _need(params, "ready_threshold")[0]
+    edges = [when for when in rising_edges(time, column(table, "ready"), threshold) if when > t_enable]
+    if not edges:
+        raise MeasureError("READY never rises after EN")
+    found["t_ready_us"] = [1e6 * (edges[0] - t_enable)]
+    return found
 
 
 def bench_step(folder):

@@ -21,8 +21,11 @@ xdut VDD VDDD 0 VIN VCM IREF AO FB FG pu rstn cxn pain pacm pbin pbcm pcin pccm 
 cl FB VCM 5p
 rl FB VCM 10k
 vinj FB AO dc 0
-* Noise probe for the reset term, (Ctot/Co) v(FG) - v(FB); its gain is set from the measured divider.
+* Noise probe for the reset term, the charge on FG over Co, (Ctot/Co) v(FG) - v(FB) - v(plates);
+* the gain of efg is set from the measured divider. The plate switches move FG through the input
+* units without moving its charge, so the plates' own voltages come off, in units of Cu.
 efg ep 0 FG 0 1
+eqfg eq 0 vol='v(ep) - v(xdut.xcore.xcap.plate_a) - v(xdut.xcore.xcap.plate_b) - 2*v(xdut.xcore.xcap.plate_c)'
 * Bench element for DC only: it sets the gate's operating point and is open at every loop frequency.
 lfg FG FB 1T
 
@@ -64,7 +67,7 @@ alter vpain dc = 0
 alter vpacm dc = $&vddd_cs
 alter vpbin dc = 0
 alter vpbcm dc = $&vddd_cs
-noise v(ep,FB) vref dec 20 100 1g
+noise v(eq,FB) vref dec 20 100 1g
 setplot noise4
 echo "reset_v $&onoise_total" >> params.dat
 .endc

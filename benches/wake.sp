@@ -4,6 +4,7 @@ segue-drive wake from power-down to an output within 0.1% of its final value
 .param gain={1+3*x4}
 .param ten=200n
 .param vstep={0.8*(vdd-0.3)/2/gain}
+.csparam vddd_cs={vddd}
 
 * SUPPLIES AND PINS
 vdd VDD 0 {vdd}
@@ -50,7 +51,9 @@ let ready = v(READY)
 set wr_singlescale
 set wr_vecnames
 wrdata wake.dat out vcm ready
+let threshold = vddd_cs/2
 echo "t_enable 201e-9" > params.dat
+echo "ready_threshold $&threshold" >> params.dat
 echo "final_0 2.7e-6" >> params.dat
 echo "final_1 3.2e-6" >> params.dat
 .endc

@@ -200,12 +200,35 @@ def test_function_without_ready_fails(tmp_path):
         measure.bench_function(tmp_path, "func")
 
 
-def test_wake_of_a_known_exponential(tmp_path):
-    tau, vcm = 100e-9, 1.65
+def write_wake(folder, ready_at, tau=100e-9):
+    vcm = 1.65
     times, values = exponential(tau, -1.2, start=0.2e-6, stop=4e-6)
-    write_table(tmp_path, "wake.dat", ["time", "out", "vcm"], [(t, vcm + v, vcm) for t, v in zip(times, values)])
-    write_params(tmp_path, {"t_enable": 0.2e-6, "final_0": 3.2e-6, "final_1": 3.8e-6})
+    ready = [1.2 if sum(start < t for start in ready_at) % 2 else 0.0 for t in times]
+    write_table(folder, "wake.dat", ["time", "out", "vcm", "ready"],
+                [(t, vcm + v, vcm, r) for t, v, r in zip(times, values, ready)])
+    write_params(folder, {"t_enable": 0.2e-6, "ready_threshold": 0.6, "final_0": 3.2e-6, "final_1": 3.8e-6})
+
+
+def test_wake_of_a_known_exponential(tmp_path):
+    tau = 100e-9
+    write_wake(tmp_path, [1.8e-6], tau)
     assert measure.bench_wake(tmp_path)["t_us"][0] == pytest.approx(tau * math.log(1000) * 1e6, rel=0.01)
+
+
+def test_wake_ready_time_from_enable(tmp_path):
+    write_wake(tmp_path, [1.8e-6])
+    assert measure.bench_wake(tmp_path)["t_ready_us"][0] == pytest.approx(1.6, abs=0.01)
+
+
+def test_wake_ready_time_ignores_a_pulse_before_enable(tmp_path):
+    write_wake(tmp_path, [0.05e-6, 0.1e-6, 1.5e-6])
+    assert measure.bench_wake(tmp_path)["t_ready_us"][0] == pytest.approx(1.3, abs=0.01)
+
+
+def test_wake_without_ready_fails(tmp_path):
+    write_wake(tmp_path, [])
+    with pytest.raises(MeasureError, match="READY never rises"):
+        measure.bench_wake(tmp_path)
 
 
 def test_supply_current_sign_and_scale(tmp_path):

@@ -10,7 +10,7 @@ STDCELL_LIB := $(KIT)/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.l
 LEAVES := sd_capnet sd_fc sd_ab sd_bias sd_ls sd_por
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 
-.PHONY: all deps netlists seq unit signoff pending check demo clean
+.PHONY: all deps netlists seq unit signoff pending check demo crossings clean
 .DELETE_ON_ERROR:
 
 all: netlists seq
@@ -69,6 +69,21 @@ pending:
 check: unit
 	@status=0; $(MAKE) --no-print-directory signoff || status=$$?; \
 	$(MAKE) --no-print-directory pending; exit $$status
+
+# CROSSINGS (outside CI)
+# Each block's shortest bench at the corners of crossings/crossings.toml.
+CROSS_CORNERS := slow_cold_high fast_hot_low slow_fast_passives fast_slow_passives
+CROSS_BENCHES := gain step loop loop_reset capnet_block ls_block por_block seq_block
+CROSS_JOBS ?= 4
+
+crossings: all
+	@mkdir -p build/crossings
+	@for corner in $(CROSS_CORNERS); do for bench in $(CROSS_BENCHES); do echo "$$bench $$corner"; done; done | \
+	xargs -P $(CROSS_JOBS) -L 1 sh -c 'signoff sim crossings/crossings.toml $$0 --corner $$1 \
+		--out build/crossings/$$0-$$1 > build/crossings/$$0-$$1.log 2>&1; echo "$$0 $$1 exit $$?"'
+	@for corner in $(CROSS_CORNERS); do for bench in $(CROSS_BENCHES); do \
+		echo "== $$bench at $$corner"; grep -v '^Not a sign-off' build/crossings/$$bench-$$corner.log | tail -n 6; \
+	done; done | tee build/crossings/summary.txt
 
 clean:
 	rm -rf build

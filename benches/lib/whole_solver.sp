@@ -10,4 +10,4 @@
 * minimum device (about 1 fC), so those charges escape the step control; at 1e-16 they are
 * held by reltol, and the edge is crossed in shorter steps. No run at the four corners has
 * reached the failing state since.
-.option chgtol=1e-16
+.option chgtol=1e-15

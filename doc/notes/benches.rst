@@ -36,7 +36,7 @@ identical stop. So the equations are continuous, and the fault is more likely an
 inconsistency between the stamped current and its Jacobian in the compiled model, which we
 could not confirm without an ngspice build that prints each Newton iteration.
 
-The kit's models are used as they are. The mend is ``chgtol = 1e-16`` in the whole-circuit
+The kit's models are used as they are. The first mend was ``chgtol = 1e-16`` in the whole-circuit
 benches (``benches/lib/whole_solver.sp``). The default of 10 fC is above the gate charge of
 a minimum device (about 1 fC), so the flops' charges escaped the step control, and the edge
 was crossed in long steps. With the smaller value the edge is taken in short steps, and the
@@ -107,3 +107,47 @@ run), and the figures moved by under 1 ns or under 1%:
    * - func, slow_hot
      - 0.1105
      - 0.1106
+
+Later the whole-circuit benches moved to ``chgtol = 1e-15``, to bring CI closer to its 30
+minutes. We ran the deck that ``signoff sim`` wrote for wake at tt, x1 directly in ngspice,
+several at once on a loaded machine, with other step settings:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Options (reltol = 1e-4, gear)
+     - Timepoints
+     - CPU
+     - Wake
+   * - chgtol = 1e-16 (reference)
+     - 24280
+     - 722 s
+     - 1.21989 us
+   * - chgtol = 1e-16, vntol = 1e-5
+     - 24263
+     - 725 s
+     - 1.21987 us
+   * - chgtol = 1e-16, abstol = 1e-10
+     - 23427
+     - 684 s
+     - 1.21945 us
+   * - chgtol = 1e-15
+     - 15278
+     - 550 s
+     - 1.21976 us
+   * - chgtol = 1e-15, trtol = 15
+     - 11839
+     - 325 s (lighter load)
+     - 1.21951 us
+   * - chgtol = 1e-15, trtol = 30
+     - 9257
+     - 321 s (lighter load)
+     - 1.21931 us
+
+Each figure stays within 0.6 ns of the reference. trtol = 30 brought the stop back at
+fast_hot, though: wake at x4 stopped at 700.7 ns on vin, and func at 1.476 us on clk
+(``signoff sim`` of both benches at fast_hot). With chgtol = 1e-15 and the default trtol,
+the same runs finished (wake 1.2177 and 1.2761 us, func 0.2605), as did the 17-flop ring
+over 10 us (594 s CPU). So the whole-circuit benches run at chgtol = 1e-15 and the
+default trtol. Raising trtol or chgtol further moves back towards the failing path.
+

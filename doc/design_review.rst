@@ -141,3 +141,44 @@ Cases of the second reading
      - minor
      - The shield is on VCM, drawn as the FG load from FG to VCM in sd_capnet.
      - No bench moves VDD yet. The layout is not drawn, so LVS does not check it yet.
+
+Findings of the review of the first cut
+---------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R14
+     - Three wake runs (tt x1, fast_hot x1 and x4) and func at fast_hot stopped with
+       'timestep too small' about 1 ns into a CLK edge, and the 0.2 ns step clamp that let
+       the others finish put CI at 2511 s. gain, offset, swing and step reached their
+       operating points only through ngspice's transient fallback.
+     - serious
+     - The stop needs the lv NMOS gate tunnelling current in the sequencer's flops (bench
+       notes). The whole-circuit benches run with chgtol = 1e-15 and no step clamp; trtol
+       stays at its default, because trtol = 30 brought the stop back. gain, offset, swing
+       and step have rshunt = 1e12, a DC path for the floating plates, so their operating
+       points converge by gmin stepping.
+     - wake and func at every corner in the CI run; the CI time in the README.
+   * - R16
+     - The noise row read 0.582 mV at fast_hot against 0.6 mV, and the drawn FG adds to the
+       noise gain.
+     - minor
+     - The reset term now reads the charge on FG, which the plate switches' noise does not
+       reach; the first probe counted it. fast_hot reads 0.498 mV on the schematic. Larger
+       cx capacitors (1.5 and 2 times) cut only 0.017 and 0.025 mV and were not kept
+       (noise notes).
+     - noise at every corner, on the extracted core once it is in segue.toml.
+   * - R18
+     - READY's time was not reported, though a user plans around it (1.63 us after EN at
+       tt, against 1.22 us for the output).
+     - minor
+     - The wake bench prints t_ready_us, the time from EN to READY's first rise, beside the
+       settling time; the README gives both.
+     - wake at every corner.

@@ -1,5 +1,6 @@
 PDK_ROOT ?= /opt/pdk
 PYTHON ?= python3
+PYTHON_EXE ?= $(PYTHON)
 SIGNOFF_JOBS ?= $(shell nproc)
 
 KIT := $(PDK_ROOT)/ihp-sg13g2
@@ -10,7 +11,7 @@ STDCELL_LIB := $(KIT)/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.l
 LEAVES := sd_capnet sd_fc sd_ab sd_bias sd_ls sd_por
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 
-.PHONY: all deps netlists seq unit signoff pending check demo clean
+.PHONY: all deps netlists seq lvs-netlist layout unit signoff pending check demo clean
 .DELETE_ON_ERROR:
 
 all: netlists seq
@@ -23,6 +24,25 @@ build/xschem/%.spice: xschem/%.sch
 	@mkdir -p $(@D) $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o $(abspath $(@D)) $< > build/xschem/$*.log 2>&1
 	@grep -q '^\*\*\.subckt $* ' $@ || { echo "no subcircuit $* in $@"; cat build/xschem/$*.log; exit 1; }
+
+# DRAWN CORE
+# LVS compares against the leaves without their estimated wire loads, because ideal capacitors fail the match.
+LVS_LEAVES := sd_capnet sd_fc sd_ab sd_bias
+
+lvs-netlist: build/lvs/sd_core.spice
+
+build/lvs/sd_core.spice: $(LVS_LEAVES:%=build/xschem/%.spice) spice/sd_amp.spice spice/sd_core.spice
+	@mkdir -p $(@D)
+	{ echo '* sd_core for LVS, written by make from the xschem leaves and spice/ without cparasitic loads'; \
+	  for f in $(LVS_LEAVES:%=build/xschem/%.spice); do \
+	    sed -e '/cparasitic/d' -e 's/^\*\*\.subckt/.subckt/' -e 's/^\*\*\.ends/.ends/' -e '/^\*/d' -e '/^\.end$$/d' $$f; done; \
+	  sed -e '/^\.include/d' spice/sd_amp.spice spice/sd_core.spice; } > $@
+
+layout: build/layout/sd_core.gds
+
+build/layout/sd_core.gds: layout/sd_core.py build/lvs/sd_core.spice
+	@mkdir -p $(@D)
+	$(PYTHON_EXE) layout/sd_core.py build/lvs/sd_core.spice $@
 
 # SEQUENCER
 SEQ_PORTS := CLK,EN,RANGE,VDD_OK,PU,RST_N,CX_N,PA_IN,PA_CM,PB_IN,PB_CM,PC_IN,PC_CM,READY

@@ -1,0 +1,379 @@
+"""Draws sd_core from the kit's PCells: usage sd_core.py LVS_NETLIST OUT.gds"""
+import os
+import sys
+
+KIT = os.path.join(os.environ.get('PDK_ROOT', '/opt/pdk'), 'ihp-sg13g2', 'libs.tech', 'klayout')
+sys.path[:0] = [os.path.join(KIT, 'python'), os.path.join(KIT, 'python', 'pycell4klayout-api', 'source', 'python')]
+
+import pya  # noqa: E402
+import sg13g2_pycell_lib  # noqa: E402,F401
+
+NETLIST, OUT = sys.argv[1], sys.argv[2]
+
+LAYERS = {
+    'Activ': (1, 0), 'GatPoly': (5, 0), 'Metal1': (8, 0), 'Metal2': (10, 0), 'Metal3': (30, 0),
+    'Metal4': (50, 0), 'Metal5': (67, 0), 'TopMetal1': (126, 0), 'NWell': (31, 0), 'ThickGateOx': (44, 0),
+}
+LABELS = {'Metal4': (50, 25)}
+
+PITCH = 0.6         # track and spine pitch
+TRACK = 0.3         # track and spine width
+STUB = 0.2          # Metal2 and Metal4 drops
+
+
+# NETLIST
+def read_netlist(path):
+    subckts, name = {}, None
+    with open(path) as handle:
+        for line in handle:
+            words = line.split()
+            if not words or words[0].startswith('*'):
+                continue
+            if words[0].lower() == '.subckt':
+                name = words[1]
+                subckts[name] = {'ports': words[2:], 'items': []}
+            elif words[0].lower() == '.ends':
+                name = None
+            elif name and words[0][0] in 'Xx':
+                nodes = [w for w in words[1:] if '=' not in w]
+                params = dict(w.split('=', 1) for w in words[1:] if '=' in w)
+                subckts[name]['items'].append((words[0], nodes[:-1], nodes[-1], params))
+    return subckts
+
+
+def flatten(subckts, cell, prefix, netmap, devices):
+    for inst, nodes, model, params in subckts[cell]['items']:
+        nets = [netmap.get(n, prefix + n) for n in nodes]
+        if model in subckts:
+            inner = dict(zip(subckts[model]['ports'], nets))
+            flatten(subckts, model, prefix + inst + '.', inner, devices)
+        else:
+            devices[prefix + inst] = (model, nets, params)
+
+
+SUBCKTS = read_netlist(NETLIST)
+TOP = SUBCKTS['sd_core']
+DEVICES = {}
+flatten(SUBCKTS, 'sd_core', '', {p: p for p in TOP['ports']}, DEVICES)
+
+
+def um(text):
+    return float(text.rstrip('u'))
+
+
+# LAYOUT AND PCELLS
+layout = pya.Layout()
+layout.dbu = 0.001
+top = layout.create_cell('sd_core')
+kit = pya.Library.library_by_name('SG13_dev')
+variants = {}
+
+
+def pcell(name, **params):
+    key = (name, tuple(sorted(params.items())))
+    if key not in variants:
+        decl = kit.layout().pcell_declaration(name)
+        variants[key] = layout.cell(layout.add_pcell_variant(kit, decl.id(), params))
+    return variants[key]
+
+
+def place(cell, x, y):
+    top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(x, y)))
+
+
+def rect(layer, x1, y1, x2, y2):
+    top.shapes(layout.layer(*LAYERS[layer])).insert(pya.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
+
+
+def via(bottom, top_layer, x, y, n=1):
+    place(pcell('via_stack', b_layer=bottom, t_layer=top_layer, vn_columns=n, vn_rows=n), x, y)
+
+
+def extent(cell, layer):
+    region = pya.Region(cell.begin_shapes_rec(layout.layer(*LAYERS[layer]))).merged()
+    return [polygon.bbox().to_dtype(layout.dbu) for polygon in region.each()]
+
+
+# DEVICES
+# A part is one PCell of a schematic device split into equal parallel pieces, so that the
+# pieces of a matched pair can alternate; LVS merges them back.
+def mos_part(key, parts=1):
+    model, nets, params = DEVICES[key]
+    w, ng = um(params['w']) / parts, int(params['ng']) // parts
+    return model, nets, '%gu' % w, params['l'], ng
+
+
+def dummy(model, w, l):
+    rail = 'VDD' if 'pmos' in model else 'VSS'
+    return model, [rail] * 4, w, l, 1
+
+
+def draw_mos(part, x, y):
+    """Place one MOS part with its Activ corner at (x, y); return its width and terminals."""
+    model, (drain, gate, source, _), w, l, ng = part
+    cell = pcell('pmosHV' if 'pmos' in model else 'nmosHV', w=w, l=l, ng=str(ng))
+    place(cell, x, y)
+    strips = sorted(b.center().x for b in extent(cell, 'Metal1'))
+    polys = sorted(extent(cell, 'GatPoly'), key=lambda b: b.left)
+    finger = um(w) / ng
+    terminals = []
+    for index, strip in enumerate(strips):
+        via('Metal1', 'Metal2', x + strip, y + 0.2)
+        terminals.append(('down', x + strip, y + 0.2, drain if index % 2 == 0 else source))
+
+    # gate bar over the poly ends, one contact in the middle finger
+    top_y = y + max(b.top for b in polys)
+    middle = polys[len(polys) // 2].center().x + x
+    left = min(polys[0].left + x, middle - 0.3)
+    right = max(polys[-1].right + x, middle + 0.3)
+    rect('GatPoly', left, top_y - 0.02, right, top_y + 0.44)
+    via('GatPoly', 'Metal2', middle, top_y + 0.21)
+    terminals.append(('up', middle, top_y + 0.21, gate))
+    width = max(b.right for b in extent(cell, 'Activ'))
+    return width, finger + 0.62, terminals
+
+
+def draw_cap(key, x, y):
+    """Place one MIM with its MIM corner at (x, y); bottom plate drops, top plate rises."""
+    _, (plus, minus), params = DEVICES[key]
+    side = um(params['w'])
+    place(pcell('cmim', w=params['w'], l=params['l']), x, y)
+    middle = x + side / 2
+    rect('Metal5', middle - 1, y - 0.6, middle + 1, y - 3)
+    via('Metal2', 'Metal5', middle, y - 2.3, 2)
+    rect('TopMetal1', middle - 1, y + side - 2, middle + 1, y + side + 4)
+    via('Metal2', 'TopMetal1', middle, y + side + 3.2, 2)
+    return side, side + 4, [('down', middle, y - 2.3, minus), ('up', middle, y + side + 3.2, plus)]
+
+
+# ROWS
+# Each row has a channel of Metal3 tracks below for sources and drains and one above for gates
+# and ties. Every terminal drops straight to its own net's track; nets used in several channels
+# meet on a Metal4 spine right of the rows.
+channels = []       # (y of first track, nets, list of (x, layer) drops by net)
+row_right = [0.0]
+
+
+def track_nets(nets):
+    nets = list(dict.fromkeys(nets))
+
+    # FG runs between two VCM tracks, which shield it from the other nets of the channel
+    if 'FG' in nets:
+        nets = [n for n in nets if n not in ('FG', 'VCM')] + ['VCM', 'FG', 'VCM']
+    return nets
+
+
+def channel(y, drops):
+    tracks = {}
+    nets = track_nets(net for _, _, net, _ in drops)
+    for index, net in enumerate(nets):
+        tracks.setdefault(net, []).append(y + PITCH * (index + 1))
+    channels.append((tracks, drops))
+    return y + PITCH * (len(nets) + 1)
+
+
+def part_width(part):
+    if part[0] == 'cap':
+        return um(DEVICES[part[1]][2]['w'])
+    model, _, w, l, ng = part
+    cell = pcell('pmosHV' if 'pmos' in model else 'nmosHV', w=w, l=l, ng=str(ng))
+    return max(b.right for b in extent(cell, 'Activ'))
+
+
+def row(parts, y, kind, gap=1.0):
+    """Place a row of parts between its two channels; return the y above its upper channel."""
+    spots, x, lower = [], 0.0, []
+    for part in parts:
+        spots.append(x)
+        x += part_width(part) + gap
+        lower += [DEVICES[part[1]][1][1]] if part[0] == 'cap' else [part[1][0], part[1][2]]
+    right = x - gap
+    row_right.append(right)
+    base = y + PITCH * (len(track_nets(lower)) + 1) + (4 if kind == 'cap' else 1.4)
+
+    height, up, down = 0.0, [], []
+    for x, part in zip(spots, parts):
+        _, h, terms = draw_cap(part[1], x, base) if part[0] == 'cap' else draw_mos(part, x, base)
+        height = max(height, h)
+        for direction, tx, ty, net in terms:
+            (up if direction == 'up' else down).append((tx, ty, net, 'Metal2'))
+    channel(y, down)
+    top_y = base + height
+
+    # substrate or well tie along the row, joined to its rail in the upper channel
+    if kind in ('nmos', 'pmos'):
+        rail = 'VDD' if kind == 'pmos' else 'VSS'
+        tie_y = top_y + 0.4
+        place(pcell('ntap1' if kind == 'pmos' else 'ptap1', w='%gu' % (right + 3), l='1u'), -3, tie_y)
+        via('Metal1', 'Metal2', -2.5, tie_y + 0.5)
+        up.append((-2.5, tie_y + 0.5, rail, 'Metal2'))
+        top_y = tie_y + 1.0
+        if kind == 'pmos':
+            rect('NWell', -3.6, base - 1.0, right + 1.0, top_y + 0.6)
+    return up, top_y + 0.8
+
+
+# FLOORPLAN
+def split(first, second, parts, pattern):
+    """Alternate the parts of two matched devices in the given order (A and B)."""
+    a, b = mos_part(first, parts), mos_part(second, parts)
+    return [a if c == 'A' else b for c in pattern]
+
+
+FC, AB, BIAS, CAP = 'xamp.xfc.', 'xamp.xab.', 'xamp.xbias.', 'xcap.'
+PD = dummy('sg13_hv_pmos', '10u', '1u')
+PDS = dummy('sg13_hv_pmos', '8u', '1u')
+ND = dummy('sg13_hv_nmos', '8u', '4u')
+
+
+def capnet(kind):
+    model = 'sg13_hv_pmos' if kind == 'pmos' else 'sg13_hv_nmos'
+    keys = [k for k, d in DEVICES.items() if k.startswith(CAP) and d[0] == model]
+    return [mos_part(k) for k in sorted(keys, key=lambda k: int(k[len(CAP) + 2:]))]
+
+
+ROWS = [
+    ('cap', [('cap', AB + n) for n in ('XCX1', 'XCX2', 'XCM1', 'XCM2')]),
+    ('nmos', capnet('nmos')),
+    ('pmos', capnet('pmos')),
+    ('nmos', [mos_part(AB + n) for n in ('XMNO', 'XMAN', 'XMSPF', 'XMSN1', 'XMSN2', 'XSX1', 'XSX3', 'XSH1', 'XSH3',
+                                          'XMCN', 'XMCA')]
+     + [mos_part(BIAS + n) for n in ('XMN0', 'XMN1', 'XMN2', 'XMN3', 'XMN4', 'XMN5')]),
+    ('pmos', [mos_part(AB + n) for n in ('XMPO', 'XMAP', 'XMSNF', 'XMSP1', 'XMSP2', 'XSX2', 'XSX4', 'XSH2', 'XSH4',
+                                          'XMCP', 'XMCB')]
+     + [mos_part(BIAS + n) for n in ('XMP0', 'XMP1', 'XMP2', 'XMP3', 'XMP4')]),
+    # sinks and cascodes alternate ABBA with dummies at the ends, for matching
+    ('nmos', [ND] + split(FC + 'XM3', FC + 'XM4', 2, 'ABBA') + [ND]
+     + split(FC + 'XM5', FC + 'XM6', 1, 'AB')),
+    ('pmos', [PDS] + split(FC + 'XM7', FC + 'XM8', 2, 'ABBA') + [PDS]
+     + split(FC + 'XM9', FC + 'XM10', 2, 'ABBA')),
+    # input pair ABBAABBA with dummies at both ends, common-centroid along the row
+    ('pmos', [PD] + split(FC + 'XM1', FC + 'XM2', 4, 'ABBAABBA') + [PD] + [mos_part(FC + 'XMT')]),
+]
+
+y = 0.0
+pending = []
+for kind, parts in ROWS:
+    if pending:
+        y = channel(y, pending) + 2.0
+    pending, y = row(parts, y, kind, gap=4.0 if kind == 'cap' else 1.0)
+
+# CAPACITOR ARRAY
+# A 5 x 5 grid of units with Co in the centre, A and B left and right of it, the two C units
+# below and above it, and dummies elsewhere, so that every group sees the same neighbours.
+UNITS = {(2, 2): 'XC1', (1, 2): 'XC2', (3, 2): 'XC3', (2, 1): 'XC4', (2, 3): 'XC5'}
+SIDE = 16.28
+GRID = SIDE + 1.2 + 5.0     # 5 um between bottom plates leaves room for the Metal4 plate lines
+
+bottom = y + PITCH * 12 + 6.0
+
+
+def corner(i, j):
+    return i * GRID, bottom + j * GRID
+
+
+for i in range(5):
+    for j in range(5):
+        place(pcell('cmim', w='%gu' % SIDE, l='%gu' % SIDE), *corner(i, j))
+
+
+def middle(i, j):
+    x, y0 = corner(i, j)
+    return x + SIDE / 2, y0 + SIDE / 2
+
+
+def strap(layer, a, b, width=2.0):
+    (xa, ya), (xb, yb) = middle(*a), middle(*b)
+    if ya == yb:
+        rect(layer, xa, ya - width / 2, xb, ya + width / 2)
+    else:
+        rect(layer, xa - width / 2, ya, xa + width / 2, yb)
+
+
+# dummies: both plates strapped to their neighbours and shorted in every gap
+dummies = [(i, j) for i in range(5) for j in range(5) if (i, j) not in UNITS]
+for i, j in dummies:
+    for other in ((i + 1, j), (i, j + 1)):
+        if other in dummies:
+            strap('Metal5', (i, j), other)
+            strap('TopMetal1', (i, j), other)
+            (xa, ya), (xb, yb) = middle(i, j), middle(*other)
+            via('Metal5', 'TopMetal1', (xa + xb) / 2, (ya + yb) / 2)
+
+# FG: one cross of TopMetal1 over the five units
+for unit in ((1, 2), (3, 2), (2, 1), (2, 3)):
+    strap('TopMetal1', (2, 2), unit)
+
+# bottom plates leave by a Metal5 tab into a side gap, then down that gap on Metal4
+drops = []
+for (i, j), side, rise in (((1, 2), -1, 8.14), ((2, 2), -1, 2.0), ((3, 2), 1, 8.14), ((2, 1), 1, 8.14),
+                           ((2, 3), 1, 8.14)):
+    x0, y0 = corner(i, j)
+    edge = x0 - 0.6 if side < 0 else x0 + SIDE + 0.6
+    gap = edge + side * 2.5
+    rect('Metal5', edge, y0 + rise - 1, gap + side * 0.6, y0 + rise + 1)
+    via('Metal4', 'Metal5', gap, y0 + rise, 2)
+    drops.append((gap, y0 + rise, DEVICES[CAP + UNITS[(i, j)]][1][1], 'Metal4'))
+
+# FG leaves below the lower C unit and runs down under the dummy below it, whose plates are at VCM
+x0, y0 = corner(2, 1)
+exit_y = y0 - 3.1
+rect('TopMetal1', x0 + SIDE / 2 - 1, y0, x0 + SIDE / 2 + 1, exit_y)
+via('Metal4', 'TopMetal1', x0 + SIDE / 2, exit_y, 2)
+drops.append((x0 + SIDE / 2, exit_y, 'FG', 'Metal4'))
+
+# dummy ring to VCM from the lower left unit
+x0, y0 = corner(0, 0)
+rect('Metal5', x0 + SIDE / 2 - 1, y0 - 0.6, x0 + SIDE / 2 + 1, y0 - 3)
+via('Metal4', 'Metal5', x0 + SIDE / 2, y0 - 2.3, 2)
+drops.append((x0 + SIDE / 2, y0 - 2.3, 'VCM', 'Metal4'))
+
+last = channel(y, pending + drops)
+assert last + 4.0 < bottom - 3.0, 'array channel too high'
+row_right.append(5 * GRID)
+
+# SPINES
+ports = TOP['ports']
+uses = {}
+for tracks, _ in channels:
+    for net in tracks:
+        uses[net] = uses.get(net, 0) + 1
+spine_nets = [n for n in uses if (uses[n] > 1 or n in ports) and n not in ('FG', 'VCM')] + ['VCM', 'FG', 'VCM']
+spine_x0 = max(row_right) + 4.0
+spines = {}
+for index, net in enumerate(spine_nets):
+    spines.setdefault(net, []).append(spine_x0 + PITCH * index)
+
+for tracks, drops in channels:
+    reach = {}
+    for x, _, net, _ in drops:
+        reach.setdefault(net, []).append(x)
+    if 'FG' in tracks:
+        reach.setdefault('VCM', []).extend(reach.get('FG', []))
+    for net, ys in tracks.items():
+        xs = reach.get(net, []) + spines.get(net, [])
+        for ty in ys:
+            rect('Metal3', min(xs) - 0.3, ty - TRACK / 2, max(xs) + 0.3, ty + TRACK / 2)
+    for x, ty, net, layer in drops:
+        track = tracks[net][0]
+        if layer == 'Metal2':
+            rect('Metal2', x - STUB / 2, ty, x + STUB / 2, track)
+            via('Metal2', 'Metal3', x, track)
+        else:
+            rect('Metal4', x - 0.25, ty, x + 0.25, track)
+            via('Metal3', 'Metal4', x, track)
+
+for net, xs in spines.items():
+    ys = [ty for tracks, _ in channels for ty in tracks.get(net, [])]
+    for x in xs:
+        rect('Metal4', x - TRACK / 2, min(ys) - 0.3, x + TRACK / 2, max(ys) + 0.3)
+        for ty in ys:
+            via('Metal3', 'Metal4', x, ty)
+
+# PORT LABELS
+for net in ports:
+    x = spines[net][0]
+    ys = [ty for tracks, _ in channels for ty in tracks.get(net, [])]
+    top.shapes(layout.layer(*LABELS['Metal4'])).insert(pya.DText(net, x, max(ys)))
+
+layout.write(OUT)

@@ -128,6 +128,7 @@ def draw_mos(part, x, y):
     right = max(polys[-1].right + x, middle + 0.3)
     rect('GatPoly', left, top_y - 0.02, right, top_y + 0.44)
     via('GatPoly', 'Metal2', middle, top_y + 0.21)
+    rect('Metal1', middle - 0.145, top_y + 0.05, middle + 0.145, top_y + 0.37)
     terminals.append(('up', middle, top_y + 0.21, gate))
     width = max(b.right for b in extent(cell, 'Activ'))
     return width, finger + 0.62, terminals
@@ -152,6 +153,7 @@ def draw_cap(key, x, y):
 # meet on a Metal4 spine right of the rows.
 channels = []       # (y of first track, nets, list of (x, layer) drops by net)
 row_right = [0.0]
+thick = []          # y span of the rows under one ThickGateOx
 
 
 def track_nets(nets):
@@ -209,7 +211,8 @@ def row(parts, y, kind, gap=1.0):
         up.append((-2.5, tie_y + 0.5, rail, 'Metal2'))
         top_y = tie_y + 1.0
         if kind == 'pmos':
-            rect('NWell', -3.6, base - 1.0, right + 1.0, top_y + 0.6)
+            rect('NWell', -3.8, base - 1.0, right + 1.0, top_y + 0.8)
+        thick.extend([base - 1.5, top_y + 1.5])
     return up, top_y + 0.8
 
 
@@ -327,6 +330,9 @@ x0, y0 = corner(0, 0)
 rect('Metal5', x0 + SIDE / 2 - 1, y0 - 0.6, x0 + SIDE / 2 + 1, y0 - 3)
 via('Metal4', 'Metal5', x0 + SIDE / 2, y0 - 2.3, 2)
 drops.append((x0 + SIDE / 2, y0 - 2.3, 'VCM', 'Metal4'))
+
+# one ThickGateOx over all devices avoids its spacing rule between rows
+rect('ThickGateOx', -4.5, min(thick), max(row_right) + 2.0, max(thick))
 
 last = channel(y, pending + drops)
 assert last + 4.0 < bottom - 3.0, 'array channel too high'

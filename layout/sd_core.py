@@ -156,12 +156,15 @@ row_right = [0.0]
 thick = []          # y span of the rows under one ThickGateOx
 
 
+SHIELDED = ['VCM', None, 'FG', None, 'VCM']
+
+
 def track_nets(nets):
     nets = list(dict.fromkeys(nets))
 
-    # FG runs between two VCM tracks, which shield it from the other nets of the channel
+    # FG runs between two VCM tracks, one empty track away, which shield it from the other nets
     if 'FG' in nets:
-        nets = [n for n in nets if n not in ('FG', 'VCM')] + ['VCM', 'FG', 'VCM']
+        nets = [n for n in nets if n not in ('FG', 'VCM')] + SHIELDED
     return nets
 
 
@@ -169,7 +172,8 @@ def channel(y, drops):
     tracks = {}
     nets = track_nets(net for _, _, net, _ in drops)
     for index, net in enumerate(nets):
-        tracks.setdefault(net, []).append(y + PITCH * (index + 1))
+        if net:
+            tracks.setdefault(net, []).append(y + PITCH * (index + 1))
     channels.append((tracks, drops))
     return y + PITCH * (len(nets) + 1)
 
@@ -232,7 +236,8 @@ ND = dummy('sg13_hv_nmos', '8u', '4u')
 def capnet(kind):
     model = 'sg13_hv_pmos' if kind == 'pmos' else 'sg13_hv_nmos'
     keys = [k for k, d in DEVICES.items() if k.startswith(CAP) and d[0] == model]
-    return [mos_part(k) for k in sorted(keys, key=lambda k: int(k[len(CAP) + 2:]))]
+    # the reset switch goes last, nearest the spines, to keep the FG and FB tracks short
+    return [mos_part(k) for k in sorted(keys, key=lambda k: (int(k[len(CAP) + 2:]) <= 4, int(k[len(CAP) + 2:])))]
 
 
 ROWS = [
@@ -268,7 +273,8 @@ UNITS = {(2, 2): 'XC1', (1, 2): 'XC2', (3, 2): 'XC3', (2, 1): 'XC4', (2, 3): 'XC
 SIDE = 16.28
 GRID = SIDE + 1.2 + 5.0     # 5 um between bottom plates leaves room for the Metal4 plate lines
 
-bottom = y + PITCH * 12 + 6.0
+ARRAY_NETS = [DEVICES[CAP + name][1][1] for name in UNITS.values()] + ['FG', 'VCM']
+bottom = y + PITCH * (len(track_nets([d[2] for d in pending] + ARRAY_NETS)) + 1) + 8.0
 
 
 def corner(i, j):
@@ -334,8 +340,7 @@ drops.append((x0 + SIDE / 2, y0 - 2.3, 'VCM', 'Metal4'))
 # one ThickGateOx over all devices avoids its spacing rule between rows
 rect('ThickGateOx', -4.5, min(thick), max(row_right) + 2.0, max(thick))
 
-last = channel(y, pending + drops)
-assert last + 4.0 < bottom - 3.0, 'array channel too high'
+channel(y, pending + drops)
 row_right.append(5 * GRID)
 
 # SPINES
@@ -344,11 +349,12 @@ uses = {}
 for tracks, _ in channels:
     for net in tracks:
         uses[net] = uses.get(net, 0) + 1
-spine_nets = [n for n in uses if (uses[n] > 1 or n in ports) and n not in ('FG', 'VCM')] + ['VCM', 'FG', 'VCM']
+spine_nets = [n for n in uses if (uses[n] > 1 or n in ports) and n not in ('FG', 'VCM')] + SHIELDED
 spine_x0 = max(row_right) + 4.0
 spines = {}
 for index, net in enumerate(spine_nets):
-    spines.setdefault(net, []).append(spine_x0 + PITCH * index)
+    if net:
+        spines.setdefault(net, []).append(spine_x0 + PITCH * index)
 
 for tracks, drops in channels:
     reach = {}

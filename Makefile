@@ -11,7 +11,7 @@ STDCELL_LIB := $(KIT)/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.l
 LEAVES := sd_capnet sd_fc sd_ab sd_bias sd_ls sd_por
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 
-.PHONY: all deps netlists seq lvs-netlist layout unit signoff pending check demo clean
+.PHONY: all deps netlists seq lvs-netlist layout kit-rules unit signoff pending check demo clean
 .DELETE_ON_ERROR:
 
 all: netlists seq
@@ -43,6 +43,10 @@ layout: build/layout/sd_core.gds
 build/layout/sd_core.gds: layout/sd_core.py build/lvs/sd_core.spice
 	@mkdir -p $(@D)
 	$(PYTHON_EXE) layout/sd_core.py build/lvs/sd_core.spice $@
+
+# Latch-up reach and wide-metal spacing, measured by our own script as well as the kit's deck.
+kit-rules: build/layout/sd_core.gds
+	$(PYTHON) tools/kit_rules.py $<
 
 # SEQUENCER
 SEQ_PORTS := CLK,EN,RANGE,VDD_OK,PU,RST_N,CX_N,PA_IN,PA_CM,PB_IN,PB_CM,PC_IN,PC_CM,READY
@@ -78,15 +82,17 @@ demo: deps all
 unit: deps all
 	$(PYTHON) -m pytest -q tests
 
-signoff: all
-	signoff run signoff/segue.toml -j $(SIGNOFF_JOBS)
+signoff: all layout
+	@status=0; \
+	signoff run signoff/sd_core.toml -j $(SIGNOFF_JOBS) || status=$$?; \
+	signoff run signoff/segue.toml -j $(SIGNOFF_JOBS) || status=$$?; exit $$status
 
 pending:
 	@echo "== signoff/pending"
 	@cat signoff/pending
 
 # The open items are printed whatever the verdict.
-check: unit
+check: unit kit-rules
 	@status=0; $(MAKE) --no-print-directory signoff || status=$$?; \
 	$(MAKE) --no-print-directory pending; exit $$status
 

@@ -78,11 +78,16 @@ def pcell(name, **params):
 
 
 def place(cell, x, y):
-    top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(x, y)))
+    top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(snap(x), snap(y))))
+
+
+def snap(value):
+    return round(value / 0.005) * 0.005
 
 
 def rect(layer, x1, y1, x2, y2):
-    top.shapes(layout.layer(*LAYERS[layer])).insert(pya.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
+    box = pya.DBox(snap(min(x1, x2)), snap(min(y1, y2)), snap(max(x1, x2)), snap(max(y1, y2)))
+    top.shapes(layout.layer(*LAYERS[layer])).insert(box)
 
 
 def via(bottom, top_layer, x, y, n=1):
@@ -97,9 +102,11 @@ def extent(cell, layer):
 # DEVICES
 # A part is one PCell of a schematic device split into equal parallel pieces, so that the
 # pieces of a matched pair can alternate; LVS merges them back.
-def mos_part(key, parts=1):
+def mos_part(key, parts=1, flip=False):
     model, nets, params = DEVICES[key]
     w, ng = um(params['w']) / parts, int(params['ng']) // parts
+    if flip:
+        nets = [nets[2], nets[1], nets[0], nets[3]]
     return model, nets, '%gu' % w, params['l'], ng
 
 
@@ -118,8 +125,14 @@ def draw_mos(part, x, y):
     finger = um(w) / ng
     terminals = []
     for index, strip in enumerate(strips):
+        net = drain if index % 2 == 0 else source
         via('Metal1', 'Metal2', x + strip, y + 0.2)
-        terminals.append(('down', x + strip, y + 0.2, drain if index % 2 == 0 else source))
+
+        # FB steps outwards before it drops, away from the FG drop beside it
+        if net == 'FB':
+            rect('Metal2', x + strip, y + 0.1, x + strip + 1.6, y + 0.3)
+            strip += 1.5
+        terminals.append(('down', x + strip, y + 0.2, net))
 
     # gate bar over the poly ends, one contact in the middle finger
     top_y = y + max(b.top for b in polys)
@@ -156,21 +169,23 @@ row_right = [0.0]
 thick = []          # y span of the rows under one ThickGateOx
 
 
-SHIELDED = ['VCM', None, 'FG', None, 'VCM']
-
-
-def track_nets(nets):
+def track_nets(nets, row_above):
     nets = list(dict.fromkeys(nets))
+    if 'FG' not in nets:
+        return nets
 
-    # FG runs between two VCM tracks, one empty track away, which shield it from the other nets
-    if 'FG' in nets:
-        nets = [n for n in nets if n not in ('FG', 'VCM')] + SHIELDED
-    return nets
+    # FG takes the track next to its row, to keep its drops short, with a VCM shield one empty
+    # track beyond it; FB, whose coupling to FG adds to Co, takes the track farthest away
+    others = [n for n in nets if n not in ('FG', 'VCM', 'FB')]
+    far = ['FB'] if 'FB' in nets else []
+    if row_above:
+        return far + others + ['VCM', None, 'FG']
+    return ['FG', None, 'VCM'] + others + far
 
 
-def channel(y, drops):
+def channel(y, drops, row_above):
     tracks = {}
-    nets = track_nets(net for _, _, net, _ in drops)
+    nets = track_nets((net for _, _, net, _ in drops), row_above)
     for index, net in enumerate(nets):
         if net:
             tracks.setdefault(net, []).append(y + PITCH * (index + 1))
@@ -195,7 +210,7 @@ def row(parts, y, kind, gap=1.0):
         lower += [DEVICES[part[1]][1][1]] if part[0] == 'cap' else [part[1][0], part[1][2]]
     right = x - gap
     row_right.append(right)
-    base = y + PITCH * (len(track_nets(lower)) + 1) + (4 if kind == 'cap' else 1.4)
+    base = y + PITCH * (len(track_nets(lower, True)) + 1) + (4 if kind == 'cap' else 1.4)
 
     height, up, down = 0.0, [], []
     for x, part in zip(spots, parts):
@@ -203,7 +218,7 @@ def row(parts, y, kind, gap=1.0):
         height = max(height, h)
         for direction, tx, ty, net in terms:
             (up if direction == 'up' else down).append((tx, ty, net, 'Metal2'))
-    channel(y, down)
+    channel(y, down, True)
     top_y = base + height
 
     # substrate or well tie along the row, joined to its rail in the upper channel
@@ -236,8 +251,11 @@ ND = dummy('sg13_hv_nmos', '8u', '4u')
 def capnet(kind):
     model = 'sg13_hv_pmos' if kind == 'pmos' else 'sg13_hv_nmos'
     keys = [k for k, d in DEVICES.items() if k.startswith(CAP) and d[0] == model]
-    # the reset switch goes last, nearest the spines, to keep the FG and FB tracks short
-    return [mos_part(k) for k in sorted(keys, key=lambda k: (int(k[len(CAP) + 2:]) <= 4, int(k[len(CAP) + 2:])))]
+    # the reset switch goes last, nearest the spines, to keep the FG and FB tracks short, with its
+    # FB side outwards so that FB is beside no other FG drop
+    reset = [CAP + 'XM3', CAP + 'XM1'] if kind == 'nmos' else [CAP + 'XM4', CAP + 'XM2']
+    keys = sorted((k for k in keys if k not in reset), key=lambda k: int(k[len(CAP) + 2:]))
+    return [mos_part(k) for k in keys] + [mos_part(reset[0]), mos_part(reset[1], flip=kind == 'pmos')]
 
 
 ROWS = [
@@ -263,7 +281,7 @@ y = 0.0
 pending = []
 for kind, parts in ROWS:
     if pending:
-        y = channel(y, pending) + 2.0
+        y = channel(y, pending, False) + 2.0
     pending, y = row(parts, y, kind, gap=4.0 if kind == 'cap' else 1.0)
 
 # CAPACITOR ARRAY
@@ -274,7 +292,7 @@ SIDE = 16.28
 GRID = SIDE + 1.2 + 5.0     # 5 um between bottom plates leaves room for the Metal4 plate lines
 
 ARRAY_NETS = [DEVICES[CAP + name][1][1] for name in UNITS.values()] + ['FG', 'VCM']
-bottom = y + PITCH * (len(track_nets([d[2] for d in pending] + ARRAY_NETS)) + 1) + 8.0
+bottom = y + PITCH * (len(track_nets([d[2] for d in pending] + ARRAY_NETS, False)) + 1) + 8.0
 
 
 def corner(i, j):
@@ -340,7 +358,7 @@ drops.append((x0 + SIDE / 2, y0 - 2.3, 'VCM', 'Metal4'))
 # one ThickGateOx over all devices avoids its spacing rule between rows
 rect('ThickGateOx', -4.5, min(thick), max(row_right) + 2.0, max(thick))
 
-channel(y, pending + drops)
+channel(y, pending + drops, False)
 row_right.append(5 * GRID)
 
 # SPINES
@@ -349,7 +367,7 @@ uses = {}
 for tracks, _ in channels:
     for net in tracks:
         uses[net] = uses.get(net, 0) + 1
-spine_nets = [n for n in uses if (uses[n] > 1 or n in ports) and n not in ('FG', 'VCM')] + SHIELDED
+spine_nets = [n for n in uses if (uses[n] > 1 or n in ports) and n not in ('FG', 'VCM')] + ['VCM', None, 'FG', None, 'VCM']
 spine_x0 = max(row_right) + 4.0
 spines = {}
 for index, net in enumerate(spine_nets):

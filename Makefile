@@ -11,10 +11,10 @@ STDCELL_LIB := $(KIT)/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.l
 LEAVES := sd_capnet sd_fc sd_ab sd_bias sd_ls sd_por
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 
-.PHONY: all deps netlists seq lvs-netlist layout kit-rules unit signoff pending check demo clean
+.PHONY: all deps netlists seq lvs-netlist layout layout-png kit-rules unit signoff pending check demo clean
 .DELETE_ON_ERROR:
 
-all: netlists seq
+all: netlists seq build/blocks/sd_capnet.spice
 
 # LEAF NETLISTS
 netlists: $(NETLISTS)
@@ -24,6 +24,12 @@ build/xschem/%.spice: xschem/%.sch
 	@mkdir -p $(@D) $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o $(abspath $(@D)) $< > build/xschem/$*.log 2>&1
 	@grep -q '^\*\*\.subckt $* ' $@ || { echo "no subcircuit $* in $@"; cat build/xschem/$*.log; exit 1; }
+
+# sd_capnet's block bench still needs the leaf as a subcircuit once the drawn core replaces it in the library.
+build/blocks/sd_capnet.spice: build/xschem/sd_capnet.spice
+	@mkdir -p $(@D)
+	{ echo '* sd_capnet with its wire loads, written by make from build/xschem/sd_capnet.spice'; \
+	  sed -e 's/^\*\*\.subckt/.subckt/' -e 's/^\*\*\.ends/.ends/' -e '/^\*/d' -e '/^\.end$$/d' $<; } > $@
 
 # DRAWN CORE
 # LVS compares against the leaves without their estimated wire loads, because ideal capacitors fail the match.
@@ -43,6 +49,10 @@ layout: build/layout/sd_core.gds
 build/layout/sd_core.gds: layout/sd_core.py build/lvs/sd_core.spice
 	@mkdir -p $(@D)
 	$(PYTHON_EXE) layout/sd_core.py build/lvs/sd_core.spice $@
+
+# The committed picture of the drawn core.
+layout-png: build/layout/sd_core.gds
+	$(PYTHON_EXE) tools/layout_png.py $< doc/sd_core_layout.png 700 900
 
 # Latch-up reach and wide-metal spacing, measured by our own script as well as the kit's deck.
 kit-rules: build/layout/sd_core.gds

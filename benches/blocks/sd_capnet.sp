@@ -1,4 +1,5 @@
 sd_capnet block bench: reset switch resistance, release injection, gate skew, FG capacitance
+.include ../../build/blocks/sd_capnet.spice
 
 * SUPPLIES
 vdd vdd 0 {vdd}

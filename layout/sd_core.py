@@ -331,16 +331,37 @@ for i, j in dummies:
 for unit in ((1, 2), (3, 2), (2, 1), (2, 3)):
     strap('TopMetal1', (2, 2), unit)
 
+# Every FG strap couples its top plate to the bottom plate edge it crosses, and Co is crossed on
+# all four sides. Short dead-end straps give each input unit the same four crossings, so that
+# this coupling stays in the ratio of the units instead of adding to Co alone.
+crossed = {(1, 2): [(1, 0)], (3, 2): [(-1, 0)], (2, 1): [(0, 1), (0, -1)], (2, 3): [(0, -1)]}
+for (i, j), real in crossed.items():
+    cx, cy = middle(i, j)
+    for dx, dy in ((1, 0), (-1, 0), (0, 1), (0, -1)):
+        if (dx, dy) not in real:
+            reach = SIDE / 2 + 0.05 + 1.5
+            if dx:
+                rect('TopMetal1', cx, cy - 1, cx + dx * reach, cy + 1)
+            else:
+                rect('TopMetal1', cx - 1, cy, cx + 1, cy + dy * reach)
+
 # bottom plates leave by a Metal5 tab into a side gap, then down that gap on Metal4
 drops = []
-for (i, j), side, rise in (((1, 2), -1, 8.14), ((2, 2), -1, 2.0), ((3, 2), 1, 8.14), ((2, 1), 1, 8.14),
-                           ((2, 3), 1, 8.14)):
+for (i, j), side, rise in (((1, 2), -1, 2.0), ((2, 2), -1, 2.0), ((3, 2), 1, 2.0), ((2, 1), 1, 2.0),
+                           ((2, 3), 1, 2.0)):
     x0, y0 = corner(i, j)
     edge = x0 - 0.6 if side < 0 else x0 + SIDE + 0.6
     gap = edge + side * 2.5
     rect('Metal5', edge, y0 + rise - 1, gap + side * 0.6, y0 + rise + 1)
     via('Metal4', 'Metal5', gap, y0 + rise, 2)
     drops.append((gap, y0 + rise, DEVICES[CAP + UNITS[(i, j)]][1][1], 'Metal4'))
+
+# A Metal5 roof tied to the dummies at VCM covers the FB line below its tab, which would
+# otherwise see the FG top plates beside the gap and add to Co
+x0, y0 = corner(2, 2)
+line_x = x0 - 0.6 - 2.5
+rect('Metal5', line_x - 0.8, corner(0, 0)[1] - 0.6, line_x + 0.8, y0 + 0.5)
+rect('Metal5', line_x - 2.6, corner(1, 1)[1], line_x + 0.8, corner(1, 1)[1] + SIDE)
 
 # FG leaves below the lower C unit and runs down under the dummy below it, whose plates are at VCM
 x0, y0 = corner(2, 1)

@@ -1,4 +1,3 @@
-"""Draws sd_core from the kit's PCells: usage sd_core.py LVS_NETLIST OUT.gds"""
 import os
 import sys
 
@@ -14,7 +13,7 @@ LAYERS = {
     'Activ': (1, 0), 'GatPoly': (5, 0), 'Metal1': (8, 0), 'Metal2': (10, 0), 'Metal3': (30, 0),
     'Metal4': (50, 0), 'Metal5': (67, 0), 'TopMetal1': (126, 0), 'NWell': (31, 0), 'ThickGateOx': (44, 0),
 }
-LABELS = {'Metal4': (50, 25)}
+LABEL = (50, 25)    # Metal4 text
 
 PITCH = 0.6         # track and spine pitch
 TRACK = 0.3         # track and spine width
@@ -164,9 +163,10 @@ def draw_cap(key, x, y):
 # Each row has a channel of Metal3 tracks below for sources and drains and one above for gates
 # and ties. Every terminal drops straight to its own net's track; nets used in several channels
 # meet on a Metal4 spine right of the rows.
-channels = []       # (y of first track, nets, list of (x, layer) drops by net)
+channels = []       # (track ys by net, drops as (x, y, net, layer))
 row_right = [0.0]
 thick = []          # y span of the rows under one ThickGateOx
+ties = {'nmos': [], 'pmos': []}
 
 
 def track_nets(nets, row_above):
@@ -201,7 +201,18 @@ def part_width(part):
     return max(b.right for b in extent(cell, 'Activ'))
 
 
-def row(parts, y, kind, gap=1.0):
+def tie_ring(tie, x1, y1, x2, y2):
+    """A ring of 1 um tie strips with outer corners (x1, y1) and (x2, y2)."""
+    for y in (y1, y2 - 1):
+        place(pcell(tie, w='%gu' % (x2 - x1), l='1u'), x1, y)
+    for x in (x1, x2 - 1):
+        place(pcell(tie, w='1u', l='%gu' % (y2 - y1 - 2)), x, y1 + 1)
+
+        # the strips' own Metal1 stops short of their ends
+        rect('Metal1', x + 0.08, y1 + 0.03, x + 0.92, y2 - 0.03)
+
+
+def row(parts, y, kind, gap=1.0, ring=False):
     """Place a row of parts between its two channels; return the y above its upper channel."""
     spots, x, lower = [], 0.0, []
     for part in parts:
@@ -210,7 +221,7 @@ def row(parts, y, kind, gap=1.0):
         lower += [DEVICES[part[1]][1][1]] if part[0] == 'cap' else [part[1][0], part[1][2]]
     right = x - gap
     row_right.append(right)
-    base = y + PITCH * (len(track_nets(lower, True)) + 1) + (4 if kind == 'cap' else 1.4)
+    base = y + PITCH * (len(track_nets(lower, True)) + 1) + (4 if kind == 'cap' else 3.0 if ring else 1.4)
 
     height, up, down = 0.0, [], []
     for x, part in zip(spots, parts):
@@ -225,13 +236,23 @@ def row(parts, y, kind, gap=1.0):
     if kind in ('nmos', 'pmos'):
         rail = 'VDD' if kind == 'pmos' else 'VSS'
         tie_y = top_y + 0.4
-        place(pcell('ntap1' if kind == 'pmos' else 'ptap1', w='%gu' % (right + 3), l='1u'), -3, tie_y)
+        tie = 'ntap1' if kind == 'pmos' else 'ptap1'
+        far = right + 2.0 if ring else right
+        if ring:
+            tie_ring(tie, -3, base - 2.0, far, tie_y + 1.0)
+        else:
+            place(pcell(tie, w='%gu' % (far + 3), l='1u'), -3, tie_y)
         via('Metal1', 'Metal2', -2.5, tie_y + 0.5)
         up.append((-2.5, tie_y + 0.5, rail, 'Metal2'))
+        ties[kind].append(tie_y)
         top_y = tie_y + 1.0
+        edge = base - 1.0
+
+        if ring:
+            edge = base - 2.8
         if kind == 'pmos':
-            rect('NWell', -3.8, base - 1.0, right + 1.0, top_y + 0.8)
-        thick.extend([base - 1.5, top_y + 1.5])
+            rect('NWell', -3.8, edge, far + 1.0, top_y + 0.8)
+        thick.extend([edge - 0.5, top_y + 1.5])
     return up, top_y + 0.8
 
 
@@ -274,7 +295,7 @@ ROWS = [
     ('pmos', [PDS] + split(FC + 'XM7', FC + 'XM8', 2, 'ABBA') + [PDS]
      + split(FC + 'XM9', FC + 'XM10', 2, 'ABBA')),
     # input pair ABBAABBA with dummies at both ends, common-centroid along the row
-    ('pmos', [PD] + split(FC + 'XM1', FC + 'XM2', 4, 'ABBAABBA') + [PD] + [mos_part(FC + 'XMT')]),
+    ('pmos ring', [PD] + split(FC + 'XM1', FC + 'XM2', 4, 'ABBAABBA') + [PD] + [mos_part(FC + 'XMT')]),
 ]
 
 y = 0.0
@@ -282,11 +303,20 @@ pending = []
 for kind, parts in ROWS:
     if pending:
         y = channel(y, pending, False) + 2.0
-    pending, y = row(parts, y, kind, gap=4.0 if kind == 'cap' else 1.0)
+    pending, y = row(parts, y, kind.split()[0], gap=4.0 if kind == 'cap' else 1.0, ring='ring' in kind)
+
+# SUBSTRATE RING
+# A p+ ring round all the devices, joined to the ties of the NMOS rows on Metal1
+inner = max(row_right) + 5.0
+low, high = min(thick) - 1.0, max(thick)
+tie_ring('ptap1', -8, low, inner + 1, high + 1)
+for tie_y in ties['nmos']:
+    rect('Metal1', -7.5, tie_y + 0.03, -2.5, tie_y + 0.97)
 
 # CAPACITOR ARRAY
-# A 5 x 5 grid of units with Co in the centre, A and B left and right of it, the two C units
-# below and above it, and dummies elsewhere, so that every group sees the same neighbours.
+# A 5 x 5 grid of units with Co in the centre, A and B left and right of it and the two C units
+# below and above it, so that each group is centred on Co's axes; dummies fill the grid, so
+# that no active unit lies at the edge of the array.
 UNITS = {(2, 2): 'XC1', (1, 2): 'XC2', (3, 2): 'XC3', (2, 1): 'XC4', (2, 3): 'XC5'}
 SIDE = 16.28
 GRID = SIDE + 1.2 + 5.0     # 5 um between bottom plates leaves room for the Metal4 plate lines
@@ -347,14 +377,14 @@ for (i, j), real in crossed.items():
 
 # bottom plates leave by a Metal5 tab into a side gap, then down that gap on Metal4
 drops = []
-for (i, j), side, rise in (((1, 2), -1, 2.0), ((2, 2), -1, 2.0), ((3, 2), 1, 2.0), ((2, 1), 1, 2.0),
-                           ((2, 3), 1, 2.0)):
+# near a corner, clear of the FG straps at the middle of each side
+for (i, j), side in (((1, 2), -1), ((2, 2), -1), ((3, 2), 1), ((2, 1), 1), ((2, 3), 1)):
     x0, y0 = corner(i, j)
     edge = x0 - 0.6 if side < 0 else x0 + SIDE + 0.6
     gap = edge + side * 2.5
-    rect('Metal5', edge, y0 + rise - 1, gap + side * 0.6, y0 + rise + 1)
-    via('Metal4', 'Metal5', gap, y0 + rise, 2)
-    drops.append((gap, y0 + rise, DEVICES[CAP + UNITS[(i, j)]][1][1], 'Metal4'))
+    rect('Metal5', edge, y0 + 1, gap + side * 0.6, y0 + 3)
+    via('Metal4', 'Metal5', gap, y0 + 2, 2)
+    drops.append((gap, y0 + 2, DEVICES[CAP + UNITS[(i, j)]][1][1], 'Metal4'))
 
 # A Metal5 roof tied to the dummies at VCM covers the FB line below its tab, which would
 # otherwise see the FG top plates beside the gap and add to Co
@@ -377,7 +407,7 @@ via('Metal4', 'Metal5', x0 + SIDE / 2, y0 - 2.3, 2)
 drops.append((x0 + SIDE / 2, y0 - 2.3, 'VCM', 'Metal4'))
 
 # one ThickGateOx over all devices avoids its spacing rule between rows
-rect('ThickGateOx', -4.5, min(thick), max(row_right) + 2.0, max(thick))
+rect('ThickGateOx', -8.5, low - 0.5, inner + 1.5, high + 1.5)
 
 channel(y, pending + drops, False)
 row_right.append(5 * GRID)
@@ -388,7 +418,8 @@ uses = {}
 for tracks, _ in channels:
     for net in tracks:
         uses[net] = uses.get(net, 0) + 1
-spine_nets = [n for n in uses if (uses[n] > 1 or n in ports) and n not in ('FG', 'VCM')] + ['VCM', None, 'FG', None, 'VCM']
+spine_nets = [n for n in uses if (uses[n] > 1 or n in ports) and n not in ('FG', 'VCM')]
+spine_nets += ['VCM', None, 'FG', None, 'VCM']     # FG shielded as on the tracks
 spine_x0 = max(row_right) + 4.0
 spines = {}
 for index, net in enumerate(spine_nets):
@@ -425,6 +456,6 @@ for net, xs in spines.items():
 for net in ports:
     x = spines[net][0]
     ys = [ty for tracks, _ in channels for ty in tracks.get(net, [])]
-    top.shapes(layout.layer(*LABELS['Metal4'])).insert(pya.DText(net, x, max(ys)))
+    top.shapes(layout.layer(*LABEL)).insert(pya.DText(net, x, max(ys)))
 
 layout.write(OUT)

@@ -1,4 +1,3 @@
-"""Measures LU.b and the wide-metal spacing rules on a GDS: usage kit_rules.py LAYOUT.gds [CELL]"""
 import math
 import sys
 from pathlib import Path
@@ -6,6 +5,7 @@ from pathlib import Path
 import klayout.db as db
 
 ACTIV, PSD, NWELL = (1, 0), (14, 0), (31, 0)
+USAGE = 'usage: kit_rules.py LAYOUT.gds [CELL]'
 TIE_REACH = 20.0    # um from a substrate tie to any part of an N+ area outside a well
 
 # (rule, layer, wider than, space, run above), all in um
@@ -87,7 +87,7 @@ def measure(path, cell_name=None):
 
 def main(argv):
     if len(argv) not in (2, 3):
-        print(__doc__, file=sys.stderr)
+        print(USAGE, file=sys.stderr)
         return 2
     try:
         figures = measure(*argv[1:])

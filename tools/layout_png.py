@@ -1,8 +1,9 @@
-"""Renders a GDS to a PNG: usage layout_png.py IN.gds OUT.png [WIDTH HEIGHT [X1 Y1 X2 Y2]]"""
 import sys
 
 import pya
 
+if len(sys.argv) not in (3, 5, 9):
+    sys.exit('usage: layout_png.py IN.gds OUT.png [WIDTH HEIGHT [X1 Y1 X2 Y2]]')
 source, target = sys.argv[1], sys.argv[2]
 width, height = (int(sys.argv[3]), int(sys.argv[4])) if len(sys.argv) > 4 else (900, 900)
 
@@ -26,7 +27,7 @@ while not layers.at_end():
         node.dither_pattern = 5
     view.set_layer_properties(layers, node)
     layers.next()
-if len(sys.argv) > 8:
+if len(sys.argv) == 9:
     view.zoom_box(pya.DBox(*map(float, sys.argv[5:9])))
 else:
     view.zoom_fit()

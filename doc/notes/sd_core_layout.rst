@@ -1,0 +1,142 @@
+sd_core layout
+==============
+
+The core is drawn by ``layout/sd_core.py``, which ``make layout`` runs with
+KLayout's Python. It places the kit's PCells (``nmosHV``, ``pmosHV``,
+``cmim``, ``ntap1``, ``ptap1`` and ``via_stack`` from SG13_dev) one at a time
+and draws every wire itself. Device sizes and terminal nets are read from the
+LVS netlist, so the layout cannot drift from the schematic in a size. The GDS
+goes to ``build/layout/sd_core.gds`` and is not committed.
+``doc/sd_core_layout.png`` is written from it by ``make layout-png``.
+
+.. image:: ../sd_core_layout.png
+
+Floorplan
+---------
+
+From the bottom up the core holds:
+
+- the four MIM capacitors of sd_ab in one row,
+- the NMOS and the PMOS devices of sd_capnet, one row each,
+- the NMOS and the PMOS devices of sd_ab and sd_bias, one row each,
+- the folded-cascode sinks and cascodes (NMOS), then the top sources and
+  cascodes (PMOS),
+- the input pair with its tail source, inside an n-well guard ring,
+- the 5 x 5 array of sd_capnet's unit capacitors.
+
+Every device row has a channel of Metal3 tracks below it for sources and
+drains and one above it for gates and its tie strip. Each terminal drops
+straight down or up on Metal2 to its own net's track, and a net that appears
+in more than one channel is joined by a Metal4 spine to the right of the rows.
+The port labels sit on these spines. Wiring is therefore fixed by the
+placement and needs no search. Wells and the thick-gate oxide are drawn as one
+shape per row and one shape over all rows. A p+ ring runs round all devices
+and is joined on Metal1 to the tie strip of every NMOS row, which are in turn
+wired to VSS.
+
+Matching
+--------
+
+- The capacitor array has Co in the centre, A and B left and right of it, and
+  the two C units below and above it. Every other site holds a dummy, so no
+  active unit lies at the edge of the array. Dummies have both plates at VCM.
+- FG is a cross of TopMetal1 over the five units. It leaves the array below
+  the lower C unit and runs down on Metal4 under the dummy below it, whose
+  bottom plate is at VCM. On the tracks and the spine FG lies between two VCM
+  lines, one empty pitch away on each side.
+- Each strap crossing a bottom-plate edge couples FG to that plate. Co is
+  crossed on all four sides and every input unit on one or two, so every input
+  unit gets short dead-end straps to bring it to four crossings as well. This
+  keeps that coupling in the ratio of the units.
+- Bottom plates leave through a Metal5 tab near a corner into a side gap and
+  run down that gap on Metal4. The FB line has a Metal5 roof at VCM, tied to
+  the dummies, because coupling between FB and FG adds to Co.
+- The input pair is split into four parts each, in the order ABBAABBA along
+  one row with a dummy at each end, so the two devices share one centroid.
+  The sinks and the top sources are split in two and placed ABBA with dummies,
+  and the cascodes are placed ABBA or AB next to them. LVS merges the parts.
+- In sd_capnet's rows the reset switch is placed last, next to the spines,
+  with its FB terminal outwards. Its FB drop steps 1.5 um away from the FG drop
+  before it goes down, and in every channel that carries FG the FB track is
+  the one farthest from it.
+
+Checks
+------
+
+DRC is the kit's KLayout deck, run by ``signoff``. LVS extracts the flat
+layout with Magic and matches it with netgen against ``build/lvs/sd_core.spice``,
+which the Makefile writes from the four leaves and the SPICE levels above them
+without the ``cparasitic`` wire loads. The extracted netlist with its wiring
+capacitance is what ``core_gain`` and every bench of ``signoff/segue.toml``
+simulate in place of the four leaves.
+
+``tools/kit_rules.py`` reads the GDS with KLayout's Python and measures the
+two rules of the segue-drive specification, section 13. For LU.b it takes N+
+areas as Activ outside pSD and NWell, substrate ties as Activ inside pSD and
+outside NWell, and counts the N+ parts that lie more than 20 um from every
+tie. For the wide-metal rules it finds the parts of each metal wider than the
+rule's width and counts edge pairs closer than the rule's space over a
+parallel run above the rule's length, where one edge belongs to a wide part.
+It reads Activ (1/0), pSD (14/0), NWell (31/0), Metal1 to Metal5 and
+TopMetal2. ``make kit-rules`` runs it on the built layout.
+
+Results
+-------
+
+``signoff run signoff/sd_core.toml`` ends SIGNOFF PASS: DRC clean, LVS
+matched, the planted layout fault caught by LVS, and core_gain within its
+row at every corner. The core measures 72,889 um2 by signoff's figure.
+``tools/kit_rules.py`` counts no violation of any rule.
+
+The core_gain row, on the extracted core alone:
+
+=========  =========  =========
+Corner     x1 (%)     x4 (%)
+=========  =========  =========
+tt         -0.200     -0.207
+slow_cold  -0.180     -0.187
+slow_hot   -0.216     -0.223
+fast_hot   -0.343     -0.351
+=========  =========  =========
+
+The same bench on the netlist without wire loads reads -0.005 % at tt (x1)
+and -0.116 % at fast_hot (x4), so the wiring adds about 0.2 % of the 0.1 %
+that the gain budget sets aside for coupling into FG. The extraction gives FG
+105 fF of wiring capacitance in all, 48 fF of it to VCM, and 2.74 fF to FB
+against 2.07 fF, 2.01 fF and 4.18 fF to the A, B and C plates.
+
+On the extracted core in ``signoff/segue.toml`` single benches read: gain at
+tt -0.223 % (x1) and -0.241 % (x4), loop at tt 76.0 deg (x1), loop_reset at
+slow_cold 62.0 deg and noise at fast_hot 0.568 mV. The whole of
+``signoff/segue.toml`` has not been run on the drawn core.
+
+Failures met
+------------
+
+- The first extraction found 313 nets against 60. The source and drain strips
+  had no via to their Metal2 drops. A via stack now sits at the foot of every
+  strip.
+- The top plates of sd_ab's 20 um and 44.6 um capacitors stayed open. The
+  PCell insets their TopMetal1 by 0.55 um and 0.25 um from the MIM edge, and
+  the tab began at the edge. The tab now overlaps the plate by 2 um.
+- The Metal5 bottom plates of neighbouring capacitors in the sd_ab row touched
+  at a 1 um gap, because each plate extends 0.6 um beyond the MIM. The gap is
+  now 4 um.
+- DRC found ThickGateOx spacing (TGO.e) between devices, Metal1 area (M1.d)
+  on the gate contacts and NWell enclosure of the well ties (NW.e1, 0.62 um).
+  One ThickGateOx shape now covers all rows, each gate contact has a
+  0.29 x 0.32 um Metal1 pad, and the NWell extends 0.8 um past the ties.
+- A Metal2 width error (M2.a) came from coordinates a nanometre off the grid
+  where the FB step met its drop. Every shape and placement is now snapped to
+  5 nm, and the step runs past the drop.
+- Metal1 notches (M1.b) appeared where tie strips meet in a ring, because each
+  strip's Metal1 stops short of its ends. The vertical strips get Metal1 over
+  their whole length.
+- With VCM tracks directly beside FG, FG carried 226 fF to VCM. One empty
+  pitch on each side brought it to about 47 fF.
+- The first matched layout read a gain error of -0.30 % at tt (x1) on the
+  extracted core, against -0.005 % for the netlist without wire loads. FG
+  coupled 3.2 fF to FB and 1.8 fF to each input plate. Splitting FB into
+  pieces located the excess: 1.0 fF at the reset switch drops, 0.3 fF at Co's
+  straps and 0.2 fF along the FB line in the array. The track order, the FB
+  step, the dead-end straps and the roof above took the excess to 0.67 fF.

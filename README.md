@@ -52,6 +52,15 @@ fast_hot (ff, 3.6 V, 85 C). Worst values are given, with the corner that gave th
 | supply detector start-up | 1 | | | not built (pending) |
 | model, sequencer bench, reset test, flow | | | | not built (pending) |
 
+The table above predates the drawn core. `signoff/segue.toml` now simulates the core
+extracted from its layout in place of the four leaves sd_capnet, sd_fc, sd_ab and sd_bias.
+The core's own configuration, `signoff/sd_core.toml`, passes whole (DRC, LVS, the planted
+layout fault and core_gain at the four corners, worst -0.351% at fast_hot, x4). Of the rows of
+`signoff/segue.toml` only single benches have been run on the extracted core so far: gain at tt
+(-0.223% at x1, -0.241% at x4), loop at tt (76.0 deg at x1), loop_reset at slow_cold
+(62.0 deg) and noise at fast_hot (0.568 mV). `doc/notes/sd_core_layout.rst` describes the
+layout.
+
 The noise row is an estimate from .noise, because ngspice has no periodic noise analysis:
 the amplify-phase noise at OUT plus the noise of (Ctot/Co) v(FG) - v(FB) with the reset
 switch and cx closed, added in power. Power-down at fast_hot is dominated by the leakage of
@@ -66,7 +75,7 @@ under `PDK_ROOT`), from the repository's root:
 | Command | What it does |
 |---|---|
 | `make demo` | The main job. Builds the netlists and the sequencer, then runs the whole circuit at tt through a wake at x1 and a range change to x4, and plots OUT and READY to `build/func_tt.png` (`doc/func_tt.png` is one such plot). |
-| `make check` | The tests. Builds everything from source, runs the project's own unit tests, runs `signoff run signoff/segue.toml` whole and prints `signoff/pending`. CI runs this command. |
+| `make check` | The tests. Builds everything from source, including the layout of sd_core, runs the project's own unit tests and the kit rule script on the layout, runs `signoff run` whole on `signoff/sd_core.toml` and `signoff/segue.toml` and prints `signoff/pending`. CI runs this command. |
 
 The tools the project needs are `signoff` (the sign-off command), ngspice, xschem, Yosys,
 Icarus Verilog, make and Python 3 with the packages in `requirements.txt`. Only a
@@ -83,10 +92,11 @@ While designing, one bench runs at one corner with
 | `xschem/` | leaf schematics: sd_capnet, sd_fc, sd_ab, sd_bias, sd_ls, sd_por |
 | `spice/` | sd_amp, sd_core and segue_drive, the levels above the leaves |
 | `rtl/` | the sequencer sd_seq |
-| `tools/` | Yosys script, the Verilog-to-SPICE netlister, the plot script |
+| `layout/` | the script that draws sd_core from the kit's PCells |
+| `tools/` | Yosys script, the Verilog-to-SPICE netlister, the plot scripts, the kit rule script (LU.b and wide-metal spacing) |
 | `benches/` | one ngspice deck a row, block benches, and `measure.py`, which turns each deck's vectors into figures |
-| `tests/` | unit tests of the measurements, the netlister and the sequencer; the planted fault |
-| `signoff/` | `segue.toml`, the locked limits and `pending` |
+| `tests/` | unit tests of the measurements, the netlister, the sequencer and the kit rule script; the planted faults |
+| `signoff/` | `segue.toml`, `sd_core.toml`, the locked limits and `pending` |
 | `doc/` | datasheet, design review, design notes, plots |
 
 ## CI time

@@ -169,18 +169,21 @@ thick = []          # y span of the rows under one ThickGateOx
 ties = {'nmos': [], 'pmos': []}
 
 
+SHIELDED = ['VCM', None, 'FG', None, 'VCM']
+
+
 def track_nets(nets, row_above):
     nets = list(dict.fromkeys(nets))
     if 'FG' not in nets:
         return nets
 
-    # FG takes the track next to its row, to keep its drops short, with a VCM shield one empty
-    # track beyond it; FB, whose coupling to FG adds to Co, takes the track farthest away
+    # FG lies next to its row, to keep its drops short, between VCM shields one empty track
+    # away; FB, whose coupling to FG adds to Co, takes the track farthest away
     others = [n for n in nets if n not in ('FG', 'VCM', 'FB')]
     far = ['FB'] if 'FB' in nets else []
     if row_above:
-        return far + others + ['VCM', None, 'FG']
-    return ['FG', None, 'VCM'] + others + far
+        return far + others + SHIELDED
+    return SHIELDED + others + far
 
 
 def channel(y, drops, row_above):
@@ -194,6 +197,8 @@ def channel(y, drops, row_above):
 
 
 def part_width(part):
+    if part[0] == 'space':
+        return part[1]
     if part[0] == 'cap':
         return um(DEVICES[part[1]][2]['w'])
     model, _, w, l, ng = part
@@ -218,13 +223,18 @@ def row(parts, y, kind, gap=1.0, ring=False):
     for part in parts:
         spots.append(x)
         x += part_width(part) + gap
-        lower += [DEVICES[part[1]][1][1]] if part[0] == 'cap' else [part[1][0], part[1][2]]
+        if part[0] == 'cap':
+            lower.append(DEVICES[part[1]][1][1])
+        elif part[0] != 'space':
+            lower += [part[1][0], part[1][2]]
     right = x - gap
     row_right.append(right)
     base = y + PITCH * (len(track_nets(lower, True)) + 1) + (4 if kind == 'cap' else 3.0 if ring else 1.4)
 
     height, up, down = 0.0, [], []
     for x, part in zip(spots, parts):
+        if part[0] == 'space':
+            continue
         _, h, terms = draw_cap(part[1], x, base) if part[0] == 'cap' else draw_mos(part, x, base)
         height = max(height, h)
         for direction, tx, ty, net in terms:
@@ -273,14 +283,16 @@ def capnet(kind):
     model = 'sg13_hv_pmos' if kind == 'pmos' else 'sg13_hv_nmos'
     keys = [k for k, d in DEVICES.items() if k.startswith(CAP) and d[0] == model]
     # the reset switch goes last, nearest the spines, to keep the FG and FB tracks short, with its
-    # FB side outwards so that FB is beside no other FG drop
+    # FB side outwards so that FB is beside no other FG drop; 5 um keeps the plate drivers'
+    # drops, which switch in amplify, away from the FG drops
     reset = [CAP + 'XM3', CAP + 'XM1'] if kind == 'nmos' else [CAP + 'XM4', CAP + 'XM2']
     keys = sorted((k for k in keys if k not in reset), key=lambda k: int(k[len(CAP) + 2:]))
-    return [mos_part(k) for k in keys] + [mos_part(reset[0]), mos_part(reset[1], flip=kind == 'pmos')]
+    return [mos_part(k) for k in keys] + [('space', 5.0), mos_part(reset[0]), mos_part(reset[1], flip=kind == 'pmos')]
 
 
 ROWS = [
-    ('cap', [('cap', AB + n) for n in ('XCX1', 'XCX2', 'XCM1', 'XCM2')]),
+    ('cap', [('cap', AB + n) for n in ('XCX1', 'XCX2')]),
+    ('cap', [('cap', AB + n) for n in ('XCM1', 'XCM2')]),
     ('nmos', capnet('nmos')),
     ('pmos', capnet('pmos')),
     ('nmos', [mos_part(AB + n) for n in ('XMNO', 'XMAN', 'XMSPF', 'XMSN1', 'XMSN2', 'XSX1', 'XSX3', 'XSH1', 'XSH3',
@@ -418,8 +430,8 @@ uses = {}
 for tracks, _ in channels:
     for net in tracks:
         uses[net] = uses.get(net, 0) + 1
-spine_nets = [n for n in uses if (uses[n] > 1 or n in ports) and n not in ('FG', 'VCM')]
-spine_nets += ['VCM', None, 'FG', None, 'VCM']     # FG shielded as on the tracks
+# FG and its shields come first, nearest the rows, to keep the FG tracks short
+spine_nets = SHIELDED + [None] + [n for n in uses if (uses[n] > 1 or n in ports) and n not in ('FG', 'VCM')]
 spine_x0 = max(row_right) + 4.0
 spines = {}
 for index, net in enumerate(spine_nets):

@@ -167,6 +167,7 @@ channels = []       # (track ys by net, drops as (x, y, net, layer))
 row_right = [0.0]
 thick = []          # y span of the rows under one ThickGateOx
 ties = {'nmos': [], 'pmos': []}
+device_right = []   # right edges of the device rows, wells included
 
 
 SHIELDED = ['VCM', None, 'FG', None, 'VCM']
@@ -263,6 +264,7 @@ def row(parts, y, kind, gap=1.0, ring=False):
         if kind == 'pmos':
             rect('NWell', -3.8, edge, far + 1.0, top_y + 0.8)
         thick.extend([edge - 0.5, top_y + 1.5])
+        device_right.append(far + 1.0)
     return up, top_y + 0.8
 
 
@@ -319,7 +321,7 @@ for kind, parts in ROWS:
 
 # SUBSTRATE RING
 # A p+ ring round all the devices, joined to the ties of the NMOS rows on Metal1
-inner = max(row_right) + 5.0
+inner = max(device_right) + 3.0
 low, high = min(thick) - 1.0, max(thick)
 tie_ring('ptap1', -8, low, inner + 1, high + 1)
 for tie_y in ties['nmos']:

@@ -15,7 +15,8 @@ LAYERS = {
 }
 LABEL = (50, 25)    # Metal4 text
 
-PITCH = 0.6         # track and spine pitch
+PITCH = 1.2         # track pitch
+SPINE_PITCH = 0.8
 TRACK = 0.3         # track and spine width
 STUB = 0.2          # Metal2 and Metal4 drops
 
@@ -211,8 +212,16 @@ def tie_ring(tie, x1, y1, x2, y2):
     """A ring of 1 um tie strips with outer corners (x1, y1) and (x2, y2)."""
     for y in (y1, y2 - 1):
         place(pcell(tie, w='%gu' % (x2 - x1), l='1u'), x1, y)
+    # long strips come in pieces, because the PCell spaces its contacts too closely past about 200 um
+    total = snap(y2 - y1 - 2)
+    pieces = int(total // 40) + 1
+    lengths = [snap(total / pieces)] * (pieces - 1)
+    lengths.append(snap(total - sum(lengths)))
     for x in (x1, x2 - 1):
-        place(pcell(tie, w='1u', l='%gu' % (y2 - y1 - 2)), x, y1 + 1)
+        start = y1 + 1
+        for length in lengths:
+            place(pcell(tie, w='1u', l='%gu' % length), x, start)
+            start += length
 
         # the strips' own Metal1 stops short of their ends
         rect('Metal1', x + 0.08, y1 + 0.03, x + 0.92, y2 - 0.03)
@@ -284,12 +293,15 @@ ND = dummy('sg13_hv_nmos', '8u', '4u')
 def capnet(kind):
     model = 'sg13_hv_pmos' if kind == 'pmos' else 'sg13_hv_nmos'
     keys = [k for k, d in DEVICES.items() if k.startswith(CAP) and d[0] == model]
-    # the reset switch goes last, nearest the spines, to keep the FG and FB tracks short, with its
-    # FB side outwards so that FB is beside no other FG drop; 5 um keeps the plate drivers'
-    # drops, which switch in amplify, away from the FG drops
+    # The reset switch goes last, nearest the spines, to keep the FG and FB tracks short, with its
+    # FB side outwards so that FB is beside no other FG drop. Its drivers sit just before it, so
+    # that their complementary tracks are short, and 5 um keeps the plate drivers' drops, which
+    # switch in amplify, away from the reset group.
+    drivers = [CAP + 'XM%d' % n for n in ((5, 7, 9) if kind == 'nmos' else (6, 8, 10))]
     reset = [CAP + 'XM3', CAP + 'XM1'] if kind == 'nmos' else [CAP + 'XM4', CAP + 'XM2']
-    keys = sorted((k for k in keys if k not in reset), key=lambda k: int(k[len(CAP) + 2:]))
-    return [mos_part(k) for k in keys] + [('space', 5.0), mos_part(reset[0]), mos_part(reset[1], flip=kind == 'pmos')]
+    keys = sorted((k for k in keys if k not in reset + drivers), key=lambda k: int(k[len(CAP) + 2:]))
+    return ([mos_part(k) for k in keys] + [('space', 5.0)] + [mos_part(k) for k in drivers]
+            + [('space', 2.0), mos_part(reset[0]), mos_part(reset[1], flip=kind == 'pmos')])
 
 
 ROWS = [
@@ -432,13 +444,18 @@ uses = {}
 for tracks, _ in channels:
     for net in tracks:
         uses[net] = uses.get(net, 0) + 1
-# FG and its shields come first, nearest the rows, to keep the FG tracks short
-spine_nets = SHIELDED + [None] + [n for n in uses if (uses[n] > 1 or n in ports) and n not in ('FG', 'VCM')]
+# FG and its shields come first, nearest the rows, to keep the FG tracks short. Every other
+# spine lies between two supply spines, because neighbouring spines of the reset and plate
+# drives coupled tens of fF and moved the reset switch's injection by 7 mV at the output.
+signals = [n for n in uses if (uses[n] > 1 or n in ports) and n not in ('FG', 'VCM', 'VSS', 'VDD')]
+spine_nets = SHIELDED + ['VSS']
+for index, net in enumerate(signals):
+    spine_nets += [net, 'VDD' if index % 2 else 'VSS']
 spine_x0 = max(row_right) + 4.0
 spines = {}
 for index, net in enumerate(spine_nets):
     if net:
-        spines.setdefault(net, []).append(spine_x0 + PITCH * index)
+        spines.setdefault(net, []).append(spine_x0 + SPINE_PITCH * index)
 
 for tracks, drops in channels:
     reach = {}
@@ -459,10 +476,12 @@ for tracks, drops in channels:
             rect('Metal4', x - 0.25, ty, x + 0.25, track)
             via('Metal3', 'Metal4', x, track)
 
+every_y = [ty for tracks, _ in channels for ys in tracks.values() for ty in ys]
 for net, xs in spines.items():
     ys = [ty for tracks, _ in channels for ty in tracks.get(net, [])]
+    span = (min(every_y), max(every_y)) if net in ('VSS', 'VDD') else (min(ys), max(ys))
     for x in xs:
-        rect('Metal4', x - TRACK / 2, min(ys) - 0.3, x + TRACK / 2, max(ys) + 0.3)
+        rect('Metal4', x - TRACK / 2, span[0] - 0.3, x + TRACK / 2, span[1] + 0.3)
         for ty in ys:
             via('Metal3', 'Metal4', x, ty)
 

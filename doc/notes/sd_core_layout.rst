@@ -16,7 +16,7 @@ Floorplan
 
 From the bottom up the core holds:
 
-- the four MIM capacitors of sd_ab in one row,
+- the four MIM capacitors of sd_ab in two rows,
 - the NMOS and the PMOS devices of sd_capnet, one row each,
 - the NMOS and the PMOS devices of sd_ab and sd_bias, one row each,
 - the folded-cascode sinks and cascodes (NMOS), then the top sources and
@@ -28,7 +28,8 @@ Every device row has a channel of Metal3 tracks below it for sources and
 drains and one above it for gates and its tie strip. Each terminal drops
 straight down or up on Metal2 to its own net's track, and a net that appears
 in more than one channel is joined by a Metal4 spine to the right of the rows.
-The port labels sit on these spines. Wiring is therefore fixed by the
+Tracks are at a 1.2 um pitch. Every signal spine lies between two spines of
+VSS or VDD, which run the full height. The port labels sit on the spines. Wiring is therefore fixed by the
 placement and needs no search. Wells and the thick-gate oxide are drawn as one
 shape per row and one shape over all rows. A p+ ring runs round all devices
 and is joined on Metal1 to the tie strip of every NMOS row, which are in turn
@@ -58,7 +59,8 @@ Matching
 - In sd_capnet's rows the reset switch is placed last, next to the spines,
   with its FB terminal outwards. Its FB drop steps 1.5 um away from the FG drop
   before it goes down, and in every channel that carries FG the FB track is
-  the one farthest from it.
+  the one farthest from it. The reset drivers sit just before the switch, and
+  5 um separate them from the plate drivers.
 
 Checks
 ------
@@ -85,7 +87,7 @@ Results
 
 ``signoff run signoff/sd_core.toml`` ends SIGNOFF PASS: DRC clean, LVS
 matched, the planted layout fault caught by LVS, and core_gain within its
-row at every corner. The core measures 72,889 um2 by signoff's figure.
+row at every corner. The core measures 116,940 um2 by signoff's figure.
 ``tools/kit_rules.py`` counts no violation of any rule.
 
 The core_gain row, on the extracted core alone:
@@ -93,22 +95,39 @@ The core_gain row, on the extracted core alone:
 =========  =========  =========
 Corner     x1 (%)     x4 (%)
 =========  =========  =========
-tt         -0.200     -0.207
-slow_cold  -0.180     -0.187
-slow_hot   -0.216     -0.223
-fast_hot   -0.343     -0.351
+tt         -0.246     -0.251
+slow_cold  -0.209     -0.214
+slow_hot   -0.244     -0.248
+fast_hot   -0.376     -0.382
 =========  =========  =========
 
 The same bench on the netlist without wire loads reads -0.005 % at tt (x1)
-and -0.116 % at fast_hot (x4), so the wiring adds about 0.2 % of the 0.1 %
-that the gain budget sets aside for coupling into FG. The extraction gives FG
-105 fF of wiring capacitance in all, 48 fF of it to VCM, and 2.74 fF to FB
-against 2.07 fF, 2.01 fF and 4.18 fF to the A, B and C plates.
+and -0.116 % at fast_hot (x4), so the wiring adds about 0.25 %, more than the
+0.1 % that the gain budget sets aside for coupling into FG. The extraction
+gives FG 90 fF of wiring capacitance in all, 39 fF of it to VCM, and 2.78 fF
+to FB against 2.00 fF, 1.93 fF and 4.10 fF to the A, B and C plates.
 
-On the extracted core in ``signoff/segue.toml`` single benches read: gain at
-tt -0.223 % (x1) and -0.241 % (x4), loop at tt 76.0 deg (x1), loop_reset at
-slow_cold 62.0 deg and noise at fast_hot 0.568 mV. The whole of
-``signoff/segue.toml`` has not been run on the drawn core.
+Single benches of ``signoff/segue.toml`` were run on the extracted core with
+``signoff sim``:
+
+==========================  ===========  ==========================
+Bench                       Corner       Result
+==========================  ===========  ==========================
+gain                        tt           -0.255 % (x1), -0.267 % (x4)
+loop                        tt           76.0 deg (x1), 77.6 deg (x4)
+loop_reset                  slow_cold    63.1 deg
+noise                       fast_hot     0.567 mV
+offset, 30 samples          slow_hot     -4.33 to +1.93 mV
+==========================  ===========  ==========================
+
+The offset row misses by one sample (sample 5, -4.33 mV, limit 4 mV). The
+nominal offset of the extracted core at slow_hot is -0.43 mV, the same as the
+netlist without wire loads (-0.44 mV), and the spread is close (sigma 1.43 mV
+drawn, 1.36 mV without wire loads, where the range is -2.05 to +3.26 mV). The
+kit draws width and length mismatch once per device, so the split input pair,
+sinks and top sources take other samples than the schematic. The row stands
+in ``signoff/pending``. The whole of ``signoff/segue.toml`` has not been run
+on the drawn core, and the other corners of the offset row have not been run.
 
 Failures met
 ------------
@@ -139,4 +158,17 @@ Failures met
   coupled 3.2 fF to FB and 1.8 fF to each input plate. Splitting FB into
   pieces located the excess: 1.0 fF at the reset switch drops, 0.3 fF at Co's
   straps and 0.2 fF along the FB line in the array. The track order, the FB
-  step, the dead-end straps and the roof above took the excess to 0.67 fF.
+  step, the dead-end straps and the roof above took the excess to 0.67 fF, and
+  it is 0.78 fF with the wider track pitch.
+- The first offset run on the extracted core read +3.9 to +8.3 mV at
+  slow_hot, with a nominal +6.9 mV against -0.44 mV without wire loads.
+  Removing capacitors from a copy of the extracted netlist located it: the
+  couplings of gn_rst, gp_rst and b_rst to other signals, chiefly 66 fF
+  between the complementary gn_rst and gp_rst tracks, which ran side by side
+  at 0.6 um from the drivers at one end of the row to the spines. They changed
+  how the reset switch's charge divided between FG and FB. With tracks at
+  1.2 um, shielded spines and the drivers beside the switch, the nominal
+  offset is -0.43 mV.
+- The p+ ring's sides, one PCell each, got contacts closer than Cnt.b allows
+  once they passed about 200 um. They are now drawn in pieces of at most
+  40 um.

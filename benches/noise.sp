@@ -24,8 +24,9 @@ vinj FB AO dc 0
 * Noise probe for the reset term, the charge on FG over Co, (Ctot/Co) v(FG) - v(FB) - v(plates);
 * the gain of efg is set from the measured divider. The plate switches move FG through the input
 * units without moving its charge, so the plates' own voltages come off, in units of Cu.
+* The plate nets carry the names of the drawn core's extraction.
 efg ep 0 FG 0 1
-eqfg eq 0 vol='v(ep) - v(xdut.xcore.xcap.plate_a) - v(xdut.xcore.xcap.plate_b) - 2*v(xdut.xcore.xcap.plate_c)'
+eqfg eq 0 vol='v(ep) - v(xdut.xcore.xcap_plate_a) - v(xdut.xcore.xcap_plate_b) - 2*v(xdut.xcore.xcap_plate_c)'
 * Bench element for DC only: it sets the gate's operating point and is open at every loop frequency.
 lfg FG FB 1T
 

@@ -1,8 +1,8 @@
 segue-drive whole circuit: inputs, range changes, a disable during settling and a re-enable
 .include ../spice/segue_drive.spice
 .param ten=200n
-.param toff=6.6u
-.param ton2=7.4u
+.param toff=5.05u
+.param ton2=5.6u
 .csparam vddd_cs={vddd}
 
 * SUPPLIES AND PINS
@@ -11,7 +11,9 @@ vddd VDDD 0 {vddd}
 vref vref 0 {vdd/2}
 rcm vref VCM 10
 ccm VCM 0 100p
-vsrc vsrc 0 pwl(0 {vdd/2+0.5} 2.5u {vdd/2+0.5} 2.51u {vdd/2-0.6} 3.2u {vdd/2-0.6} 3.21u {vdd/2+0.2} 5.6u {vdd/2+0.2} 5.61u {vdd/2-0.3} 6.3u {vdd/2-0.3} 6.31u {vdd/2+0.4})
+* wake at x4, a step, x1 with a new input, a step cut short by the disable, x4 again while off
+vsrc vsrc 0 pwl(0 {vdd/2+0.2} 2.25u {vdd/2+0.2} 2.26u {vdd/2-0.3} 2.81u {vdd/2-0.3} 2.82u {vdd/2+0.5}
++ 4.95u {vdd/2+0.5} 4.96u {vdd/2-0.6} 5.3u {vdd/2-0.6} 5.31u {vdd/2-0.25})
 rin vsrc VIN 1k
 
 * IREF AND CLK, off in power-down and started at the EN edge
@@ -20,7 +22,7 @@ iref 0 IREF pwl(0 0 {ten} 0 {ten+10n} 10u {toff} 10u {toff+10n} 0 {ton2} 0 {ton2
 rref IREF 0 10meg
 cref IREF 0 2p
 * CLK stops a few cycles after the disable and restarts at the re-enable.
-vclk1 sclk clkmid pulse(0 {vddd} {ten+25n} 2n 2n 23n 50n 127)
+vclk1 sclk clkmid pulse(0 {vddd} {ten+25n} 2n 2n 23n 50n 100)
 vclk2 clkmid 0 pulse(0 {vddd} {ton2+25n} 2n 2n 23n 50n)
 rclk sclk CLK 50
 cclk CLK 0 0.5p
@@ -30,7 +32,7 @@ cclk CLK 0 0.5p
 ven sen 0 pwl(0 0 {ten} 0 {ten+2n} {vddd} {toff} {vddd} {toff+2n} 0 {ton2} 0 {ton2+2n} {vddd})
 ren sen EN 50
 cen EN 0 0.5p
-vrange srange 0 pwl(0 0 3.2u 0 3.202u {vddd} 6.3u {vddd} 6.302u 0)
+vrange srange 0 pwl(0 {vddd} 2.8u {vddd} 2.802u 0 5.3u 0 5.302u {vddd})
 rrange srange RANGE 50
 crange RANGE 0 0.5p
 
@@ -45,7 +47,7 @@ cready READY 0 10f
 
 .control
 save v(OUT) v(VIN) v(VCM) v(READY) v(RANGE)
-tran 0.2n 9.8u 0 10n
+tran 0.2n 7.75u 0 10n
 let out = v(OUT)
 let vin = v(VIN)
 let vcm = v(VCM)
@@ -56,12 +58,10 @@ set wr_vecnames
 wrdata func_long.dat out vin vcm ready range
 let threshold = vddd_cs/2
 echo "ready_threshold $&threshold" > params.dat
-echo "strobe_1 2.45e-6" >> params.dat
-echo "strobe_2 3.1e-6" >> params.dat
-echo "strobe_3 3.205e-6" >> params.dat
-echo "strobe_4 5.55e-6" >> params.dat
-echo "strobe_5 6.25e-6" >> params.dat
-echo "strobe_6 6.305e-6" >> params.dat
-echo "strobe_7 6.7e-6" >> params.dat
-echo "strobe_8 9.75e-6" >> params.dat
+echo "strobe_1 2.2e-6" >> params.dat
+echo "strobe_2 2.75e-6" >> params.dat
+echo "strobe_3 2.805e-6" >> params.dat
+echo "strobe_4 4.9e-6" >> params.dat
+echo "strobe_5 5.1e-6" >> params.dat
+echo "strobe_6 7.7e-6" >> params.dat
 .endc

@@ -108,16 +108,16 @@ run), and the figures moved by under 1 ns or under 1%:
      - 0.1105
      - 0.1106
 
-Later the whole-circuit benches moved to ``chgtol = 1e-15``, to bring CI closer to its 30
-minutes. We ran the deck that ``signoff sim`` wrote for wake at tt, x1 directly in ngspice,
-several at once on a loaded machine, with other step settings:
+To bring CI closer to its 30 minutes we tried larger steps. We ran the deck that
+``signoff sim`` wrote for wake at tt, x1 directly in ngspice, several at once on a loaded
+machine, with other step settings:
 
 .. list-table::
    :header-rows: 1
 
    * - Options (reltol = 1e-4, gear)
      - Timepoints
-     - CPU
+     - Wall time
      - Wake
    * - chgtol = 1e-16 (reference)
      - 24280
@@ -144,10 +144,10 @@ several at once on a loaded machine, with other step settings:
      - 321 s (lighter load)
      - 1.21931 us
 
-Each figure stays within 0.6 ns of the reference. trtol = 30 brought the stop back at
-fast_hot, though: wake at x4 stopped at 700.7 ns on vin, and func at 1.476 us on clk
-(``signoff sim`` of both benches at fast_hot). With chgtol = 1e-15 and the default trtol,
-the same runs finished (wake 1.2177 and 1.2761 us, func 0.2605), as did the 17-flop ring
-over 10 us (594 s CPU). So the whole-circuit benches run at chgtol = 1e-15 and the
-default trtol. Raising trtol or chgtol further moves back towards the failing path.
-
+Each figure stays within 0.6 ns of the reference, but the larger steps bring the stop back.
+With trtol = 30, wake at fast_hot, x4 stopped at 700.7 ns on vin, and func at fast_hot at
+1.476 us on clk. With chgtol = 1e-15 alone those two finished (wake 1.2177 and 1.2761 us,
+func 0.2605), but the shortened func_long stopped at tt at 1.8257 us on clk. The same
+func_long deck finished at chgtol = 1e-16 (envelope 0.08557) and at 3e-16 (0.08559). So the
+whole-circuit benches stay at chgtol = 1e-16 with the default trtol, and the cost of the
+whole circuit, about 3 to 4 minutes of CPU a simulated microsecond, sets the CI time.

@@ -161,8 +161,8 @@ Findings of the review of the first cut
        operating points only through ngspice's transient fallback.
      - serious
      - The stop needs the lv NMOS gate tunnelling current in the sequencer's flops (bench
-       notes). The whole-circuit benches run with chgtol = 1e-15 and no step clamp; trtol
-       stays at its default, because trtol = 30 brought the stop back. gain, offset, swing
+       notes). The whole-circuit benches run with chgtol = 1e-16 and no step clamp; 1e-15
+       and trtol = 30 each brought the stop back in some runs. gain, offset, swing
        and step have rshunt = 1e12, a DC path for the floating plates, so their operating
        points converge by gmin stepping.
      - wake and func at every corner in the CI run; the CI time in the README.

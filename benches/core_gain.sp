@@ -5,6 +5,11 @@ sd_core alone: gain error at two DC inputs, with the controls as in amplify
 .param ton=10n trel=1u
 .csparam gain={gain}
 
+* SOLVER
+* Open plate switches leave the plates floating at t = 0, so the operating point needs
+* 1e12 Ohm to ground from every node to converge without ngspice's transient fallback.
+.option rshunt=1e12
+
 * SUPPLIES AND PINS
 vdd VDD 0 {vdd}
 vref vref 0 {vdd/2}

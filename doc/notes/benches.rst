@@ -151,3 +151,12 @@ func 0.2605), but the shortened func_long stopped at tt at 1.8257 us on clk. The
 func_long deck finished at chgtol = 1e-16 (envelope 0.08557) and at 3e-16 (0.08559). So the
 whole-circuit benches stay at chgtol = 1e-16 with the default trtol, and the cost of the
 whole circuit, about 3 to 4 minutes of CPU a simulated microsecond, sets the CI time.
+
+With the sequencer on its switched rail the stop came back at 1e-15: ipd at fast_hot
+stopped at 275 ns (the second CLK edge) and wake at slow_cold, x4 at 650.9 ns. At 1e-16 both
+decks ran past those points (to 450 ns and 1.2 us, direct ngspice runs of the decks that
+``signoff sim`` wrote). Two other ideas did not hold up. Backward Euler (maxord = 1) stopped
+the same ipd deck at 275 ns. A CLK made without breakpoints, a tanh of a sine with the same
+edges, still stopped func_long at tt (895 ns) and wake at fast_hot with trtol = 30
+(500.9 ns), so the source's corners are not the trigger. Trapezoidal integration at 1e-15
+finished the ipd deck, but stopped func at fast_hot in the first cut.

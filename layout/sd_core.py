@@ -288,8 +288,8 @@ def split(first, second, parts, pattern):
 
 FC, AB, BIAS, CAP = 'xamp.xfc.', 'xamp.xab.', 'xamp.xbias.', 'xcap.'
 PD = dummy('sg13_hv_pmos', '10u', '1u')
-PDS = dummy('sg13_hv_pmos', '8u', '1u')
-ND = dummy('sg13_hv_nmos', '8u', '4u')
+PDS = dummy('sg13_hv_pmos', '8u', '4u')
+ND = dummy('sg13_hv_nmos', '8u', '8u')
 
 
 def capnet(kind):

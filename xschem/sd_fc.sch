@@ -34,13 +34,13 @@ C {lab_pin.sym} 540 -30 0 1 {name=l20 lab=tail}
 C {lab_pin.sym} 540 0 0 1 {name=l21 lab=VDD}
 T {VCM side, same as M1} 560 40 0 0 0.2 0.2 {}
 T {SINKS AND NMOS CASCODES} 0 170 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 260 0 0 {name=M3 l=4u w=16u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 260 0 0 {name=M3 l=8u w=32u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 230 0 1 {name=l22 lab=f1}
 C {lab_pin.sym} -20 260 0 0 {name=l23 lab=VBN}
 C {lab_pin.sym} 20 290 0 1 {name=l24 lab=VSS}
 C {lab_pin.sym} 20 260 0 1 {name=l25 lab=VSS}
-T {40 uA sink, long for matching} 40 300 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 260 260 0 0 {name=M4 l=4u w=16u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {40 uA sink, 256 um2 and L = 8 um for offset} 40 300 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 260 260 0 0 {name=M4 l=8u w=32u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 280 230 0 1 {name=l26 lab=f2}
 C {lab_pin.sym} 240 260 0 0 {name=l27 lab=VBN}
 C {lab_pin.sym} 280 290 0 1 {name=l28 lab=VSS}
@@ -59,13 +59,13 @@ C {lab_pin.sym} 800 290 0 1 {name=l36 lab=f2}
 C {lab_pin.sym} 800 260 0 1 {name=l37 lab=VSS}
 T {cascode, keeps 0.3 V at NG rest} 820 300 0 0 0.2 0.2 {}
 T {TOP SOURCES, LOW-VOLTAGE CASCODE MIRROR} 0 430 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 520 0 0 {name=M7 l=2u w=16u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 520 0 0 {name=M7 l=4u w=32u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 550 0 1 {name=l38 lab=t1}
 C {lab_pin.sym} -20 520 0 0 {name=l39 lab=X}
 C {lab_pin.sym} 20 490 0 1 {name=l40 lab=VDD}
 C {lab_pin.sym} 20 520 0 1 {name=l41 lab=VDD}
-T {20 uA, mirror diode side} 40 560 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 260 520 0 0 {name=M8 l=2u w=16u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {20 uA, mirror diode side, 128 um2 and L = 4 um for offset} 40 560 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 260 520 0 0 {name=M8 l=4u w=32u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 280 550 0 1 {name=l42 lab=t2}
 C {lab_pin.sym} 240 520 0 0 {name=l43 lab=X}
 C {lab_pin.sym} 280 490 0 1 {name=l44 lab=VDD}

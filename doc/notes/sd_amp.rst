@@ -39,3 +39,107 @@ The first ipd run at tt and 85 C read 12 uA, decaying slowly. In power-down PG i
 VDD and NG to VSS, but the gates of the floating class-AB pair were only left to discharge
 through their diode stacks, so the pair conducted from one clamp to the other. Both gates
 are now pulled to their off rails by pu.
+
+Offset
+------
+
+The reset leaves the amplifier's offset at the output, so the offset row sees the input-referred
+offset of sd_fc plus the reset switch's injection. With the sinks at 16/4 um and the top sources
+at 16/2 um, the extracted core read -4.24 to +2.01 mV at slow_hot (sigma 1.43 mV, sample 5
+outside the 4 mV limit).
+
+The folded cascode's currents give
+
+   Vos = dVth(M1, M2) + (gm3/gm1) dVth(M3, M4) + (gm7/gm1) dVth(M7, M8)
+
+plus smaller current-factor and length terms. The operating point at slow_hot gives
+gm1 = 211 uS, gm3 = 152 uS and gm7 = 81 uS, and the ratios stay within 0.70 to 0.73 and
+0.37 to 0.38 at every corner. With the kit's delvto sigma (7 mV um for NMOS and 4.5 mV um
+for PMOS, over sqrt(W L)) the pair gives 0.71 mV, the sinks 0.89 mV and the top sources
+0.43 mV. A Vth term of a current source referred to the input falls as 1/L at a fixed W/L and
+current, because gm stays and sqrt(W L) grows with L.
+
+We checked the split with the 30 draws of the offset bench at slow_hot, rerun from a copy of
+the extracted netlist in which the kit's `mm_ok=0` instance parameter held every device but one
+group at its nominal. Held off this way the draws are not the same as in the full run, so only
+the spreads compare:
+
+=====================================  ===============
+Group with mismatch                    sigma (mV)
+=====================================  ===============
+input pair (M1, M2)                    0.80
+sinks (M3, M4)                         0.91
+top sources (M7, M8)                   0.45
+every other device and capacitor       0.08
+=====================================  ===============
+
+The pair's figure includes the term of the 3 nm length draw, which the layout makes smaller by
+drawing every finger as its own device. The sinks dominate, and the pair cannot grow without
+adding to the FG capacitance, so both current sources were lengthened at the same W/L, which
+keeps their saturation voltages and the headroom at slow_cold.
+
+Attempts, each on the extracted core with
+`signoff sim signoff/segue.toml offset --corner C`, 30 samples at each corner:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sinks (W/L, um)
+     - Top sources (W/L, um)
+     - Offset range (mV), sigma
+     - Phase margin, loop and loop_reset (deg)
+   * - 16/4
+     - 16/2
+     - slow_hot -4.24 to +2.01, sigma 1.43
+     - 72.4 (fast_hot, x1), 63.1 (slow_cold)
+   * - 32/8
+     - 32/4
+     - tt -2.31 to +1.73 (0.85), slow_cold -2.17 to +1.81 (0.83), slow_hot -2.48 to +1.49
+       (0.84), fast_hot -2.38 to +1.75 (0.86)
+     - 66.2 (fast_hot, x1), 58.1 (slow_cold)
+   * - 32/8
+     - 24/3
+     - tt -2.26 to +1.88 (1.05), slow_cold -2.22 to +1.90 (1.03), slow_hot -2.46 to +1.71
+       (1.05), fast_hot -2.24 to +1.93 (1.07)
+     - 69.5 (fast_hot, x1), 60.7 (slow_cold)
+
+Both resized attempts meet the row at every corner with the same worst sample, near
+-2.5 mV. The gate area of the top sources at 32/4 um is four times the first, and the pole of
+the mirror at X took 6 degrees of phase margin in amplify and 5 in reset, where lengthening the
+sinks alone to 32/8 um costs 0.3 degrees. Top sources of 24/3 um give back half of that phase,
+but their draws spread wider (sigma 1.03 to 1.07 mV against the 0.86 mV that the hand figures
+predict). A sigma from 30 samples is known to about 13 %, and every device of the extracted core
+takes its own draws, so a new layout changes the sample set. We kept 32/8 um sinks and 32/4 um
+top sources, which leave 11 degrees of margin in amplify and 13 in reset.
+
+Sinks of 48/12 um with the top sources left at 16/2 um were tried as a way to cut the offset
+without the mirror pole (71.4 and 62.2 degrees). They widen their row, so every track to the
+spines grows, and FG carried 103 fF of wiring against 90 fF, which adds to the gain error and
+the noise gain. We did not run the offset bench on them.
+
+The phase margins above come from `signoff sim signoff/segue.toml loop --corner
+fast_hot,slow_cold` and `loop_reset --corner slow_cold` on each extracted core. At slow_cold
+the sinks keep 0.46 V across them against a saturation voltage of 0.34 V, as before, and the
+sink current moves from 40.1 to 40.4 uA because the mirror's diode (4/4 um) is now shorter than
+the sinks.
+
+Single benches on the extracted core with the sizes kept, each run with `signoff sim
+signoff/segue.toml BENCH --corner C`:
+
+==========  ===========  ===============================
+Bench       Corner       Result
+==========  ===========  ===============================
+gain        fast_hot     -0.372 % (x1), -0.389 % (x4)
+swing       slow_cold    -0.235 % worst (x4)
+step        slow_hot     195 and 218 ns
+loop        slow_cold    68.4 deg (x1), 70.3 deg (x4)
+loop        fast_hot     66.2 deg (x1), 67.6 deg (x4)
+loop_reset  slow_cold    58.1 deg
+noise       fast_hot     0.503 mV
+iq          tt           147.7 uA
+==========  ===========  ===============================
+
+The noise fell from 0.567 mV, most likely because the larger current sources add less flicker
+noise.
+`signoff run signoff/sd_core.toml` ends SIGNOFF PASS, with core_gain from -0.191 % to
+-0.349 % (fast_hot, x4), against -0.382 % before, since the longer devices raise the gain.

@@ -95,10 +95,10 @@ The core_gain row, on the extracted core alone:
 =========  =========  =========
 Corner     x1 (%)     x4 (%)
 =========  =========  =========
-tt         -0.246     -0.251
-slow_cold  -0.209     -0.214
-slow_hot   -0.244     -0.248
-fast_hot   -0.376     -0.382
+tt         -0.237     -0.242
+slow_cold  -0.191     -0.196
+slow_hot   -0.228     -0.232
+fast_hot   -0.343     -0.349
 =========  =========  =========
 
 The same bench on the netlist without wire loads reads -0.005 % at tt (x1)
@@ -110,24 +110,22 @@ to FB against 2.00 fF, 1.93 fF and 4.10 fF to the A, B and C plates.
 Single benches of ``signoff/segue.toml`` were run on the extracted core with
 ``signoff sim``:
 
-==========================  ===========  ==========================
-Bench                       Corner       Result
-==========================  ===========  ==========================
-gain                        tt           -0.255 % (x1), -0.267 % (x4)
-loop                        tt           76.0 deg (x1), 77.6 deg (x4)
-loop_reset                  slow_cold    63.1 deg
-noise                       fast_hot     0.567 mV
-offset, 30 samples          slow_hot     -4.33 to +1.93 mV
-==========================  ===========  ==========================
+==========================  ================  ==========================
+Bench                       Corner            Result
+==========================  ================  ==========================
+gain                        fast_hot          -0.372 % (x1), -0.389 % (x4)
+loop                        fast_hot          66.2 deg (x1), 67.6 deg (x4)
+loop_reset                  slow_cold         58.1 deg
+noise                       fast_hot          0.503 mV
+offset, 30 samples          all four corners  -2.48 to +1.81 mV
+==========================  ================  ==========================
 
-The offset row misses by one sample (sample 5, -4.33 mV, limit 4 mV). The
-nominal offset of the extracted core at slow_hot is -0.43 mV, the same as the
-netlist without wire loads (-0.44 mV), and the spread is close (sigma 1.43 mV
-drawn, 1.36 mV without wire loads, where the range is -2.05 to +3.26 mV). The
-kit draws width and length mismatch once per device, so the split input pair,
-sinks and top sources take other samples than the schematic. The row stands
-in ``signoff/pending``. The whole of ``signoff/segue.toml`` has not been run
-on the drawn core, and the other corners of the offset row have not been run.
+The offset row first missed by one sample at slow_hot (-4.33 mV) with the
+sinks at 16/4 um and the top sources at 16/2 um. They are now 32/8 um and
+32/4 um, and the amplifier notes give the analysis, the attempts and the other
+benches. The kit draws width and length mismatch once per device, so the split
+input pair, sinks and top sources take other samples than the schematic. The
+whole of ``signoff/segue.toml`` has not been run on the drawn core.
 
 Failures met
 ------------

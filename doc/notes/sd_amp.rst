@@ -110,7 +110,9 @@ sinks alone to 32/8 um costs 0.3 degrees. Top sources of 24/3 um give back half 
 but their draws spread wider (sigma 1.03 to 1.07 mV against the 0.86 mV that the hand figures
 predict). A sigma from 30 samples is known to about 13 %, and every device of the extracted core
 takes its own draws, so a new layout changes the sample set. We kept 32/8 um sinks and 32/4 um
-top sources, which leave 11 degrees of margin in amplify and 13 in reset.
+top sources. Over the four corners the phase margin is 66.2 degrees or more in amplify
+(limit 55) and 57.0 degrees or more in reset (limit 45). At tt the loop lost 8 degrees
+(76.0 to 67.7 at x1).
 
 Sinks of 48/12 um with the top sources left at 16/2 um were tried as a way to cut the offset
 without the mirror pole (71.4 and 62.2 degrees). They widen their row, so every track to the
@@ -129,12 +131,20 @@ signoff/segue.toml BENCH --corner C`:
 ==========  ===========  ===============================
 Bench       Corner       Result
 ==========  ===========  ===============================
+gain        tt           -0.255 % (x1), -0.263 % (x4)
+gain        slow_cold    -0.221 % (x1), -0.227 % (x4)
+gain        slow_hot     -0.250 % (x1), -0.256 % (x4)
 gain        fast_hot     -0.372 % (x1), -0.389 % (x4)
 swing       slow_cold    -0.235 % worst (x4)
 step        slow_hot     195 and 218 ns
+loop        tt           67.7 deg (x1), 69.3 deg (x4)
 loop        slow_cold    68.4 deg (x1), 70.3 deg (x4)
+loop        slow_hot     71.2 deg (x1), 72.7 deg (x4)
 loop        fast_hot     66.2 deg (x1), 67.6 deg (x4)
+loop_reset  tt           58.3 deg
 loop_reset  slow_cold    58.1 deg
+loop_reset  slow_hot     61.3 deg
+loop_reset  fast_hot     57.0 deg
 noise       fast_hot     0.503 mV
 iq          tt           147.7 uA
 ==========  ===========  ===============================

@@ -113,9 +113,9 @@ Single benches of ``signoff/segue.toml`` were run on the extracted core with
 ==========================  ================  ==========================
 Bench                       Corner            Result
 ==========================  ================  ==========================
-gain                        fast_hot          -0.372 % (x1), -0.389 % (x4)
-loop                        fast_hot          66.2 deg (x1), 67.6 deg (x4)
-loop_reset                  slow_cold         58.1 deg
+gain                        tt                -0.255 % (x1), -0.263 % (x4)
+loop                        tt                67.7 deg (x1), 69.3 deg (x4)
+loop_reset                  fast_hot          57.0 deg
 noise                       fast_hot          0.503 mV
 offset, 30 samples          all four corners  -2.48 to +1.81 mV
 ==========================  ================  ==========================

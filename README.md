@@ -52,16 +52,17 @@ fast_hot (ff, 3.6 V, 85 C). Worst values are given, with the corner that gave th
 | supply detector start-up | 1 | | | not built (pending) |
 | model, sequencer bench, reset test, flow | | | | not built (pending) |
 
-The table above predates the drawn core. `signoff/segue.toml` now simulates the core
-extracted from its layout in place of the four leaves sd_capnet, sd_fc, sd_ab and sd_bias.
-The core's own configuration, `signoff/sd_core.toml`, passes whole (DRC, LVS, the planted
-layout fault and core_gain at the four corners, worst -0.349% at fast_hot, x4). Of the rows of
+The table above predates the drawn core. `signoff/segue.toml` now simulates the core extracted
+from its layout in place of the four leaves sd_capnet, sd_fc, sd_ab and sd_bias. The core's
+own configuration, `signoff/sd_core.toml`, passes whole (DRC, LVS, the planted layout fault
+and core_gain at the four corners, worst -0.349% at fast_hot, x4). Of the rows of
 `signoff/segue.toml` only single benches have been run on the extracted core so far: offset at
-all four corners (30 samples each, -2.48 to +1.81 mV, sigma 0.83 to 0.86 mV), gain at fast_hot
-(-0.389% at x4), swing at slow_cold (-0.235%), step at slow_hot (218 ns), loop at slow_cold and
-fast_hot (66.2 deg at fast_hot, x1), loop_reset at slow_cold (58.1 deg), noise at fast_hot
-(0.503 mV) and iq at tt (147.7 uA). The offset row met only after the folded cascode's sinks and
-top sources were lengthened, as the amplifier design notes record.
+all four corners (30 samples each, -2.48 to +1.81 mV, sigma 0.83 to 0.86 mV), gain at all four
+corners (-0.389% at fast_hot, x4), swing at slow_cold (-0.235%), step at slow_hot (218 ns),
+loop at all four corners (66.2 deg at fast_hot, x1), loop_reset at all four corners (57.0 deg
+at fast_hot), noise at fast_hot (0.503 mV) and iq at tt (147.7 uA). The offset row met only
+after the folded cascode's sinks and top sources were lengthened, as the amplifier design
+notes record.
 `doc/notes/sd_core_layout.rst` describes the layout.
 
 The noise row is an estimate from .noise, because ngspice has no periodic noise analysis:

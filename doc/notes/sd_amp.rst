@@ -135,8 +135,14 @@ gain        tt           -0.255 % (x1), -0.263 % (x4)
 gain        slow_cold    -0.221 % (x1), -0.227 % (x4)
 gain        slow_hot     -0.250 % (x1), -0.256 % (x4)
 gain        fast_hot     -0.372 % (x1), -0.389 % (x4)
+swing       tt           -0.261 % worst (x4)
 swing       slow_cold    -0.235 % worst (x4)
+swing       slow_hot     -0.261 % worst (x4)
+swing       fast_hot     -0.356 % worst (x4)
+step        tt           136 and 158 ns
+step        slow_cold    120 and 160 ns
 step        slow_hot     195 and 218 ns
+step        fast_hot     162 and 165 ns
 loop        tt           67.7 deg (x1), 69.3 deg (x4)
 loop        slow_cold    68.4 deg (x1), 70.3 deg (x4)
 loop        slow_hot     71.2 deg (x1), 72.7 deg (x4)
@@ -145,6 +151,9 @@ loop_reset  tt           58.3 deg
 loop_reset  slow_cold    58.1 deg
 loop_reset  slow_hot     61.3 deg
 loop_reset  fast_hot     57.0 deg
+noise       tt           0.438 mV
+noise       slow_cold    0.372 mV
+noise       slow_hot     0.454 mV
 noise       fast_hot     0.503 mV
 iq          tt           147.7 uA
 ==========  ===========  ===============================

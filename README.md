@@ -58,11 +58,11 @@ own configuration, `signoff/sd_core.toml`, passes whole (DRC, LVS, the planted l
 and core_gain at the four corners, worst -0.349% at fast_hot, x4). Of the rows of
 `signoff/segue.toml` only single benches have been run on the extracted core so far: offset at
 all four corners (30 samples each, -2.48 to +1.81 mV, sigma 0.83 to 0.86 mV), gain at all four
-corners (-0.389% at fast_hot, x4), swing at slow_cold (-0.235%), step at slow_hot (218 ns),
-loop at all four corners (66.2 deg at fast_hot, x1), loop_reset at all four corners (57.0 deg
-at fast_hot), noise at fast_hot (0.503 mV) and iq at tt (147.7 uA). The offset row met only
-after the folded cascode's sinks and top sources were lengthened, as the amplifier design
-notes record.
+corners (-0.389% at fast_hot, x4), swing at all four corners (-0.356% at fast_hot, x4), step
+at all four corners (218 ns at slow_hot), loop at all four corners (66.2 deg at fast_hot, x1),
+loop_reset at all four corners (57.0 deg at fast_hot), noise at all four corners (0.503 mV at
+fast_hot) and iq at tt (147.7 uA). The offset row met only after the folded cascode's sinks
+and top sources were lengthened, as the amplifier design notes record.
 `doc/notes/sd_core_layout.rst` describes the layout.
 
 The noise row is an estimate from .noise, because ngspice has no periodic noise analysis:

@@ -281,6 +281,39 @@ def bench_hold(folder):
     return {"drift_mv": [1000.0 * (relative[1] - relative[0])]}
 
 
+# A started reference carries 40 to 130 pA a branch 2 ms after the ramp, still settling slowly.
+# The state with no current reads leakage alone, and the high-current state the first cut met
+# read about 6 uA.
+REFERENCE_RANGE_NA = (0.01, 3.0)
+
+
+def supply_started(ok, lost, vddd, vdd, reference_na):
+    """1 if VDD_OK is high, LOST is low and the reference current lies in its range, else 0."""
+    if vddd <= 0 or vdd <= 0:
+        raise MeasureError("a supply is not up at the end of the run")
+    low, high = REFERENCE_RANGE_NA
+    ok_high = ok > 0.9 * vddd
+    lost_low = lost < 0.1 * vdd
+    in_range = low <= reference_na <= high
+    return 1.0 if ok_high and lost_low and in_range else 0.0
+
+
+def bench_startup(folder):
+    """Worst of the two ramps: started only if both runs end with the detector up."""
+    table, params = read_table(Path(folder, "startup.dat")), _params(folder)
+    start, stop = _need(params, "win_0", "win_1")
+    time = column(table, "time")
+    vddd = mean(time, column(table, "vddd"), start, stop)
+    found = {"started": [], "iref_na": []}
+    for ramp in ("fast", "slow"):
+        level = {name: mean(time, column(table, f"{name}_{ramp}"), start, stop) for name in ("vdd", "ok", "lost")}
+        reference_na = 1e9 * mean(time, column(table, f"iref_{ramp}"), start, stop)
+        found["iref_na"].append(reference_na)
+        found["started"].append(supply_started(level["ok"], level["lost"], vddd, level["vdd"], reference_na))
+    found["started"] = [min(found["started"])]
+    return found
+
+
 def bench_function(folder, name):
     """Worst envelope ratio over the instants at which READY rises and the listed strobes at which it is high."""
     table, params = read_table(Path(folder, f"{name}.dat")), _params(folder)
@@ -303,6 +336,7 @@ BENCHES = {
     "loop": bench_loop, "loop_reset": bench_loop, "noise": bench_noise, "hold": bench_hold,
     "iq": lambda folder: bench_supply(folder, "iq", "idd_ua", 1e6),
     "ipd": lambda folder: bench_supply(folder, "ipd", "idd_na", 1e9),
+    "startup": bench_startup,
     "func": lambda folder: bench_function(folder, "func"),
     "func_long": lambda folder: bench_function(folder, "func_long"),
 }

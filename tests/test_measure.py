@@ -252,3 +252,52 @@ def test_main_fails_without_a_folder(monkeypatch, capsys):
     assert measure.main(["measure.py", "offset"]) == 1
     assert "error:" in capsys.readouterr().out
     assert measure.main(["measure.py", "nonsense"]) == 2
+
+
+# START-UP
+
+def write_startup(folder, ok_slow=1.2, lost_fast=0.0, iref_slow=1e-10, rows=None):
+    header = ["time", "vddd", "vdd_fast", "vdd_slow", "ok_fast", "ok_slow", "lost_fast", "lost_slow",
+              "iref_fast", "iref_slow"]
+    rows = rows or [(time, 1.2, 3.3, 3.3, 1.2, ok_slow, lost_fast, 0.0, 2e-10, iref_slow)
+                    for time in (0.0, 2.9e-3, 3.0e-3)]
+    write_table(folder, "startup.dat", header, rows)
+    write_params(folder, {"win_0": 2.8e-3, "win_1": 3.0e-3})
+
+
+def test_startup_reads_one_when_both_ramps_start(tmp_path):
+    write_startup(tmp_path)
+    found = measure.bench_startup(tmp_path)
+    assert found["started"] == [1.0]
+    assert found["iref_na"] == pytest.approx([0.2, 0.1])
+
+
+@pytest.mark.parametrize("change", [
+    {"ok_slow": 0.3},
+    {"lost_fast": 3.3},
+    {"iref_slow": 2e-12},
+    {"iref_slow": 6e-6},
+])
+def test_startup_reads_zero_when_one_ramp_fails(tmp_path, change):
+    write_startup(tmp_path, **change)
+    assert measure.bench_startup(tmp_path)["started"] == [0.0]
+
+
+def test_startup_needs_every_column(tmp_path):
+    write_table(tmp_path, "startup.dat", ["time", "vddd"], [(0.0, 1.2), (3e-3, 1.2)])
+    write_params(tmp_path, {"win_0": 2.8e-3, "win_1": 3.0e-3})
+    with pytest.raises(MeasureError, match="no column"):
+        measure.bench_startup(tmp_path)
+
+
+def test_startup_without_its_table_fails(tmp_path):
+    write_params(tmp_path, {"win_0": 2.8e-3, "win_1": 3.0e-3})
+    with pytest.raises(MeasureError, match="no such file"):
+        measure.bench_startup(tmp_path)
+
+
+def test_startup_without_supplies_fails(tmp_path):
+    rows = [(time, 0.0, 3.3, 3.3, 0.0, 0.0, 0.0, 0.0, 2e-10, 2e-10) for time in (0.0, 2.9e-3, 3.0e-3)]
+    write_startup(tmp_path, rows=rows)
+    with pytest.raises(MeasureError, match="not up"):
+        measure.bench_startup(tmp_path)

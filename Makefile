@@ -7,10 +7,10 @@ XSCHEMRC := $(KIT)/libs.tech/xschem/xschemrc
 STDCELL_SPICE := $(KIT)/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 STDCELL_LIB := $(KIT)/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 
-LEAVES := sd_capnet sd_fc sd_ab sd_bias sd_ls sd_por
+LEAVES := sd_capnet sd_fc sd_ab sd_bias sd_ls sd_por sd_pwr
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 
-.PHONY: all deps netlists seq unit signoff pending check demo crossings clean
+.PHONY: all deps netlists seq unit signoff pending check demo crossings supply-order clean
 .DELETE_ON_ERROR:
 
 all: netlists seq
@@ -39,9 +39,9 @@ build/seq/sd_seq_syn.v: rtl/sd_seq.sv tools/synth_seq.ys build/seq/stdcell.lib
 	TMPDIR=/tmp yosys -q -l build/seq/sd_seq_synth.log -s tools/synth_seq.ys
 	@cat build/seq/sd_seq_stat.txt
 
-build/seq/sd_seq.spice: build/seq/sd_seq_syn.v tools/vlog2spice.py $(STDCELL_SPICE)
+build/seq/sd_seq.spice: build/seq/sd_seq_syn.v tools/vlog2spice.py $(STDCELL_SPICE) Makefile
 	$(PYTHON) tools/vlog2spice.py $< --kit $(STDCELL_SPICE) --top sd_seq \
-		--ports $(SEQ_PORTS) --power VDDD --ground VSS --out $@
+		--ports $(SEQ_PORTS) --power VDDS --ground VSS --out $@
 
 # PYTHON PACKAGES
 deps:
@@ -84,6 +84,21 @@ crossings: all
 	@for corner in $(CROSS_CORNERS); do for bench in $(CROSS_BENCHES); do \
 		echo "== $$bench at $$corner"; grep -v '^Not a sign-off' build/crossings/$$bench-$$corner.log | tail -n 6; \
 	done; done | tee build/crossings/summary.txt
+
+# SUPPLY ORDER (outside CI)
+# Each supply first, VDDD lost and returning, EN pulses during the rail's ramp and a preset
+# amplify state, on the controls alone, two decks at a time.
+ORDER_BENCHES := order_vdd_first order_vddd_first order_vddd_lost order_en_toggle order_preset_amplify
+ORDER_CORNERS ?= tt slow_cold fast_hot
+
+supply-order: all
+	@mkdir -p build/supply_order
+	@for corner in $(ORDER_CORNERS); do for bench in $(ORDER_BENCHES); do echo "$$bench $$corner"; done; done | \
+	xargs -P 2 -L 1 sh -c 'signoff sim benches/supply_order/supply_order.toml $$0 --corner $$1 -j 1 \
+		--out build/supply_order/$$0-$$1 > build/supply_order/$$0-$$1.log 2>&1; echo "$$0 $$1 exit $$?"'
+	@for corner in $(ORDER_CORNERS); do for bench in $(ORDER_BENCHES); do \
+		grep "^$$bench" build/supply_order/$$bench-$$corner.log; \
+	done; done | tee build/supply_order/summary.txt
 
 clean:
 	rm -rf build

@@ -314,6 +314,55 @@ def bench_startup(folder):
     return found
 
 
+def joined_groups(table, vdd):
+    """Samples at which one group's in and cm switches are both closed."""
+    count = 0
+    rows = zip(*(column(table, name) for name in ("pa_in", "pa_cm", "pb_in", "pb_cm", "pc_in", "pc_cm")))
+    for pa_in, pa_cm, pb_in, pb_cm, pc_in, pc_cm in rows:
+        if any(a > vdd / 2 and b > vdd / 2 for a, b in ((pa_in, pa_cm), (pb_in, pb_cm), (pc_in, pc_cm))):
+            count += 1
+    return count
+
+
+def early_ready(table, reset_s):
+    """READY rises that no full reset precedes. A full reset is PU and RST high together for
+    reset_s, with EN and VDDD high from its start to the rise."""
+    time, ready, vddd = column(table, "time"), column(table, "ready"), column(table, "vddd")
+    pu, rst, en, vdd = (column(table, name) for name in ("pu", "rst", "en", "vdd"))
+    edges = []
+    for index in range(1, len(time)):
+        threshold = vddd[index] / 2
+        if vddd[index] > 0.5 and ready[index - 1] < threshold <= ready[index]:
+            edges.append(index)
+    early = 0
+    for edge in edges:
+        index = edge
+        while index > 0 and not (rst[index] > vdd[index] / 2 and pu[index] > vdd[index] / 2):
+            if en[index] < vddd[index] / 2 or vddd[index] < 0.5:
+                index = -1
+                break
+            index -= 1
+        end = index
+        while index > 0 and rst[index] > vdd[index] / 2 and pu[index] > vdd[index] / 2:
+            if en[index] < vddd[index] / 2 or vddd[index] < 0.5:
+                break
+            index -= 1
+        if end < 0 or time[end] - time[index] < reset_s:
+            early += 1
+    return early, len(edges)
+
+
+def bench_supply_order(folder):
+    table, params = read_table(Path(folder, "supply_order.dat")), _params(folder)
+    reset_s, ready_expected = _need(params, "reset_s", "ready_expected")
+    vdd = max(column(table, "vdd"))
+    early, edges = early_ready(table, reset_s)
+    if ready_expected and not edges:
+        raise MeasureError("READY never rises, so the sequence did not finish")
+    return {"early_ready": [float(early)], "joined": [float(joined_groups(table, vdd))],
+            "ready_edges": [float(edges)]}
+
+
 def bench_function(folder, name):
     """Worst envelope ratio over the instants at which READY rises and the listed strobes at which it is high."""
     table, params = read_table(Path(folder, f"{name}.dat")), _params(folder)
@@ -337,6 +386,7 @@ BENCHES = {
     "iq": lambda folder: bench_supply(folder, "iq", "idd_ua", 1e6),
     "ipd": lambda folder: bench_supply(folder, "ipd", "idd_na", 1e9),
     "startup": bench_startup,
+    "supply_order": bench_supply_order,
     "func": lambda folder: bench_function(folder, "func"),
     "func_long": lambda folder: bench_function(folder, "func_long"),
 }

@@ -301,3 +301,53 @@ def test_startup_without_supplies_fails(tmp_path):
     write_startup(tmp_path, rows=rows)
     with pytest.raises(MeasureError, match="not up"):
         measure.bench_startup(tmp_path)
+
+
+# SUPPLY ORDER
+
+ORDER_HEADER = ["time", "vdd", "vddd", "en", "ready", "pu", "rst", "pa_in", "pa_cm", "pb_in", "pb_cm", "pc_in", "pc_cm"]
+
+
+def order_rows(reset_until, ready_at, join_at=None, stop=3e-6, step=10e-9):
+    rows = []
+    for index in range(int(stop / step) + 1):
+        time = index * step
+        pu = 3.3 if time >= 0.1e-6 else 0.0
+        rst = 3.3 if 0.1e-6 <= time < reset_until else 0.0
+        ready = 1.2 if time >= ready_at else 0.0
+        pa_in = 3.3 if time >= reset_until + 0.1e-6 else 0.0
+        pa_cm = 3.3 if 0.1e-6 <= time < reset_until or (join_at and join_at <= time < join_at + 50e-9) else 0.0
+        rows.append((time, 3.3, 1.2, 1.2, ready, pu, rst, pa_in, pa_cm, 0.0, 3.3, 0.0, 3.3))
+    return rows
+
+
+def test_ready_after_a_full_reset_is_not_early(tmp_path):
+    write_table(tmp_path, "supply_order.dat", ORDER_HEADER, order_rows(1.0e-6, 2.0e-6))
+    write_params(tmp_path, {"reset_s": 0.76e-6, "ready_expected": 1})
+    found = measure.bench_supply_order(tmp_path)
+    assert found == {"early_ready": [0.0], "joined": [0.0], "ready_edges": [1.0]}
+
+
+def test_ready_after_a_short_reset_is_early(tmp_path):
+    write_table(tmp_path, "supply_order.dat", ORDER_HEADER, order_rows(0.5e-6, 2.0e-6))
+    write_params(tmp_path, {"reset_s": 0.76e-6, "ready_expected": 1})
+    assert measure.bench_supply_order(tmp_path)["early_ready"] == [1.0]
+
+
+def test_a_joined_group_is_counted(tmp_path):
+    write_table(tmp_path, "supply_order.dat", ORDER_HEADER, order_rows(1.0e-6, 2.0e-6, join_at=2.5e-6))
+    write_params(tmp_path, {"reset_s": 0.76e-6, "ready_expected": 1})
+    assert measure.bench_supply_order(tmp_path)["joined"] == [5.0]
+
+
+def test_ready_missing_where_expected_fails(tmp_path):
+    write_table(tmp_path, "supply_order.dat", ORDER_HEADER, order_rows(1.0e-6, 9.0e-6))
+    write_params(tmp_path, {"reset_s": 0.76e-6, "ready_expected": 1})
+    with pytest.raises(MeasureError, match="never rises"):
+        measure.bench_supply_order(tmp_path)
+
+
+def test_supply_order_without_params_fails(tmp_path):
+    write_table(tmp_path, "supply_order.dat", ORDER_HEADER, order_rows(1.0e-6, 2.0e-6))
+    with pytest.raises(MeasureError, match="no such file"):
+        measure.bench_supply_order(tmp_path)

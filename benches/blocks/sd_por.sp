@@ -2,8 +2,9 @@ sd_por block bench: thresholds on slow supply ramps, idle current and VDD_OK on 
 
 * SUPPLIES
 * VDD ramps up over 1 ms with VDDD present. VDDD then ramps down and up over 100 us each,
-* drops within 1 us at 1.7 ms and returns within 1 us at 2.2 ms.
-vvdd vdd 0 pwl(0 0 1m {vdd})
+* drops within 1 us at 1.7 ms and returns within 1 us at 2.2 ms. From 2.4 ms VDD falls to
+* 1 V and rises again at 0.25 V/ms for the VDD_OK thresholds.
+vvdd vdd 0 pwl(0 0 1m {vdd} 2.4m {vdd} {2.4m+(vdd-1)*4m} 1 {2.4m+(vdd-1)*8m} {vdd})
 vvddd vddd 0 pwl(0 {vddd} 1.1m {vddd} 1.2m 0 1.3m 0 1.4m {vddd}
 + 1.7m {vddd} 1.701m 0 2.2m 0 2.201m {vddd})
 
@@ -16,7 +17,7 @@ cok vdd_ok 0 5f
 
 .control
 save v(vdd) v(vddd) v(lost) v(vdd_ok) i(vvdd) i(vvddd)
-tran 50n 2.4m
+tran 50n 24m 0 0.5u
 meas tran vdd_v find v(vdd) at=1.05m
 meas tran vddd_v find v(vddd) at=1.05m
 let idd = -(i(vvdd) + i(vvddd))
@@ -28,6 +29,13 @@ meas tran t_lost_rise when v(lost)=vdd_v/2 rise=1 td=1.1m
 meas tran lost_rise_v find v(vddd) at=t_lost_rise
 meas tran t_lost_fall when v(lost)=vdd_v/2 fall=1 td=1.3m
 meas tran lost_fall_v find v(vddd) at=t_lost_fall
+
+* VDD_OK THRESHOLDS ON SLOW VDD RAMPS
+meas tran t_ok_fall_slow when v(vdd_ok)=vddd_v/2 fall=1 td=2.4m
+meas tran vdd_ok_fall_v find v(vdd) at=t_ok_fall_slow
+meas tran t_ok_rise_slow when v(vdd_ok)=vddd_v/2 rise=1 td=$&t_ok_fall_slow
+meas tran vdd_ok_rise_slow_v find v(vdd) at=t_ok_rise_slow
+let vdd_ok_hyst_v = vdd_ok_rise_slow_v - vdd_ok_fall_v
 
 * STATES WITH VDDD ABSENT
 meas tran lost_absent_min min v(lost) from=1.25m to=1.3m
@@ -45,6 +53,9 @@ let ipor_na = ipor * 1e9
 let lost_absent_ok = lost_absent_min gt 0.9 * vdd_v
 let lost_dropout_ok = lost_dropout_min gt 0.9 * vdd_v
 echo "vdd_ok_rise_v = $&vdd_ok_rise_v"
+echo "vdd_ok_rise_slow_v = $&vdd_ok_rise_slow_v"
+echo "vdd_ok_fall_v = $&vdd_ok_fall_v"
+echo "vdd_ok_hyst_v = $&vdd_ok_hyst_v"
 echo "lost_fall_v = $&lost_fall_v"
 echo "lost_rise_v = $&lost_rise_v"
 echo "ipor_na = $&ipor_na"

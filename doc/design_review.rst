@@ -141,3 +141,51 @@ Cases of the second reading
      - minor
      - The shield is on VCM, drawn as the FG load from FG to VCM in sd_capnet.
      - No bench moves VDD yet. The layout is not drawn, so LVS does not check it yet.
+
+Review of the supply plan
+-------------------------
+
+Gating the sequencer's supply and moving the VDD_OK threshold changed the architecture, so
+that plan was reviewed before it was built. The design notes of sd_pwr give each case in
+full.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - A VDDD dropout of a few us leaves LOST low, so the rail comes back unreset and
+       unforced, and a flop's power-up state can reach a core switch.
+     - serious
+     - EN_SEQ and RAIL_OK include NOT LOST, and LOST forces the EN and rail shifters. LOST
+       itself must fall within about 1 us of a drop.
+     - Open. LOST is unchanged, and the dropout cases are not in the supply-order bench.
+   * - P2
+     - On a slow VDDD ramp sd_seq runs where the shifters take microseconds, and READY rises
+       before the core is reset.
+     - serious
+     - An absolute VDDD-good threshold of about 0.90 to 0.95 V holding EN_SEQ low and
+       FORCE_ALL high.
+     - Open. The NOT LOST terms are in sd_pwr, and LOST's threshold is unchanged.
+   * - P3
+     - With VDD_OK at 2.3 to 2.7 V the reset can finish far below the final VDD, and OUT
+       moves by up to 171 mV afterwards.
+     - serious
+     - VDD_OK rising near 2.85 to 2.95 V and falling within 2.3 to 2.7 V; the input pair's
+       bulk off VDD in sd_fc.
+     - Open. por_block prints both thresholds.
+   * - P4
+     - VDDS decays on leakage for 30 us to ms, through the detector's crowbar region.
+     - minor
+     - A clamp on VDDS while EN is low, and a detector whose pull-down EN cuts.
+     - ipd at every corner.
+   * - P5
+     - READY is undriven while VDDS is off.
+     - minor
+     - READY = READY_SEQ AND EN_SEQ on VDDD.
+     - The supply-order decks read READY.

@@ -174,7 +174,26 @@ Findings of the review of the first cut
        reach; the first probe counted it. fast_hot reads 0.498 mV on the schematic. Larger
        cx capacitors (1.5 and 2 times) cut only 0.017 and 0.025 mV and were not kept
        (noise notes).
-     - noise at every corner, on the extracted core once it is in segue.toml.
+     - noise at every corner on the extracted core (0.503 mV at fast_hot with
+       ``signoff sim``).
+   * - R15
+     - Power-down read 494 nA at fast_hot against 100 nA, from the leakage of the
+       sequencer's flops on VDDD.
+     - serious
+     - sd_pwr switches the sequencer's rail VDDS from VDDD through a thick-oxide header that
+       EN drives from an always-powered shifter, clamps VDDS while EN is low, holds sd_seq
+       in reset and the core shifters forced until the rail is up, and drives READY from
+       VDDD. The plan was reviewed first (P1 to P5 below).
+     - ipd at every corner (20.2 nA at fast_hot with ``signoff sim``).
+   * - R17
+     - Nothing showed the supply detector's self-biased reference starting, and VDD_OK
+       tripped at 2.90 V at slow_cold, 0.1 V under the lowest supply.
+     - serious
+     - The startup bench ramps VDD over 10 us and 1 ms and prints 1 only when VDD_OK is
+       high, LOST low and the reference current in range. The threshold aim of 2.3 to
+       2.7 V with hysteresis is not met: on slow ramps VDD_OK falls at 1.4 to 2.25 V,
+       because the comparator follows the reference's slow decay (sd_por notes).
+     - startup at every corner; the threshold stands in signoff/pending.
    * - R18
      - READY's time was not reported, though a user plans around it (1.63 us after EN at
        tt, against 1.22 us for the output).

@@ -179,15 +179,22 @@ Power-down (row power_down, ipd at 85 C):
    * - fast_hot
      - 494 nA
      - 18.8 nA
-     - see below
+     - time-out
    * - slow_cold
      - 11.7 nA
      - not run
-     - see below
+     - time-out
    * - slow_hot
      - 11.7 nA
      - not run
-     - see below
+     - not run
 
 The first sd_pwr figures came from ``signoff sim signoff/segue.toml ipd --corner tt`` and
-from the deck that ``signoff sim`` wrote for fast_hot, run in ngspice with maxord = 1.
+from the deck that ``signoff sim`` wrote for fast_hot, run in ngspice with maxord = 1 (its
+CPU time was about 27 minutes). On sd_pwr as built, ``signoff sim signoff/segue.toml ipd
+--corner fast_hot`` and ``--corner slow_cold`` ran past the bench's 30 minute time-out with
+backward Euler and chgtol = 1e-16, so the power_down row stays in signoff/pending. Wake,
+func and iq have not been run on the switched rail, and neither have por_block's new
+threshold figures or the supply-order decks. The solver settings of the whole-circuit
+benches are the first thing to settle, because at present they either stop or take longer
+than the sign-off run allows.

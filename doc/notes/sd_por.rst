@@ -100,7 +100,27 @@ alone, so the detector needs a reference that has settled and a comparator whose
 not follow the reference's current.
 
 The block bench now also ramps VDD down to 1 V and up again at 0.25 V/ms and prints
-vdd_ok_fall_v, vdd_ok_rise_slow_v and vdd_ok_hyst_v.
+vdd_ok_fall_v, vdd_ok_rise_slow_v and vdd_ok_hyst_v. ``signoff sim signoff/segue.toml
+por_block --corner C`` gave these on the unchanged sd_por (slow_hot and fast_hot not run):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Rising, 1 ms ramp
+     - Rising, slow ramp
+     - Falling, slow ramp
+     - Hysteresis
+   * - tt
+     - 2.73 V
+     - 2.39 V
+     - 1.16 V
+     - 1.22 V
+   * - slow_cold
+     - 2.90 V
+     - 2.65 V
+     - 1.33 V
+     - 1.32 V
 
 Open points
 -----------

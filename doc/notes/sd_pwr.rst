@@ -152,18 +152,22 @@ Solver stop on the switched rail
 --------------------------------
 
 With the sequencer on VDDS, ipd at fast_hot and wake at slow_cold stopped with 'timestep too
-small' at the start of a CLK edge (275 ns, 650.9 ns), on node vcm, as the first cut did
-before its chgtol change. chgtol = 1e-16 alone stopped at the same instant, and gmin =
-1e-15 moved the stop to 325 ns. Backward Euler (maxord = 1) finished ipd at fast_hot on the
-first version of sd_pwr, but after the review's changes it stopped at 275 ns again. Backward
-Euler with chgtol = 1e-16 passed that point, so the whole-circuit benches now run with both
-(``benches/lib/whole_solver.sp``). Like the first mend, this avoids the failing path and
-does not cure it.
+small' at the start of a CLK edge (275 ns, 650.9 ns), on node vcm, in runs whose decks still
+had chgtol = 1e-15. An earlier version of sd_pwr also stopped there with chgtol = 1e-16, and
+gmin = 1e-15 moved the stop to 325 ns. Backward Euler (maxord = 1) finished ipd at fast_hot
+on the first version of sd_pwr, but stopped the version as built at 275 ns, and with chgtol =
+1e-16 as well it passed that point but ran past the sign-off run's 30 minute time-out.
+
+On sd_pwr as built, the decks of both stops ran through with gear and chgtol = 1e-16 (ipd at
+fast_hot to 450 ns and wake at slow_cold to 1.2 us, direct ngspice runs), so the
+whole-circuit benches keep that setting (bench notes). It avoids the failing path and does
+not cure it.
 
 Results
 -------
 
-Power-down (row power_down, ipd at 85 C):
+Power-down (row power_down, ipd at 85 C), each from ``signoff sim signoff/segue.toml ipd
+--corner C`` with the whole-circuit solver settings:
 
 .. list-table::
    :header-rows: 1
@@ -175,26 +179,25 @@ Power-down (row power_down, ipd at 85 C):
    * - tt
      - 78.9 nA
      - 7.76 nA
-     - not run
+     - 6.50 nA
    * - fast_hot
      - 494 nA
      - 18.8 nA
-     - time-out
+     - 20.2 nA
    * - slow_cold
      - 11.7 nA
      - not run
-     - time-out
+     - 5.11 nA
    * - slow_hot
      - 11.7 nA
      - not run
-     - not run
+     - 5.11 nA
 
-The first sd_pwr figures came from ``signoff sim signoff/segue.toml ipd --corner tt`` and
-from the deck that ``signoff sim`` wrote for fast_hot, run in ngspice with maxord = 1 (its
-CPU time was about 27 minutes). On sd_pwr as built, ``signoff sim signoff/segue.toml ipd
---corner fast_hot`` and ``--corner slow_cold`` ran past the bench's 30 minute time-out with
-backward Euler and chgtol = 1e-16, so the power_down row stays in signoff/pending. Wake,
-func and iq have not been run on the switched rail, and neither have por_block's new
-threshold figures or the supply-order decks. The solver settings of the whole-circuit
-benches are the first thing to settle, because at present they either stop or take longer
-than the sign-off run allows.
+The row is taken at 85 C at every corner, so slow_cold and slow_hot read the same. The first
+sd_pwr's fast_hot figure came from the deck that ``signoff sim`` wrote, run in ngspice with
+maxord = 1. OUT sat within 6 uV of VCM in power-down at every corner.
+
+With sd_pwr as built, wake at tt read 1.156 us (x1) and 1.232 us (x4), with READY at
+1.676 us (x4), from ``signoff sim signoff/segue.toml wake --corner tt``. The other
+whole-circuit figures come from the CI run in the README. The supply-order decks and
+por_block's new threshold figures at slow_hot and fast_hot have not been run.

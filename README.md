@@ -20,10 +20,15 @@ in sg13g2_stdcell logic runs the reset, the plate switches and READY.
                          |  [reset switch: FG to FB]      |
                          +--------------------------------+
   sd_por: VDDD absent forces every sd_ls to the off pattern; VDD good (in VDDD) gates EN
+  sd_pwr: a thick-oxide header feeds sd_seq's rail VDDS from VDDD only while EN is high
 ```
 
 Cu is 400 fF of cap_cmim. x1 selects group A and x4 selects A, B and C, so all four input
 units stay on the gate and the feedback factor is about 0.17 on both ranges.
+
+The sequencer is off in power-down. While EN is low sd_pwr holds its rail at 0 V, the core's
+shifters at the off pattern and READY low, and on a wake it holds sd_seq in reset until the
+rail is up.
 
 ## Results
 
@@ -93,13 +98,14 @@ While designing, one bench runs at one corner with
 
 | Folder | Contents |
 |---|---|
-| `xschem/` | leaf schematics: sd_capnet, sd_fc, sd_ab, sd_bias, sd_ls, sd_por |
-| `spice/` | sd_amp, sd_core and segue_drive, the levels above the leaves |
+| `xschem/` | leaf schematics: sd_capnet, sd_fc, sd_ab, sd_bias, sd_ls, sd_por, sd_pwr |
+| `spice/` | sd_amp, sd_core, sd_control and segue_drive, the levels above the leaves |
 | `rtl/` | the sequencer sd_seq |
 | `layout/` | the script that draws sd_core from the kit's PCells |
 | `tools/` | Yosys script, the Verilog-to-SPICE netlister, the plot scripts, the kit rule script (LU.b and wide-metal spacing) |
-| `benches/` | one ngspice deck a row, block benches, and `measure.py`, which turns each deck's vectors into figures |
+| `benches/` | one ngspice deck a row, block benches, the supply-order decks (`make supply-order`, outside CI), and `measure.py`, which turns each deck's vectors into figures |
 | `tests/` | unit tests of the measurements, the netlister, the sequencer and the kit rule script; the planted faults |
+| `crossings/` | the crossing corners, for `make crossings` (outside CI) |
 | `signoff/` | `segue.toml`, `sd_core.toml`, the locked limits and `pending` |
 | `doc/` | datasheet, design review, design notes, plots |
 

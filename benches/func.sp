@@ -9,7 +9,7 @@ vddd VDDD 0 {vddd}
 vref vref 0 {vdd/2}
 rcm vref VCM 10
 ccm VCM 0 100p
-vsrc vsrc 0 pwl(0 {vdd/2+0.5} 2.6u {vdd/2+0.5} 2.61u {vdd/2-0.2})
+vsrc vsrc 0 pwl(0 {vdd/2+0.5} 2.1u {vdd/2+0.5} 2.11u {vdd/2-0.2})
 rin vsrc VIN 1k
 
 * IREF AND CLK, off in power-down and started at the EN edge
@@ -26,7 +26,7 @@ cclk CLK 0 0.5p
 ven sen 0 pwl(0 0 {ten} 0 {ten+2n} {vddd})
 ren sen EN 50
 cen EN 0 0.5p
-vrange srange 0 pwl(0 0 2.6u 0 2.602u {vddd})
+vrange srange 0 pwl(0 0 2.1u 0 2.102u {vddd})
 rrange srange RANGE 50
 crange RANGE 0 0.5p
 
@@ -41,7 +41,7 @@ cready READY 0 10f
 
 .control
 save v(OUT) v(VIN) v(VCM) v(READY) v(RANGE)
-tran 0.2n 5u 0 10n
+tran 0.2n 4.25u 0 10n
 let out = v(OUT)
 let vin = v(VIN)
 let vcm = v(VCM)
@@ -52,7 +52,7 @@ set wr_vecnames
 wrdata func.dat out vin vcm ready range
 let threshold = vddd_cs/2
 echo "ready_threshold $&threshold" > params.dat
-echo "strobe_1 2.55e-6" >> params.dat
-echo "strobe_2 2.605e-6" >> params.dat
-echo "strobe_3 4.95e-6" >> params.dat
+echo "strobe_1 2.05e-6" >> params.dat
+echo "strobe_2 2.105e-6" >> params.dat
+echo "strobe_3 4.2e-6" >> params.dat
 .endc

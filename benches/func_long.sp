@@ -47,7 +47,7 @@ cready READY 0 10f
 
 .control
 save v(OUT) v(VIN) v(VCM) v(READY) v(RANGE)
-tran 0.2n 7.75u 0 10n
+tran 0.2n 7.55u 0 10n
 let out = v(OUT)
 let vin = v(VIN)
 let vcm = v(VCM)
@@ -63,5 +63,5 @@ echo "strobe_2 2.75e-6" >> params.dat
 echo "strobe_3 2.805e-6" >> params.dat
 echo "strobe_4 4.9e-6" >> params.dat
 echo "strobe_5 5.1e-6" >> params.dat
-echo "strobe_6 7.7e-6" >> params.dat
+echo "strobe_6 7.5e-6" >> params.dat
 .endc

@@ -1,7 +1,7 @@
 segue-drive power-down current, entered from amplify with the output at its low end
 .include ../spice/segue_drive.spice
 .param ten=200n
-.param toff=2.5u
+.param toff=2.0u
 
 * SUPPLIES AND PINS
 vdd VDD 0 {vdd}
@@ -18,7 +18,7 @@ iref 0 IREF pwl(0 0 {ten} 0 {ten+10n} 10u {toff} 10u {toff+10n} 0)
 rref IREF 0 10meg
 cref IREF 0 2p
 * CLK stops with EN.
-vclk sclk 0 pulse(0 {vddd} {ten+25n} 2n 2n 23n 50n 45)
+vclk sclk 0 pulse(0 {vddd} {ten+25n} 2n 2n 23n 50n 35)
 rclk sclk CLK 50
 cclk CLK 0 0.5p
 
@@ -42,13 +42,13 @@ cready READY 0 10f
 
 .control
 save v(OUT) v(VCM) i(vdd) i(vddd)
-tran 0.2n 4.2u 0 10n
+tran 0.2n 3.7u 0 10n
 let isupply = -(i(vdd) + i(vddd))
 let out = v(OUT)
 let vcm = v(VCM)
 set wr_singlescale
 set wr_vecnames
 wrdata ipd.dat isupply out vcm
-echo "win_0 3.7e-6" > params.dat
-echo "win_1 4.2e-6" >> params.dat
+echo "win_0 3.2e-6" > params.dat
+echo "win_1 3.7e-6" >> params.dat
 .endc

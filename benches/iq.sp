@@ -40,11 +40,11 @@ cready READY 0 10f
 
 .control
 save v(OUT) v(VCM) i(vdd)
-tran 0.2n 3u 0 10n
+tran 0.2n 2.3u 0 10n
 let isupply = -i(vdd)
 set wr_singlescale
 set wr_vecnames
 wrdata iq.dat isupply
-echo "win_0 2.5e-6" > params.dat
-echo "win_1 3.0e-6" >> params.dat
+echo "win_0 2.0e-6" > params.dat
+echo "win_1 2.3e-6" >> params.dat
 .endc

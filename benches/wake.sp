@@ -44,7 +44,7 @@ cready READY 0 10f
 
 .control
 save v(OUT) v(VCM) v(READY)
-tran 0.2n 3.2u 0 10n
+tran 0.2n 2.3u 0 10n
 let out = v(OUT)
 let vcm = v(VCM)
 let ready = v(READY)
@@ -54,6 +54,6 @@ wrdata wake.dat out vcm ready
 let threshold = vddd_cs/2
 echo "t_enable 201e-9" > params.dat
 echo "ready_threshold $&threshold" >> params.dat
-echo "final_0 2.7e-6" >> params.dat
-echo "final_1 3.2e-6" >> params.dat
+echo "final_0 2.0e-6" >> params.dat
+echo "final_1 2.3e-6" >> params.dat
 .endc

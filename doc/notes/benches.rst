@@ -160,3 +160,59 @@ the same ipd deck at 275 ns. A CLK made without breakpoints, a tanh of a sine wi
 edges, still stopped func_long at tt (895 ns) and wake at fast_hot with trtol = 30
 (500.9 ns), so the source's corners are not the trigger. Trapezoidal integration at 1e-15
 finished the ipd deck, but stopped func at fast_hot in the first cut.
+
+CI time
+-------
+
+The check runs its benches in the order of the specification's rows, eight at a time. In
+the CI run of ae488a5 the runs took 15870 s of CPU in all, which is 1984 s on eight cores at
+best. The whole circuit took 87% of it: wake (8 runs of about 610 s), func (4 of about
+1030 s), ipd (4 of about 560 s), iq (589 s) and func_long (1470 s). func_long belongs to the
+second-to-last row, so it started only at 1467 s, and the run ended at 2937 s. A run costs
+roughly in proportion to its timepoints. The sequencer's clock costs about 4400 timepoints a
+microsecond in amplify, where nothing else moves, and the matrix load (the PSP devices)
+takes about 80% of the time.
+
+The decks then simulated more than their figures need. wake ran to 3.2 us for a final value
+read from 2.7 to 3.2 us, while the latest READY comes 1.93 us after time zero. Reading that
+final value from 2.0 to 2.3 us moved no wake figure of that CI run by more than 1.1 ns, and
+iq read 147.71 uA from 2.0 to 2.3 us as from 2.5 to 3.0 us. So wake and iq now end at
+2.3 us, ipd disables at 2.0 us in place of 2.5 us with its window kept 1.2 to 1.7 us after
+the disable, func changes range at 2.1 us in place of 2.6 us and ends at 4.25 us, and
+func_long ends at 7.55 us. By the timepoints of that run this removes about 11% of the CPU,
+and a model of the eight-way queue with the measured run times gives about 2740 s for the
+spec check in place of 2930 s.
+
+Other settings were tried on decks that ``signoff sim`` wrote, one ngspice thread each:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Setting (with reltol = 1e-4, gear)
+     - Deck
+     - Result
+   * - chgtol = 1e-16 (in use)
+     - wake, tt, x1, to 0.8 us
+     - 183 s CPU, 5073 accepted and 1902 rejected timepoints
+   * - the same with KLU
+     - wake, tt, x1, to 0.8 us
+     - 174 s CPU, 5% less
+   * - chgtol = 1e-15
+     - wake, tt, x1, to 0.8 us
+     - 128 s CPU, 31% less, 3134 accepted timepoints
+   * - newtrunc, default chgtol
+     - wake, tt, x1, to 0.8 us
+     - reached 0.275 us in the time that 1e-15 reached 0.79 us, and was stopped
+   * - chgtol = 1e-15
+     - ipd, fast_hot, to 4.2 us
+     - stopped at 975 ns
+   * - chgtol = 1e-15, abstol = 1e-11 or 1e-10
+     - ipd, fast_hot, to 1.3 us
+     - stopped at 253 ns
+
+A larger abstol was tried because a gate current whose derivative disagrees with its value
+would fail Newton's current test at any step. The stop came earlier, so that is not the
+mechanism. ngspice goes on with the control block after a stop, so a deck could rerun itself
+at 1e-16 after a stop at 1e-15, but the check voids any run with an ngspice error. The whole
+circuit therefore stays at chgtol = 1e-16, and the CI time stays above its 30 minute aim
+until a run of the whole circuit costs about half as much.

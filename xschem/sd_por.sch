@@ -292,3 +292,39 @@ C {sg13g2_pr/cap_cpara.sym} 1820 1120 0 0 {name=C3 model=cparasitic C=3f spicepr
 C {lab_pin.sym} 1820 1090 0 0 {name=l205 lab=LOST}
 C {lab_pin.sym} 1820 1150 0 0 {name=l206 lab=VSS}
 T {wire} 1860 1060 0 0 0.15 0.15 {}
+T {FAST LOST ON A VDDD DROP} 0 1280 0 0 0.3 0.3 {}
+C {sg13g2_pr/cap_cmim.sym} 0 1360 0 0 {name=C6 model=cap_cmim w=12u l=12u m=1 spiceprefix=X}
+C {lab_pin.sym} 0 1330 0 0 {name=lk1a lab=VDDD}
+C {lab_pin.sym} 0 1390 0 0 {name=lk1b lab=kick}
+T {pulls kick down on a fast VDDD drop} 40 1300 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 260 1360 0 0 {name=M50 l=10u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 280 1330 0 1 {name=lk2 lab=VDD}
+C {lab_pin.sym} 240 1360 0 0 {name=lk3 lab=VSS}
+C {lab_pin.sym} 280 1390 0 1 {name=lk4 lab=k1}
+C {lab_pin.sym} 280 1360 0 1 {name=lk5 lab=VDD}
+C {sg13g2_pr/sg13_hv_pmos.sym} 520 1360 0 0 {name=M51 l=10u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 540 1330 0 1 {name=lk6 lab=k1}
+C {lab_pin.sym} 500 1360 0 0 {name=lk7 lab=VSS}
+C {lab_pin.sym} 540 1390 0 1 {name=lk8 lab=k2}
+C {lab_pin.sym} 540 1360 0 1 {name=lk9 lab=k1}
+C {sg13g2_pr/sg13_hv_pmos.sym} 780 1360 0 0 {name=M52 l=10u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 800 1330 0 1 {name=lk10 lab=k2}
+C {lab_pin.sym} 760 1360 0 0 {name=lk11 lab=VSS}
+C {lab_pin.sym} 800 1390 0 1 {name=lk12 lab=k3}
+C {lab_pin.sym} 800 1360 0 1 {name=lk13 lab=k2}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1040 1360 0 0 {name=M53 l=10u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1060 1330 0 1 {name=lk14 lab=k3}
+C {lab_pin.sym} 1020 1360 0 0 {name=lk15 lab=VSS}
+C {lab_pin.sym} 1060 1390 0 1 {name=lk16 lab=kick}
+C {lab_pin.sym} 1060 1360 0 1 {name=lk17 lab=k3}
+T {restores kick to VDD, 4 in series to limit the current} 300 1300 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1300 1360 0 0 {name=M54 l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1320 1330 0 1 {name=lk18 lab=VDD}
+C {lab_pin.sym} 1280 1360 0 0 {name=lk19 lab=kick}
+C {lab_pin.sym} 1320 1390 0 1 {name=lk20 lab=lost_n}
+C {lab_pin.sym} 1320 1360 0 1 {name=lk21 lab=VDD}
+T {raises lost_n within ns while kick is low} 1340 1300 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 1560 1360 0 0 {name=C7 model=cap_cmim w=4u l=4u m=1 spiceprefix=X}
+C {lab_pin.sym} 1560 1330 0 0 {name=lk22a lab=VDDD}
+C {lab_pin.sym} 1560 1390 0 0 {name=lk22b lab=sense}
+T {takes sense down with VDDD, so M30 lets go} 1600 1300 0 0 0.15 0.15 {}

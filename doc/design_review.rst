@@ -191,9 +191,12 @@ Findings of the review of the first cut
      - serious
      - The startup bench ramps VDD over 10 us and 1 ms and prints 1 only when VDD_OK is
        high, LOST low and the reference current in range. The threshold aim of 2.3 to
-       2.7 V with hysteresis is not met: on slow ramps VDD_OK falls at 1.4 to 2.25 V,
-       because the comparator follows the reference's slow decay (sd_por notes).
-     - startup at every corner; the threshold stands in signoff/pending.
+       2.7 V with hysteresis is not met: on slow ramps VDD_OK rises at 2.15 to 2.65 V and
+       falls at 1.16 to 1.53 V, because the comparator follows the reference's slow decay.
+       Eight attempts, four of them on a reference or divider that would not follow that
+       current, are recorded in the sd_por notes.
+     - startup at every corner (1 at each). por_block prints both thresholds at every
+       corner, and the threshold stands in signoff/pending.
    * - R18
      - READY's time was not reported, though a user plans around it (1.63 us after EN at
        tt, against 1.22 us for the output).
@@ -222,16 +225,20 @@ full.
      - A VDDD dropout of a few us leaves LOST low, so the rail comes back unreset and
        unforced, and a flop's power-up state can reach a core switch.
      - serious
-     - EN_SEQ and RAIL_OK include NOT LOST, and LOST forces the EN and rail shifters. LOST
-       itself must fall within about 1 us of a drop.
-     - Open. LOST is unchanged, and the dropout cases are not in the supply-order bench.
+     - EN_SEQ and RAIL_OK include NOT LOST, and LOST forces the EN and rail shifters. A
+       PMOS whose gate is coupled to VDDD raises LOST on a fast VDDD drop, and a MIM takes
+       the sense node down with VDDD.
+     - por_block: LOST rises 45 to 100 ns after VDDD passes 0.9 V on a 100 ns drop, at
+       every corner. A drop over 1 us left LOST low for 49 us at tt and slow_cold (deck of
+       our own), and the dropout cases are not in the supply-order bench.
    * - P2
      - On a slow VDDD ramp sd_seq runs where the shifters take microseconds, and READY rises
        before the core is reset.
      - serious
      - An absolute VDDD-good threshold of about 0.90 to 0.95 V holding EN_SEQ low and
        FORCE_ALL high.
-     - Open. The NOT LOST terms are in sd_pwr, and LOST's threshold is unchanged.
+     - Open. por_block reads LOST on 1 ms VDDD ramps: it rises at 0 to 0.17 V and falls at
+       0.60 to 0.77 V, because no settled reference exists in sd_por yet (sd_por notes).
    * - P3
      - With VDD_OK at 2.3 to 2.7 V the reset can finish far below the final VDD, and OUT
        moves by up to 171 mV afterwards.

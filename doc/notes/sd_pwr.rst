@@ -109,10 +109,10 @@ with the present sd_ls, sd_por and sd_seq.
        EN_SEQ follows VDDD, so no reset is ever asserted.
      - serious
      - RAIL_OK and EN_SEQ include NOT LOST, and LOST forces the EN and rail shifters. This
-       holds only once LOST is fast. A MIM from VDDD onto LOST's sense node and a PMOS
-       whose gate is coupled to VDDD through a second MIM were tried on sd_por alone: LOST
-       then rises 0.15 to 0.7 us after the start of a 0.2 us drop at tt, slow_hot and
-       fast_hot, but not at slow_cold. That change is not in sd_por yet.
+       holds only once LOST is fast. sd_por now has a PMOS whose gate is coupled to VDDD
+       and a MIM onto the sense node, and LOST rises 45 to 100 ns after VDDD passes 0.9 V
+       on a 100 ns drop at every corner (sd_por notes). Slower drops and the dropout cases
+       of the supply-order bench are not run.
      - open
    * - P2
      - On a slow VDDD ramp LOST falls at 0.56 to 0.79 V, where sd_ls takes microseconds,

@@ -1,9 +1,10 @@
 sd_seq block bench: wake time and power-down leakage
 .include build/seq/sd_seq.spice
 
-* The default trtol of 7 lets the time step collapse at some clock edges ("timestep too
-* small" on CLK), and which edges fail changes with the corner and with small deck edits.
-.option trtol=1
+* SOLVER
+* trtol = 1 alone still stopped at slow_cold_high (ss, -40 C, 3.6 V) on CLK at 1.55 us, so the
+* block takes the whole circuit's settings.
+.include ../lib/whole_solver.sp
 
 * SUPPLY AND INPUTS
 Vddd vddd 0 {vddd}

@@ -112,8 +112,8 @@ def mos_part(key, parts=1, flip=False):
     return model, nets, '%gu' % w, params['l'], ng
 
 
-def dummy(model, w, l):
-    rail = 'VDD' if 'pmos' in model else 'VSS'
+def dummy(model, w, l, rail=None):
+    rail = rail or ('VDD' if 'pmos' in model else 'VSS')
     return model, [rail] * 4, w, l, 1
 
 
@@ -229,7 +229,7 @@ def tie_ring(tie, x1, y1, x2, y2):
         rect('Metal1', x + 0.08, y1 + 0.03, x + 0.92, y2 - 0.03)
 
 
-def row(parts, y, kind, gap=1.0, ring=False):
+def row(parts, y, kind, gap=1.0, ring=False, well=None):
     """Place a row of parts between its two channels; return the y above its upper channel."""
     spots, x, lower = [], 0.0, []
     for part in parts:
@@ -256,7 +256,7 @@ def row(parts, y, kind, gap=1.0, ring=False):
 
     # substrate or well tie along the row, joined to its rail in the upper channel
     if kind in ('nmos', 'pmos'):
-        rail = 'VDD' if kind == 'pmos' else 'VSS'
+        rail = well or ('VDD' if kind == 'pmos' else 'VSS')
         tie_y = top_y + 0.4
         tie = 'ntap1' if kind == 'pmos' else 'ptap1'
         far = right + 2.0 if ring else right
@@ -280,14 +280,15 @@ def row(parts, y, kind, gap=1.0, ring=False):
 
 
 # FLOORPLAN
-def split(first, second, parts, pattern):
+def split(first, second, parts, pattern, flip=False):
     """Alternate the parts of two matched devices in the given order (A and B)."""
-    a, b = mos_part(first, parts), mos_part(second, parts)
+    a, b = mos_part(first, parts, flip), mos_part(second, parts, flip)
     return [a if c == 'A' else b for c in pattern]
 
 
 FC, AB, BIAS, CAP = 'xamp.xfc.', 'xamp.xab.', 'xamp.xbias.', 'xcap.'
-PD = dummy('sg13_hv_pmos', '10u', '1u')
+TAIL = FC + 'tail'
+PD = dummy('sg13_hv_pmos', '10u', '1u', TAIL)
 PDS = dummy('sg13_hv_pmos', '8u', '4u')
 ND = dummy('sg13_hv_nmos', '8u', '8u')
 
@@ -321,9 +322,10 @@ ROWS = [
     ('nmos', [ND] + split(FC + 'XM3', FC + 'XM4', 2, 'ABBA') + [ND]
      + split(FC + 'XM5', FC + 'XM6', 1, 'AB')),
     ('pmos', [PDS] + split(FC + 'XM7', FC + 'XM8', 2, 'ABBA') + [PDS]
-     + split(FC + 'XM9', FC + 'XM10', 2, 'ABBA')),
-    # input pair ABBAABBA with dummies at both ends, common-centroid along the row
-    ('pmos ring', [PD] + split(FC + 'XM1', FC + 'XM2', 4, 'ABBAABBA') + [PD] + [mos_part(FC + 'XMT')]),
+     + split(FC + 'XM9', FC + 'XM10', 2, 'ABBA') + [mos_part(FC + 'XMT')]),
+    # input pair ABBAABBA with dummies at both ends, common-centroid along the row, in a well of
+    # its own on the tail; the tail takes the outer strips, so that the drains lie further from FG
+    ('pmos ring', [PD] + split(FC + 'XM1', FC + 'XM2', 4, 'ABBAABBA', flip=True) + [PD]),
 ]
 
 y = 0.0
@@ -331,7 +333,9 @@ pending = []
 for kind, parts in ROWS:
     if pending:
         y = channel(y, pending, False) + 2.0
-    pending, y = row(parts, y, kind.split()[0], gap=4.0 if kind == 'cap' else 1.0, ring='ring' in kind)
+    ring = 'ring' in kind
+    pending, y = row(parts, y, kind.split()[0], gap=4.0 if kind == 'cap' else 1.0, ring=ring,
+                     well=TAIL if ring else None)
 
 # SUBSTRATE RING
 # A p+ ring round all the devices, joined to the ties of the NMOS rows on Metal1
@@ -434,6 +438,16 @@ rect('Metal5', x0 + SIDE / 2 - 1, y0 - 0.6, x0 + SIDE / 2 + 1, y0 - 3)
 via('Metal4', 'Metal5', x0 + SIDE / 2, y0 - 2.3, 2)
 drops.append((x0 + SIDE / 2, y0 - 2.3, 'VCM', 'Metal4'))
 
+# The top plates' edges saw the substrate through the gaps between bottom plates, 12 fF in all.
+# A Metal3 mesh on VCM under every gap, and one lane below the array, takes that coupling.
+via('Metal3', 'Metal4', x0 + SIDE / 2, y0 - 2.3)
+low_y, high_y = y0 - 3.0, corner(0, 4)[1] + SIDE + 0.6
+for k in range(1, 5):
+    lane = k * GRID - 0.6 - (GRID - SIDE - 1.2) / 2
+    rect('Metal3', lane - 3.0, low_y, lane + 3.0, high_y)
+    rect('Metal3', x0 - 0.6, bottom + lane - 3.0, corner(4, 0)[0] + SIDE + 0.6, bottom + lane + 3.0)
+rect('Metal3', x0 - 0.6, low_y, corner(4, 0)[0] + SIDE + 0.6, y0 - 1.6)
+
 # one ThickGateOx over all devices avoids its spacing rule between rows
 rect('ThickGateOx', -8.5, low - 0.5, inner + 1.5, high + 1.5)
 
@@ -486,6 +500,30 @@ for net, xs in spines.items():
         rect('Metal4', x - TRACK / 2, span[0] - 0.3, x + TRACK / 2, span[1] + 0.3)
         for ty in ys:
             via('Metal3', 'Metal4', x, ty)
+
+# FG SHIELDS
+# The substrate stays at VSS while VCM follows VDD/2, so FG's coupling to it moved the held output
+# with VDD. Metal1 under the FG tracks and Metal2 under the FG spine, both on VCM, take that
+# coupling. The Metal1 stops either side of the p+ ring.
+fg_spine = spines['FG'][0]
+for tracks, drops in channels:
+    if 'FG' not in tracks:
+        continue
+    fg = tracks['FG'][0]
+    others = [ty for net, ys in tracks.items() if net not in ('FG', 'VCM') for ty in ys]
+    side = 1 if any(ty > fg for ty in others) else -1
+    vcm = fg + side * 2 * PITCH
+    start = min(x for x, _, net, _ in drops if net == 'FG') - 0.6
+    for x1, x2 in ((start, inner - 0.6), (inner + 1.6, fg_spine)):
+        if x2 - x1 > 2.0:
+            rect('Metal1', x1, fg - side * 1.5, x2, vcm + side * 0.3)
+            via('Metal1', 'Metal3', x2 - 0.5, vcm)
+            rect('Metal2', x2 - 0.75, vcm - 0.25, x2 - 0.25, vcm + 0.25)    # M2.d area
+
+fg_ys = [ty for tracks, _ in channels for ty in tracks.get('FG', [])]
+rect('Metal2', spines['VCM'][0] - 0.15, min(fg_ys) - 1.5, spines['VCM'][-1] + 0.15, max(fg_ys) + 1.5)
+for ty in (ty for tracks, _ in channels for ty in tracks.get('VCM', []) if min(fg_ys) < ty < max(fg_ys)):
+    via('Metal2', 'Metal3', spines['VCM'][0], ty)
 
 # PORT LABELS
 for net in ports:

@@ -25,14 +25,15 @@ C {sg13g2_pr/sg13_hv_pmos.sym} 260 0 0 0 {name=M1 l=1u w=80u ng=8 m=1 model=sg13
 C {lab_pin.sym} 280 30 0 1 {name=l14 lab=f1}
 C {lab_pin.sym} 240 0 0 0 {name=l15 lab=INN}
 C {lab_pin.sym} 280 -30 0 1 {name=l16 lab=tail}
-C {lab_pin.sym} 280 0 0 1 {name=l17 lab=VDD}
+C {lab_pin.sym} 280 0 0 1 {name=l17 lab=tail}
 T {FG side, 80 um2 for offset, W/L 80 for gm} 300 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 520 0 0 0 {name=M2 l=1u w=80u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 540 30 0 1 {name=l18 lab=f2}
 C {lab_pin.sym} 500 0 0 0 {name=l19 lab=INP}
 C {lab_pin.sym} 540 -30 0 1 {name=l20 lab=tail}
-C {lab_pin.sym} 540 0 0 1 {name=l21 lab=VDD}
+C {lab_pin.sym} 540 0 0 1 {name=l21 lab=tail}
 T {VCM side, same as M1} 560 40 0 0 0.2 0.2 {}
+T {Bulk on the tail in its own well. On VDD the gate-bulk capacitance moved the held output by -0.1 V per volt of VDD.} 260 -60 0 0 0.2 0.2 {}
 T {SINKS AND NMOS CASCODES} 0 170 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 260 0 0 {name=M3 l=8u w=32u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 230 0 1 {name=l22 lab=f1}

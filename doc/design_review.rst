@@ -236,9 +236,12 @@ full.
      - With VDD_OK at 2.3 to 2.7 V the reset can finish far below the final VDD, and OUT
        moves by up to 171 mV afterwards.
      - serious
-     - VDD_OK rising near 2.85 to 2.95 V and falling within 2.3 to 2.7 V; the input pair's
-       bulk off VDD in sd_fc.
-     - Open. por_block prints both thresholds.
+     - VDD_OK rising near 2.85 to 2.95 V and falling within 2.3 to 2.7 V. The input pair's
+       bulk is on its tail in a well of its own, and FG has VCM shields under its wiring.
+     - Thresholds open, and por_block prints both. core_supply_block prints the shift of the
+       held output for 3.0 to 3.6 V, 3.6 to 3.0 V and 2.7 to 3.0 V at x1 and x4. From 3.0 to
+       3.6 V it reads +9.9 mV at tt (-55.5 mV before) and +11.0 mV at fast_hot, still over
+       4 mV, so the item stays in signoff/pending.
    * - P4
      - VDDS decays on leakage for 30 us to ms, through the detector's crowbar region.
      - minor

@@ -33,7 +33,7 @@ C {lab_pin.sym} 500 0 0 0 {name=l19 lab=INP}
 C {lab_pin.sym} 540 -30 0 1 {name=l20 lab=tail}
 C {lab_pin.sym} 540 0 0 1 {name=l21 lab=tail}
 T {VCM side, same as M1} 560 40 0 0 0.2 0.2 {}
-T {Bulk on the tail in its own well. On VDD the gate-bulk capacitance moved the held output by -0.1 V per volt of VDD.} 260 -60 0 0 0.2 0.2 {}
+T {Bulk on the tail in its own well. On VDD, gate-bulk capacitance and body effect moved the held output by -0.09 V per volt of VDD.} 260 -60 0 0 0.2 0.2 {}
 T {SINKS AND NMOS CASCODES} 0 170 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 260 0 0 {name=M3 l=8u w=32u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 230 0 1 {name=l22 lab=f1}

@@ -162,3 +162,71 @@ The noise fell from 0.567 mV, most likely because the larger current sources add
 noise.
 `signoff run signoff/sd_core.toml` ends SIGNOFF PASS, with core_gain from -0.191 % to
 -0.349 % (fast_hot, x4), against -0.382 % before, since the longer devices raise the gain.
+
+Held output against VDD
+-----------------------
+
+After a reset FG keeps its charge, so the held output follows every capacitance from FG to a
+node that does not move with VCM. With VCM at VDD/2, a capacitance C from FG to a node held
+against VSS moves OUT - VCM by +C/(2 Co) per volt of VDD, and one to a node on VDD moves it by
+the same amount with the opposite sign. The input pair's n-well was on VDD. At tt its gate-bulk
+capacitance (6.2 fF a 10 um finger, 49 fF for M1) coupled FG to VDD, and the body effect made
+the tail, and with it the gate-source capacitance, move by 0.64 V per volt of VDD against 0.5 V
+for VCM. Together they moved OUT by about -0.09 V per volt of VDD. M1 and M2 now have their
+bulk on the tail, in a well of their own, and the tail follows FG. Moving the well also took
+FG's wiring over it from VDD to the tail, which left 19.5 fF from FG to the substrate
+unbalanced, so FG now has VCM shields under its tracks, its spine and the gaps of the capacitor
+array (layout notes).
+
+The block bench core_supply_block resets and releases the core at one VDD with VIN = VCM =
+VDD/2, ramps VDD to another within 2 us, and prints the change of OUT - VCM. Shifts in mV on
+the extracted core, each from `signoff sim signoff/segue.toml core_supply_block --corner C`,
+x4 (x1 is within 0.03 mV of it in every case):
+
+==========================  =======  =======  ========
+Core, corner                3.0 to   3.6 to   2.7 to
+                            3.6 V    3.0 V    3.0 V
+==========================  =======  =======  ========
+well on VDD, tt             -55.5    +56.2    -28.8
+well on tail, tt            +9.9     -9.2     +5.0
+well on tail, slow_cold     +9.0     -8.4     +4.5
+well on tail, fast_hot      +11.0    -10.3    +5.6
+==========================  =======  =======  ========
+
+The shift reaches 11.0 mV (fast_hot) against the 4 mV of the offset row, so the aim is not met. A
+scratch AC deck at tt, with FG held for the operating point by 1 TH to FB, gives the slope of
+the held output as +15.9 mV per volt of VDD, made up as follows:
+
+- FG to VSS in the extraction, 6.8 fF, about +8.5 mV/V. Most of it is the MIM top plates'
+  perimeter term, which the extraction gives to the substrate whatever lies beneath (layout
+  notes). With that capacitor removed from the netlist the slope is +7.5 mV/V.
+- The pair's gate-drain capacitance to f1, which the NMOS cascode holds against VSS: 0.52 fF of
+  overlap a finger (4.2 fF for M1) and 2.4 fF of contact and poly fringe in the extraction,
+  about +8 mV/V.
+- Small couplings to the bias lines, PG, the reset drives and VDD, about -0.5 mV/V in all.
+
+The pair's own drain term alone is worth about 5 mV over 3.0 to 3.6 V, so the aim needs a
+change beyond the bulk and the shields, for example a node on FG's drain side that follows
+VCM. The row input-pair-bulk stays in signoff/pending with the best figure.
+
+With the bulk tie and the shields the other rows still hold on the extracted core (each with
+`signoff sim signoff/segue.toml BENCH --corner C`):
+
+==========  ===========  ===============================
+Bench       Corner       Result
+==========  ===========  ===============================
+gain        tt           -0.280 % (x1), -0.286 % (x4)
+gain        fast_hot     -0.403 % (x1), -0.408 % (x4)
+swing       tt           -0.301 % worst (x4)
+swing       fast_hot     -0.382 % worst (x4)
+step        tt           135 and 157 ns
+step        slow_hot     199 and 220 ns
+loop        tt           67.6 deg (x1), 69.2 deg (x4)
+loop        fast_hot     66.3 deg (x1), 67.7 deg (x4)
+loop_reset  tt           58.7 deg
+loop_reset  fast_hot     57.7 deg
+noise       tt           0.428 mV
+noise       fast_hot     0.492 mV
+offset      tt           -1.76 to +1.98 mV, 30 samples
+offset      slow_hot     -2.01 to +1.77 mV, 30 samples
+==========  ===========  ===============================

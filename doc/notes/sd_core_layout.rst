@@ -19,9 +19,10 @@ From the bottom up the core holds:
 - the four MIM capacitors of sd_ab in two rows,
 - the NMOS and the PMOS devices of sd_capnet, one row each,
 - the NMOS and the PMOS devices of sd_ab and sd_bias, one row each,
-- the folded-cascode sinks and cascodes (NMOS), then the top sources and
-  cascodes (PMOS),
-- the input pair with its tail source, inside an n-well guard ring,
+- the folded-cascode sinks and cascodes (NMOS), then the top sources,
+  cascodes and tail source (PMOS),
+- the input pair in an n-well of its own on the tail, inside a guard ring of
+  well ties on the same net,
 - the 5 x 5 array of sd_capnet's unit capacitors.
 
 Every device row has a channel of Metal3 tracks below it for sources and
@@ -54,6 +55,8 @@ Matching
   the dummies, because coupling between FB and FG adds to Co.
 - The input pair is split into four parts each, in the order ABBAABBA along
   one row with a dummy at each end, so the two devices share one centroid.
+  Each part has the tail on its outer strips. The dummies share the pair's
+  well and have all four terminals on the tail.
   The sinks and the top sources are split in two and placed ABBA with dummies,
   and the cascodes are placed ABBA or AB next to them. LVS merges the parts.
 - In sd_capnet's rows the reset switch is placed last, next to the spines,
@@ -61,6 +64,33 @@ Matching
   before it goes down, and in every channel that carries FG the FB track is
   the one farthest from it. The reset drivers sit just before the switch, and
   5 um separate them from the plate drivers.
+
+FG shields
+----------
+
+The reset holds FG's charge, so after a reset OUT - VCM moves by C/(2 Co)
+per volt of VDD for every capacitance C from FG to a node held against VSS,
+and by the same amount with the opposite sign for one on VDD. FG's own
+neighbours must therefore be VCM, or nodes that follow FG:
+
+- the pair's well is on the tail, which follows FG, so the gate-bulk
+  capacitance and the gate wiring over the well no longer reach VDD,
+- Metal1 on VCM lies under every FG track, from its first drop to the
+  spines, with a gap at the p+ ring,
+- Metal2 on VCM lies under the FG spine and the VCM spines beside it,
+- a Metal3 mesh on VCM lies under every gap of the capacitor array and in a
+  lane below it, where the top plates' edges saw the substrate.
+
+The extraction gives FG 0.6 fF to VDD (10.9 fF before) and 6.8 fF to VSS
+(19.5 fF before). Most of what remains to VSS is a perimeter term of the
+MIM top plates, which the kit's Magic extraction assigns to the substrate
+whatever lies beneath. A lone 16.28 um unit extracts 2.35 fF from its top
+plate to the substrate both without and with a Metal3 plate under it, and in
+a trial extraction a full Metal3 plate under the array left the array's part
+of FG's figure at 6.85 fF. The top plate lies over its own bottom plate,
+which extends 0.6 um beyond it, so this coupling should not exist on
+silicon, but every extracted bench carries it. The amplifier notes give its
+effect on the held output.
 
 Checks
 ------
@@ -87,7 +117,7 @@ Results
 
 ``signoff run signoff/sd_core.toml`` ends SIGNOFF PASS: DRC clean, LVS
 matched, the planted layout fault caught by LVS, and core_gain within its
-row at every corner. The core measures 116,940 um2 by signoff's figure.
+row at every corner. The core measures 117,812 um2 by signoff's figure.
 ``tools/kit_rules.py`` counts no violation of any rule.
 
 The core_gain row, on the extracted core alone:
@@ -95,17 +125,21 @@ The core_gain row, on the extracted core alone:
 =========  =========  =========
 Corner     x1 (%)     x4 (%)
 =========  =========  =========
-tt         -0.237     -0.242
-slow_cold  -0.191     -0.196
-slow_hot   -0.228     -0.232
-fast_hot   -0.343     -0.349
+tt         -0.264     -0.269
+slow_cold  -0.229     -0.234
+slow_hot   -0.265     -0.270
+fast_hot   -0.385     -0.391
 =========  =========  =========
 
 The same bench on the netlist without wire loads reads -0.005 % at tt (x1)
 and -0.116 % at fast_hot (x4), so the wiring adds about 0.25 %, more than the
 0.1 % that the gain budget sets aside for coupling into FG. The extraction
-gives FG 90 fF of wiring capacitance in all, 39 fF of it to VCM, and 2.78 fF
-to FB against 2.00 fF, 1.93 fF and 4.10 fF to the A, B and C plates.
+gives FG 106 fF of wiring capacitance in all, 67 fF of it to VCM and 13 fF to
+the tail, and 2.78 fF to FB against 2.00 fF, 1.93 fF and 4.10 fF to the A, B
+and C plates. Before the pair's well moved to the tail and FG got its shields
+the row read -0.242 % at tt and -0.349 % at fast_hot (x4). In a scratch AC
+deck at tt the bulk tie alone lowered the closed-loop gain by 0.021 % and the
+shields by 0.006 %.
 
 Single benches of ``signoff/segue.toml`` were run on the extracted core with
 ``signoff sim``:
@@ -113,12 +147,16 @@ Single benches of ``signoff/segue.toml`` were run on the extracted core with
 ==========================  ================  ==========================
 Bench                       Corner            Result
 ==========================  ================  ==========================
-gain                        tt                -0.255 % (x1), -0.263 % (x4)
-loop                        tt                67.7 deg (x1), 69.3 deg (x4)
-loop_reset                  fast_hot          57.0 deg
-noise                       fast_hot          0.503 mV
-offset, 30 samples          all four corners  -2.48 to +1.81 mV
+gain                        tt                -0.280 % (x1), -0.286 % (x4)
+loop                        tt                67.6 deg (x1), 69.2 deg (x4)
+loop_reset                  fast_hot          57.7 deg
+noise                       fast_hot          0.492 mV
+offset, 30 samples          tt and slow_hot   -2.01 to +1.98 mV
 ==========================  ================  ==========================
+
+These come from the core with the pair's well on the tail and the FG shields. The amplifier
+notes list the other benches. Before that change offset read -2.48 to +1.81 mV over all four
+corners.
 
 The offset row first missed by one sample at slow_hot (-4.33 mV) with the
 sinks at 16/4 um and the top sources at 16/2 um. They are now 32/8 um and

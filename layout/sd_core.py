@@ -324,7 +324,7 @@ ROWS = [
     ('pmos', [PDS] + split(FC + 'XM7', FC + 'XM8', 2, 'ABBA') + [PDS]
      + split(FC + 'XM9', FC + 'XM10', 2, 'ABBA') + [mos_part(FC + 'XMT')]),
     # input pair ABBAABBA with dummies at both ends, common-centroid along the row, in a well of
-    # its own on the tail; the tail takes the outer strips, so that the drains lie further from FG
+    # its own on the tail; the tail takes the outer strips, which leaves less diffusion on f1 and f2
     ('pmos ring', [PD] + split(FC + 'XM1', FC + 'XM2', 4, 'ABBAABBA', flip=True) + [PD]),
 ]
 

@@ -55,7 +55,8 @@ Matching
   the dummies, because coupling between FB and FG adds to Co.
 - The input pair is split into four parts each, in the order ABBAABBA along
   one row with a dummy at each end, so the two devices share one centroid.
-  Each part has the tail on its outer strips. The dummies share the pair's
+  Each part has the tail on its outer strips, which leaves 1.9 um2 of drain
+  diffusion a finger on f1 and f2 against 3.4 um2. The dummies share the pair's
   well and have all four terminals on the tail.
   The sinks and the top sources are split in two and placed ABBA with dummies,
   and the cascodes are placed ABBA or AB next to them. LVS merges the parts.

@@ -190,6 +190,7 @@ Core, corner                3.0 to   3.6 to   2.7 to
 well on VDD, tt             -55.5    +56.2    -28.8
 well on tail, tt            +9.9     -9.2     +5.0
 well on tail, slow_cold     +9.0     -8.4     +4.5
+well on tail, slow_hot      +8.9     -8.3     +4.5
 well on tail, fast_hot      +11.0    -10.3    +5.6
 ==========================  =======  =======  ========
 

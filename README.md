@@ -60,14 +60,17 @@ fast_hot (ff, 3.6 V, 85 C). Worst values are given, with the corner that gave th
 The table above predates the drawn core. `signoff/segue.toml` now simulates the core extracted
 from its layout in place of the four leaves sd_capnet, sd_fc, sd_ab and sd_bias. The core's
 own configuration, `signoff/sd_core.toml`, passes whole (DRC, LVS, the planted layout fault
-and core_gain at the four corners, worst -0.349% at fast_hot, x4). Of the rows of
-`signoff/segue.toml` only single benches have been run on the extracted core so far: offset at
-all four corners (30 samples each, -2.48 to +1.81 mV, sigma 0.83 to 0.86 mV), gain at all four
-corners (-0.389% at fast_hot, x4), swing at all four corners (-0.356% at fast_hot, x4), step
-at all four corners (218 ns at slow_hot), loop at all four corners (66.2 deg at fast_hot, x1),
-loop_reset at all four corners (57.0 deg at fast_hot), noise at all four corners (0.503 mV at
-fast_hot) and iq at tt (147.7 uA). The offset row met only after the folded cascode's sinks
-and top sources were lengthened, as the amplifier design notes record.
+and core_gain at the four corners, worst -0.391% at fast_hot, x4). Of the rows of
+`signoff/segue.toml` only single benches have been run on the extracted core so far. Since the
+input pair's bulk moved to its tail and FG got its VCM shields, they were run at tt and at each
+row's worst corner: offset at tt and slow_hot (30 samples each, -2.01 to +1.98 mV), gain
+(-0.408% at fast_hot, x4), swing (-0.382% at fast_hot, x4), step (220 ns at slow_hot), loop
+(66.3 deg at fast_hot, x1), loop_reset (57.7 deg at fast_hot) and noise (0.492 mV at
+fast_hot). Before that change offset read -2.48 to +1.81 mV over all four corners and iq
+147.7 uA at tt. The offset row met only after the folded cascode's sinks and top sources were
+lengthened, as the amplifier design notes record. After a reset at 3.0 V the held output
+still moves by up to +11.0 mV (fast_hot) when VDD rises to 3.6 V, which the block bench
+core_supply_block prints and signoff/pending lists.
 `doc/notes/sd_core_layout.rst` describes the layout.
 
 The noise row is an estimate from .noise, because ngspice has no periodic noise analysis:

@@ -199,7 +199,7 @@ scratch AC deck at tt, with FG held for the operating point by 1 TH to FB, gives
 the held output as +15.9 mV per volt of VDD, made up as follows:
 
 - FG to VSS in the extraction, 6.8 fF, about +8.5 mV/V. Most of it is the MIM top plates'
-  perimeter term, which the extraction gives to the substrate whatever lies beneath (layout
+  perimeter term, which the extraction gives to the substrate even with metal beneath (layout
   notes). With that capacitor removed from the netlist the slope is +7.5 mV/V.
 - The pair's gate-drain capacitance to f1, which the NMOS cascode holds against VSS: 0.52 fF of
   overlap a finger (4.2 fF for M1) and 2.4 fF of contact and poly fringe in the extraction,
@@ -230,4 +230,5 @@ noise       tt           0.428 mV
 noise       fast_hot     0.492 mV
 offset      tt           -1.76 to +1.98 mV, 30 samples
 offset      slow_hot     -2.01 to +1.77 mV, 30 samples
+iq          tt           147.8 uA
 ==========  ===========  ===============================

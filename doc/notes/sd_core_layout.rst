@@ -84,12 +84,11 @@ neighbours must therefore be VCM, or nodes that follow FG:
 
 The extraction gives FG 0.6 fF to VDD (10.9 fF before) and 6.8 fF to VSS
 (19.5 fF before). Most of what remains to VSS is a perimeter term of the
-MIM top plates, which the kit's Magic extraction assigns to the substrate
-whatever lies beneath. A lone 16.28 um unit extracts 2.35 fF from its top
-plate to the substrate both without and with a Metal3 plate under it, and in
-a trial extraction a full Metal3 plate under the array left the array's part
-of FG's figure at 6.85 fF. The top plate lies over its own bottom plate,
-which extends 0.6 um beyond it, so this coupling should not exist on
+MIM top plates, which the kit's Magic extraction assigns to the substrate.
+A lone 16.28 um unit, flattened and extracted the same way, gives 2.35 fF
+from its top plate to the substrate, and still 1.30 fF with a Metal3 plate
+under the whole unit. The top plate lies over its own bottom plate, which
+extends 0.6 um beyond it, so this coupling should not exist on
 silicon, but every extracted bench carries it. The amplifier notes give its
 effect on the held output.
 

@@ -66,8 +66,8 @@ input pair's bulk moved to its tail and FG got its VCM shields, they were run at
 row's worst corner: offset at tt and slow_hot (30 samples each, -2.01 to +1.98 mV), gain
 (-0.408% at fast_hot, x4), swing (-0.382% at fast_hot, x4), step (220 ns at slow_hot), loop
 (66.3 deg at fast_hot, x1), loop_reset (57.7 deg at fast_hot) and noise (0.492 mV at
-fast_hot). Before that change offset read -2.48 to +1.81 mV over all four corners and iq
-147.7 uA at tt. The offset row met only after the folded cascode's sinks and top sources were
+fast_hot), and iq reads 147.8 uA at tt. Before that change offset read -2.48 to +1.81 mV over
+all four corners. The offset row met only after the folded cascode's sinks and top sources were
 lengthened, as the amplifier design notes record. After a reset at 3.0 V the held output
 still moves by up to +11.0 mV (fast_hot) when VDD rises to 3.6 V, which the block bench
 core_supply_block prints and signoff/pending lists.

@@ -206,9 +206,16 @@ the held output as +15.9 mV per volt of VDD, made up as follows:
   about +8 mV/V.
 - Small couplings to the bias lines, PG, the reset drives and VDD, about -0.5 mV/V in all.
 
-The pair's own drain term alone is worth about 5 mV over 3.0 to 3.6 V, so the aim needs a
-change beyond the bulk and the shields, for example a node on FG's drain side that follows
-VCM. The row input-pair-bulk stays in signoff/pending with the best figure.
+The schematic core without wire loads (`signoff sim signoff/segue.toml core_supply_block
+--corner tt --schematic`) reads +9.4 mV, -9.1 mV and +4.7 mV for the three cases at x4. There
+the models run with their pre-layout estimate, which gives M1 13.6 fF of gate-drain overlap
+against 4.2 fF for the extracted fingers, and the same AC deck gives +15.5 mV/V. Without the
+reset switch it gives +15.9 mV/V, so nearly all of it is the pair's drain term.
+
+The pair's own gate-drain term is therefore worth 5 to 10 mV over 3.0 to 3.6 V, depending on
+which estimate of its capacitance holds, and the aim needs a change beyond the bulk and the
+shields, for example a node on the pair's drain side that follows VCM. The row
+input-pair-bulk stays in signoff/pending with the best figure.
 
 With the bulk tie and the shields the other rows still hold on the extracted core (each with
 `signoff sim signoff/segue.toml BENCH --corner C`):

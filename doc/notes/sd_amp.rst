@@ -236,6 +236,8 @@ loop_reset  fast_hot     57.7 deg
 noise       tt           0.428 mV
 noise       fast_hot     0.492 mV
 offset      tt           -1.76 to +1.98 mV, 30 samples
+offset      slow_cold    -1.63 to +2.03 mV, 30 samples
 offset      slow_hot     -2.01 to +1.77 mV, 30 samples
+offset      fast_hot     -1.79 to +2.00 mV, 30 samples
 iq          tt           147.8 uA
 ==========  ===========  ===============================

@@ -151,7 +151,7 @@ gain                        tt                -0.280 % (x1), -0.286 % (x4)
 loop                        tt                67.6 deg (x1), 69.2 deg (x4)
 loop_reset                  fast_hot          57.7 deg
 noise                       fast_hot          0.492 mV
-offset, 30 samples          tt and slow_hot   -2.01 to +1.98 mV
+offset, 30 samples          all four corners  -2.01 to +2.03 mV
 ==========================  ================  ==========================
 
 These come from the core with the pair's well on the tail and the FG shields. The amplifier

@@ -63,7 +63,7 @@ own configuration, `signoff/sd_core.toml`, passes whole (DRC, LVS, the planted l
 and core_gain at the four corners, worst -0.391% at fast_hot, x4). Of the rows of
 `signoff/segue.toml` only single benches have been run on the extracted core so far. Since the
 input pair's bulk moved to its tail and FG got its VCM shields, they were run at tt and at each
-row's worst corner: offset at tt and slow_hot (30 samples each, -2.01 to +1.98 mV), gain
+row's worst corner: offset at all four corners (30 samples each, -2.01 to +2.03 mV), gain
 (-0.408% at fast_hot, x4), swing (-0.382% at fast_hot, x4), step (220 ns at slow_hot), loop
 (66.3 deg at fast_hot, x1), loop_reset (57.7 deg at fast_hot) and noise (0.492 mV at
 fast_hot), and iq reads 147.8 uA at tt. Before that change offset read -2.48 to +1.81 mV over

@@ -210,7 +210,7 @@ The schematic core without wire loads (`signoff sim signoff/segue.toml core_supp
 --corner tt --schematic`) reads +9.4 mV, -9.1 mV and +4.7 mV for the three cases at x4. There
 the models run with their pre-layout estimate, which gives M1 13.6 fF of gate-drain overlap
 against 4.2 fF for the extracted fingers, and the same AC deck gives +15.5 mV/V. Without the
-reset switch it gives +15.9 mV/V, so nearly all of it is the pair's drain term.
+reset switch it gives +15.9 mV/V, and 13.6 fF to f1 alone accounts for about +16.5 mV/V.
 
 The pair's own gate-drain term is therefore worth 5 to 10 mV over 3.0 to 3.6 V, depending on
 which estimate of its capacitance holds, and the aim needs a change beyond the bulk and the

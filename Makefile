@@ -122,19 +122,23 @@ crossings: all
 	done; done | tee build/crossings/summary.txt
 
 # SUPPLY ORDER (outside CI)
-# Each supply first, VDDD lost and returning, EN pulses during the rail's ramp and a preset
-# amplify state, on the controls alone, two decks at a time.
-ORDER_BENCHES := order_vdd_first order_vddd_first order_vddd_lost order_en_toggle order_preset_amplify
+# Each supply first, VDDD lost and returning, dropouts, a slow VDDD ramp, EN pulses during the
+# rail's ramp and a preset amplify state, on the controls alone, two decks at a time.
+ORDER_BENCHES := order_vdd_first order_vddd_first order_vddd_lost \
+	order_dropout_2us order_dropout_6us order_dropout_20us order_dropout_200us \
+	order_ramp_0v6 order_ramp_0v7 order_ramp_0v8 order_ramp_0v9 order_ramp_1v0 \
+	order_en_toggle order_preset_amplify
 ORDER_CORNERS ?= tt slow_cold fast_hot
+ORDER_OUT ?= build/supply_order
 
 supply-order: all
-	@mkdir -p build/supply_order
+	@mkdir -p $(ORDER_OUT)
 	@for corner in $(ORDER_CORNERS); do for bench in $(ORDER_BENCHES); do echo "$$bench $$corner"; done; done | \
 	xargs -P 2 -L 1 sh -c 'signoff sim benches/supply_order/supply_order.toml $$0 --corner $$1 -j 1 \
-		--out build/supply_order/$$0-$$1 > build/supply_order/$$0-$$1.log 2>&1; echo "$$0 $$1 exit $$?"'
+		--out $(ORDER_OUT)/$$0-$$1 > $(ORDER_OUT)/$$0-$$1.log 2>&1; echo "$$0 $$1 exit $$?"'
 	@for corner in $(ORDER_CORNERS); do for bench in $(ORDER_BENCHES); do \
-		grep "^$$bench" build/supply_order/$$bench-$$corner.log; \
-	done; done | tee build/supply_order/summary.txt
+		grep "^$$bench" $(ORDER_OUT)/$$bench-$$corner.log; \
+	done; done | tee $(ORDER_OUT)/summary.txt
 
 clean:
 	rm -rf build

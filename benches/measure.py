@@ -324,16 +324,19 @@ def joined_groups(table, vdd):
     return count
 
 
+def ready_rises(table):
+    """Indices at which READY crosses VDDD/2 going up while VDDD is above 0.5 V."""
+    time, ready, vddd = column(table, "time"), column(table, "ready"), column(table, "vddd")
+    return [index for index in range(1, len(time))
+            if vddd[index] > 0.5 and ready[index - 1] < vddd[index] / 2 <= ready[index]]
+
+
 def early_ready(table, reset_s):
     """READY rises that no full reset precedes. A full reset is PU and RST high together for
     reset_s, with EN and VDDD high from its start to the rise."""
-    time, ready, vddd = column(table, "time"), column(table, "ready"), column(table, "vddd")
+    time, vddd = column(table, "time"), column(table, "vddd")
     pu, rst, en, vdd = (column(table, name) for name in ("pu", "rst", "en", "vdd"))
-    edges = []
-    for index in range(1, len(time)):
-        threshold = vddd[index] / 2
-        if vddd[index] > 0.5 and ready[index - 1] < threshold <= ready[index]:
-            edges.append(index)
+    edges = ready_rises(table)
     early = 0
     for edge in edges:
         index = edge
@@ -352,6 +355,55 @@ def early_ready(table, reset_s):
     return early, len(edges)
 
 
+def core_leads(table):
+    """For each READY rise, the time since the core was last brought into amplify: PU high, RST
+    low and group A's plate (on VIN at both ranges) high. Negative where READY came first, in
+    which case the lead runs to the core's arrival after the rise, and None where the core had
+    not arrived by the end of the run."""
+    time, pu, rst, pa_in, vdd = (column(table, name) for name in ("time", "pu", "rst", "pa_in", "vdd"))
+
+    def amplify(index):
+        half = vdd[index] / 2
+        return pu[index] > half and rst[index] < half and pa_in[index] > half
+
+    leads = []
+    for edge in ready_rises(table):
+        index = edge
+        if amplify(edge):
+            while index > 0 and amplify(index - 1):
+                index -= 1
+            leads.append(time[edge] - time[index])
+            continue
+        while index < len(time) and not amplify(index):
+            index += 1
+        leads.append(time[edge] - time[index] if index < len(time) else None)
+    return leads
+
+
+def unforced_returns(table, lost_v, return_v):
+    """Dropouts (VDDD below lost_v) counted three ways: all of them, those that began with READY
+    high, and those whose return found EN_SEQ not low or FORCE_ALL not high at the first sample
+    with VDDD back at return_v or above."""
+    if not 0 < lost_v < return_v:
+        raise MeasureError("the dropout levels must satisfy 0 < lost_v < return_v")
+    vddd, ready, en_seq = (column(table, name) for name in ("vddd", "ready", "en_seq"))
+    force, vdd = column(table, "force"), column(table, "vdd")
+    dropouts = ready_before = unforced = 0
+    up, high_at = False, None
+    for index, level in enumerate(vddd):
+        if level >= return_v:
+            if not up and dropouts and not (en_seq[index] < level / 2 and force[index] > vdd[index] / 2):
+                unforced += 1
+            up, high_at = True, index
+        elif up and level < lost_v:
+            up = False
+            dropouts += 1
+            ready_before += ready[high_at] > vddd[high_at] / 2
+    if dropouts and not up:
+        raise MeasureError("VDDD has not returned by the end of the run")
+    return dropouts, ready_before, unforced
+
+
 def bench_supply_order(folder):
     table, params = read_table(Path(folder, "supply_order.dat")), _params(folder)
     reset_s, ready_expected = _need(params, "reset_s", "ready_expected")
@@ -359,8 +411,22 @@ def bench_supply_order(folder):
     early, edges = early_ready(table, reset_s)
     if ready_expected and not edges:
         raise MeasureError("READY never rises, so the sequence did not finish")
-    return {"early_ready": [float(early)], "joined": [float(joined_groups(table, vdd))],
-            "ready_edges": [float(edges)]}
+    found = {"early_ready": [float(early)], "joined": [float(joined_groups(table, vdd))],
+             "ready_edges": [float(edges)]}
+    leads = core_leads(table)
+    arrived = [lead for lead in leads if lead is not None]
+    found["ready_ahead"] = [float(len(leads) - len(arrived) + sum(lead < 0 for lead in arrived))]
+    found["core_missing"] = [float(len(leads) - len(arrived))]
+    if arrived:
+        found["core_lead_us"] = [1e6 * min(arrived)]
+    if "dropouts" in params:
+        lost_v, return_v = _need(params, "lost_v", "return_v")
+        dropouts, ready_before, unforced = unforced_returns(table, lost_v, return_v)
+        if dropouts != params["dropouts"]:
+            raise MeasureError(f"{dropouts} dropouts found where the deck made {params['dropouts']:g}")
+        found["ready_at_drop"] = [float(ready_before)]
+        found["unforced_returns"] = [float(unforced)]
+    return found
 
 
 def bench_function(folder, name):

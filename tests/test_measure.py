@@ -325,7 +325,8 @@ def test_ready_after_a_full_reset_is_not_early(tmp_path):
     write_table(tmp_path, "supply_order.dat", ORDER_HEADER, order_rows(1.0e-6, 2.0e-6))
     write_params(tmp_path, {"reset_s": 0.76e-6, "ready_expected": 1})
     found = measure.bench_supply_order(tmp_path)
-    assert found == {"early_ready": [0.0], "joined": [0.0], "ready_edges": [1.0]}
+    assert found == {"early_ready": [0.0], "joined": [0.0], "ready_edges": [1.0], "ready_ahead": [0.0],
+                     "core_missing": [0.0], "core_lead_us": [pytest.approx(0.9, abs=0.02)]}
 
 
 def test_ready_after_a_short_reset_is_early(tmp_path):
@@ -350,4 +351,162 @@ def test_ready_missing_where_expected_fails(tmp_path):
 def test_supply_order_without_params_fails(tmp_path):
     write_table(tmp_path, "supply_order.dat", ORDER_HEADER, order_rows(1.0e-6, 2.0e-6))
     with pytest.raises(MeasureError, match="no such file"):
+        measure.bench_supply_order(tmp_path)
+
+
+# READY AGAINST THE CORE
+
+def high_in(time, intervals, level):
+    return level if any(start <= time < stop for start, stop in intervals) else 0.0
+
+
+def core_table(pu, rst, pa_in, ready, stop=6e-6, step=10e-9):
+    """Columns for core_leads, each signal given as the intervals in which it is high."""
+    names = ("time", "vdd", "vddd", "pu", "rst", "pa_in", "ready")
+    table = {name: [] for name in names}
+    for index in range(int(round(stop / step)) + 1):
+        time = index * step
+        values = (time, 3.3, 1.2, high_in(time, pu, 3.3), high_in(time, rst, 3.3), high_in(time, pa_in, 3.3),
+                  high_in(time, ready, 1.2))
+        for name, value in zip(names, values):
+            table[name].append(value)
+    return table
+
+
+def test_core_lead_of_a_normal_wake():
+    table = core_table(pu=[(0.1e-6, 9)], rst=[(0.1e-6, 1.0e-6)], pa_in=[(1.1e-6, 9)], ready=[(2.0e-6, 9)])
+    assert measure.core_leads(table) == pytest.approx([0.9e-6], abs=20e-9)
+
+
+def test_core_lead_is_negative_when_ready_comes_first():
+    table = core_table(pu=[(0.1e-6, 9)], rst=[(0.1e-6, 1.0e-6)], pa_in=[(2.5e-6, 9)], ready=[(2.0e-6, 9)])
+    assert measure.core_leads(table) == pytest.approx([-0.5e-6], abs=20e-9)
+
+
+def test_core_lead_needs_the_reset_released():
+    table = core_table(pu=[(0.1e-6, 9)], rst=[(0.1e-6, 3.0e-6)], pa_in=[(1.1e-6, 9)], ready=[(2.0e-6, 9)])
+    assert measure.core_leads(table) == pytest.approx([-1.0e-6], abs=20e-9)
+
+
+def test_core_lead_is_none_when_the_core_never_arrives():
+    table = core_table(pu=[], rst=[(0.1e-6, 1.0e-6)], pa_in=[(1.1e-6, 9)], ready=[(2.0e-6, 9)])
+    assert measure.core_leads(table) == [None]
+
+
+def test_core_lead_needs_its_columns():
+    table = core_table(pu=[(0.1e-6, 9)], rst=[(0.1e-6, 1.0e-6)], pa_in=[(1.1e-6, 9)], ready=[(2.0e-6, 9)])
+    del table["pa_in"]
+    with pytest.raises(MeasureError, match="no column pa_in"):
+        measure.core_leads(table)
+
+
+@pytest.mark.parametrize("first, second", [((1.1e-6, 2.0e-6), (3.4e-6, 3.2e-6)),
+                                           ((1.4e-6, 1.2e-6), (3.1e-6, 4.0e-6))])
+def test_worst_core_lead_in_either_order(tmp_path, first, second):
+    (plate_1, ready_1), (plate_2, ready_2) = first, second
+    table = core_table(pu=[(0.1e-6, 9)], rst=[(0.1e-6, 1.0e-6), (2.5e-6, 3.0e-6)],
+                       pa_in=[(plate_1, 2.5e-6), (plate_2, 9)], ready=[(ready_1, 2.5e-6), (ready_2, 9)])
+    table["en"] = [1.2] * len(table["time"])
+    for name in ("pa_cm", "pb_in", "pb_cm", "pc_in", "pc_cm"):
+        table[name] = [0.0] * len(table["time"])
+    names = list(table)
+    write_table(tmp_path, "supply_order.dat", names, zip(*(table[name] for name in names)))
+    write_params(tmp_path, {"reset_s": 0.4e-6, "ready_expected": 1})
+    found = measure.bench_supply_order(tmp_path)
+    assert found["ready_ahead"] == [1.0]
+    assert found["core_lead_us"] == [pytest.approx(-0.2, abs=0.02)]
+
+
+def test_a_core_that_never_arrives_counts_as_ahead(tmp_path):
+    table = core_table(pu=[(0.1e-6, 9)], rst=[(0.1e-6, 1.0e-6)], pa_in=[], ready=[(2.0e-6, 9)])
+    table["en"] = [1.2] * len(table["time"])
+    for name in ("pa_cm", "pb_in", "pb_cm", "pc_in", "pc_cm"):
+        table[name] = [0.0] * len(table["time"])
+    names = list(table)
+    write_table(tmp_path, "supply_order.dat", names, zip(*(table[name] for name in names)))
+    write_params(tmp_path, {"reset_s": 0.76e-6, "ready_expected": 1})
+    found = measure.bench_supply_order(tmp_path)
+    assert (found["ready_ahead"], found["core_missing"]) == ([1.0], [1.0])
+    assert "core_lead_us" not in found
+
+
+# VDDD DROPOUTS
+
+def level_at(time, corners):
+    """Piecewise-linear value through (time, value) corners, flat past the last."""
+    for (t0, v0), (t1, v1) in zip(corners, corners[1:]):
+        if t0 <= time <= t1:
+            return v0 + (v1 - v0) * (time - t0) / (t1 - t0) if t1 > t0 else v1
+    return corners[-1][1]
+
+
+def dropout_table(held, ready_before=None, stop=None, step=10e-9):
+    """VDDD at 1.2 V, then one 1 us dropout a microsecond for each entry of held. A held return keeps
+    EN_SEQ low and FORCE_ALL high until 0.3 us after VDDD is back; otherwise EN_SEQ follows VDDD."""
+    ready_before = held if ready_before is None else ready_before
+    corners, windows = [(0.0, 1.2)], []
+    for number in range(len(held)):
+        start = 1e-6 + 2e-6 * number
+        corners += [(start, 1.2), (start + 0.1e-6, 0.0), (start + 1.0e-6, 0.0), (start + 1.1e-6, 1.2)]
+        windows.append((start, start + 1.4e-6))
+    stop = stop or 1e-6 + 2e-6 * len(held)
+    names = ("time", "vdd", "vddd", "ready", "en_seq", "force")
+    table = {name: [] for name in names}
+    for index in range(int(round(stop / step)) + 1):
+        time = index * step
+        vddd = level_at(time, corners)
+        window = next((number for number, (a, b) in enumerate(windows) if a <= time < b), None)
+        forced = window is not None and held[window]
+        ready_window = next((number for number, (a, b) in enumerate(windows) if time < a + 0.1e-6), None)
+        ready = vddd if ready_window is not None and ready_before[ready_window] else 0.0
+        values = (time, 3.3, vddd, ready, 0.0 if forced else vddd, 3.3 if forced else 0.0)
+        for name, value in zip(names, values):
+            table[name].append(value)
+    return table
+
+
+def test_held_returns_are_not_counted():
+    assert measure.unforced_returns(dropout_table((True, True)), 0.1, 0.85) == (2, 2, 0)
+
+
+@pytest.mark.parametrize("held", [(True, False), (False, True)])
+def test_an_unheld_return_is_counted_in_either_order(held):
+    assert measure.unforced_returns(dropout_table(held, ready_before=(True, True)), 0.1, 0.85) == (2, 2, 1)
+
+
+@pytest.mark.parametrize("column, value", [("en_seq", 1.2), ("force", 0.0)])
+def test_a_return_needs_both_en_seq_low_and_force_high(column, value):
+    table = dropout_table((True,))
+    table[column] = [value] * len(table["time"])
+    assert measure.unforced_returns(table, 0.1, 0.85)[2] == 1
+
+
+def test_a_dropout_that_begins_unready_is_counted():
+    table = dropout_table((True, True), ready_before=(True, False))
+    assert measure.unforced_returns(table, 0.1, 0.85) == (2, 1, 0)
+
+
+def test_a_run_that_ends_in_a_dropout_fails():
+    with pytest.raises(MeasureError, match="not returned"):
+        measure.unforced_returns(dropout_table((True,), stop=1.5e-6), 0.1, 0.85)
+
+
+def test_dropouts_need_en_seq():
+    table = dropout_table((True,))
+    del table["en_seq"]
+    with pytest.raises(MeasureError, match="no column en_seq"):
+        measure.unforced_returns(table, 0.1, 0.85)
+
+
+def test_dropout_levels_in_the_wrong_order_fail():
+    with pytest.raises(MeasureError, match="dropout levels"):
+        measure.unforced_returns(dropout_table((True,)), 0.85, 0.1)
+
+
+def test_bench_fails_when_a_dropout_is_missing(tmp_path):
+    rows = order_rows(1.0e-6, 2.0e-6)
+    rows = [row + (0.0, 3.3) for row in rows]
+    write_table(tmp_path, "supply_order.dat", ORDER_HEADER + ["en_seq", "force"], rows)
+    write_params(tmp_path, {"reset_s": 0.76e-6, "ready_expected": 1, "dropouts": 2, "lost_v": 0.1, "return_v": 0.85})
+    with pytest.raises(MeasureError, match="0 dropouts found"):
         measure.bench_supply_order(tmp_path)

@@ -1,0 +1,12 @@
+* VDDD ramped at 0.6 V/ms to level and held there, shared by the ramp decks
+.include common.sp
+
+* SUPPLIES
+* EN follows VDDD, as it does from a microcontroller on the same supply.
+vvdd VDD 0 {vdd}
+vvddd VDDD 0 pwl(0 0 {level/600} {level})
+ven sen 0 pwl(0 0 {level/600} {level})
+
+* CLOCK
+* One wake at the level, 5 us after VDDD reaches it. Without CLK the ramp runs at a 1 us step.
+vclk sclk 0 pulse(0 {level} {level/600+5u} 2n 2n 23n 50n 36)

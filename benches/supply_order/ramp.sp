@@ -8,5 +8,6 @@ vvddd VDDD 0 pwl(0 0 {level/600} {level})
 ven sen 0 pwl(0 0 {level/600} {level})
 
 * CLOCK
-* One wake at the level, 5 us after VDDD reaches it. Without CLK the ramp runs at a 1 us step.
+* One wake at the level, 5 us after VDDD reaches it. The step is held to 100 ns, because runs
+* with a 1 us step stopped with 'timestep too small' where LOST falls.
 vclk sclk 0 pulse(0 {level} {level/600+5u} 2n 2n 23n 50n 36)

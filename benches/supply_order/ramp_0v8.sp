@@ -5,7 +5,7 @@ supply order: VDDD on a slow ramp held at 0.8 V with EN high and CLK running
 .control
 save v(VDD) v(VDDD) v(EN) v(READY) v(PU) v(RST) v(PA_IN) v(PA_CM) v(PB_IN) v(PB_CM) v(PC_IN) v(PC_CM)
 + v(xdut.en_seq) v(xdut.force)
-tran 0.2n 1350u 0 1u
+tran 0.2n 1350u 0 100n
 let vdd = v(VDD)
 let vddd = v(VDDD)
 let en = v(EN)

@@ -9,9 +9,32 @@ the eleven shifters), with 20 fF on every core control and the pins behind 50 Oh
 0.5 pF. The core is left out because the checks read only the controls, and a deck with it
 costs about five times as much. ``make supply-order`` runs every deck through
 ``signoff sim`` at the corners in ORDER_CORNERS (tt, slow_cold and fast_hot by default), two
-at a time, outside CI.
+at a time, outside CI. ORDER_OUT moves the run folders out of build/.
 
-Each deck prints three figures:
+The logic pins follow VDDD, as they would from a microcontroller on the same supply. EN is
+high whenever VDDD is, except in en_toggle and preset_amplify.
+
+Clock bursts
+~~~~~~~~~~~~
+
+Every CLK edge is expensive. With the whole-circuit solver settings (bench notes) the
+sequencer takes about 200 time points a cycle, so one wake of 36 cycles costs 6 to 8 minutes
+of CPU at tt, against a few seconds for 100 us with no clock. The decks therefore run CLK in
+bursts, each a pulse source with a pulse count, and leave it stopped in between. Without
+edges the time step grows to the deck's maximum (100 ns, 1 us on the ramps).
+
+The bursts are placed where the sequencer can act:
+
+- a wake of 36 cycles wherever READY must rise, which is 3 cycles more than a wake needs;
+- 10 cycles after a dropout's return, which is enough for a sequencer that came back
+  unreset to raise READY, and too few for a full reset (16 cycles);
+- nothing while LOST is high or VDDD is down, because the sequencer is then held or unpowered.
+
+LOST falls 26 us (fast_hot) to 51 us (slow_cold) after VDDD comes up, and VDD_OK rises up to
+68 us after it at slow_cold, so a wake after a fresh VDDD waits until 100 us.
+
+Figures
+~~~~~~~
 
 .. list-table::
    :header-rows: 1
@@ -27,29 +50,75 @@ Each deck prints three figures:
      - samples at which one group's in and cm controls are both above VDD/2
      - 0
    * - ready_edges
-     - READY rises seen, which must be at least one where the deck ends enabled
+     - READY rises seen, which must be at least one where the deck ends enabled and ready
      - 1 or more
+   * - ready_ahead
+     - READY rises at which the core is not yet in amplify (PU high, RST low and PA_IN high
+       at the shifter outputs)
+     - 0
+   * - core_missing
+     - READY rises after which the core never reaches amplify within the run (also counted
+       in ready_ahead)
+     - 0
+   * - core_lead_us
+     - the shortest time from the core reaching amplify to a READY rise, negative where
+       READY comes first
+     - above 0
+   * - ready_at_drop
+     - dropouts that begin with READY high (dropout decks only)
+     - one per dropout
+   * - unforced_returns
+     - returns at which EN_SEQ is not low or FORCE_ALL is not high when VDDD comes back
+       through 0.85 V (dropout decks only)
+     - 0
 
-.. list-table:: Decks
+A dropout is VDDD below 0.1 V. The return level of 0.85 V lies below the 0.90 to 0.95 V at
+which the redesigned detector is to release, and above the 0.70 V where the sequencer
+already runs at tt.
+
+Decks
+-----
+
+.. list-table::
    :header-rows: 1
 
    * - Deck
      - Sequence
    * - vdd_first
-     - VDD over 1 us with VDDD absent, then VDDD, EN and CLK 1.5 us later
+     - VDD over 1 us with VDDD absent, then VDDD and EN 1.5 us later, one wake at 100 us
    * - vddd_first
-     - VDDD, EN high and CLK first, then VDD over 3 us
+     - VDDD and EN first, CLK for 36 cycles while VDD ramps over 3 us, then one wake at
+       100 us
    * - vddd_lost
-     - enabled and ready, then VDDD and the pins lost for 1 us and back within 0.2 us
+     - enabled and ready, then VDDD and the pins lost for 1 us with 0.2 us edges, 10 cycles
+       after the return
+   * - dropout_2us, dropout_6us, dropout_20us, dropout_200us
+     - enabled and ready, then VDDD and the pins fall over 1 us, stay at 0 V for 2, 6, 20
+       or 200 us and return over 1 us, 10 cycles from 0.5 us after the return
+   * - ramp_0v6, ramp_0v7, ramp_0v8, ramp_0v9, ramp_1v0
+     - VDDD and EN ramped at 0.6 V/ms to 0.6, 0.7, 0.8, 0.9 or 1.0 V and held, one wake
+       5 us later with CLK at the same level
    * - en_toggle
      - EN pulses of 5, 10 and 20 ns and a fall 3 ns after a rise, then EN high
    * - preset_amplify
      - the shifter latches start in the x4 amplify pattern with VDDD absent, then VDDD
        returns with EN low
 
-Results
--------
+Each dropout has a deck of its own so that it begins enabled and ready, and each deck holds
+a single wake.
 
-No deck has been run yet, so none of the cases above is shown. The review of the supply
-plan adds VDDD dropouts of 2, 6, 20 and 200 us, a 2 ms VDDD ramp with EN high and CLK
-running, and a 1 ms VDD ramp with OUT read afterwards. They are not in the bench yet.
+Slow VDDD ramp
+~~~~~~~~~~~~~~
+
+A 2 ms VDDD ramp with CLK running would take about 40000 cycles, far beyond any run. The
+ramp decks keep the ramp's slope (0.6 V/ms, 2 ms to 1.2 V) up to one level and run a single
+wake there. The slope matters, because LOST is set by nA currents and releases later on a
+fast ramp (0.98 V at slow_cold on a 100 us ramp against 0.79 V on a 2 ms one).
+
+On the real ramp the sequencer starts as soon as EN_SEQ rises, and VDDD moves only about
+1 mV during the 1.7 us of a wake. So the ramp behaves as the deck would at the level where
+EN_SEQ rises. Levels 0.1 V apart cover
+the range where today's LOST releases (0.56 to 0.79 V) and the planned threshold (0.90 to
+0.95 V). A release between two levels is taken at the next level up, where the shifters are
+faster, so the decks can miss a READY that leads the core by a small margin just above the
+release.

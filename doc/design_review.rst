@@ -224,14 +224,17 @@ full.
      - serious
      - EN_SEQ and RAIL_OK include NOT LOST, and LOST forces the EN and rail shifters. LOST
        itself must fall within about 1 us of a drop.
-     - Open. LOST is unchanged, and the dropout cases are not in the supply-order bench.
+     - The supply-order decks vddd_lost and dropout_2us to dropout_200us (unforced_returns,
+       early_ready). They fail today: every return is unforced, and the 1 and 2 us dropouts
+       raise READY with no reset (supply-order notes).
    * - P2
      - On a slow VDDD ramp sd_seq runs where the shifters take microseconds, and READY rises
        before the core is reset.
      - serious
      - An absolute VDDD-good threshold of about 0.90 to 0.95 V holding EN_SEQ low and
        FORCE_ALL high.
-     - Open. The NOT LOST terms are in sd_pwr, and LOST's threshold is unchanged.
+     - The supply-order decks ramp_0v6 to ramp_1v0 (ready_ahead, core_lead_us). ramp_0v7
+       fails at tt, where READY leads the core by 1.48 us (supply-order notes).
    * - P3
      - With VDD_OK at 2.3 to 2.7 V the reset can finish far below the final VDD, and OUT
        moves by up to 171 mV afterwards.
@@ -243,9 +246,11 @@ full.
      - VDDS decays on leakage for 30 us to ms, through the detector's crowbar region.
      - minor
      - A clamp on VDDS while EN is low, and a detector whose pull-down EN cuts.
-     - ipd at every corner.
+     - ipd at every corner, and en_toggle in the supply-order bench, which pulses EN while
+       the rail ramps.
    * - P5
      - READY is undriven while VDDS is off.
      - minor
      - READY = READY_SEQ AND EN_SEQ on VDDD.
-     - The supply-order decks read READY.
+     - preset_amplify and en_toggle in the supply-order bench, which read READY at the pin
+       with EN low and the rail off.

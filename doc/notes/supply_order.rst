@@ -98,6 +98,26 @@ Decks
    * - ramp_0v6, ramp_0v7, ramp_0v8, ramp_0v9, ramp_1v0
      - VDDD and EN ramped at 0.6 V/ms to 0.6, 0.7, 0.8, 0.9 or 1.0 V and held, one wake
        5 us later with CLK at the same level
+   * - ramp_0v8
+     - slow_cold
+     - 1
+     - 0
+     - 1
+     - 1
+     - -5.041
+     - ``-``
+     - ``-``
+     - 10.7 min
+   * - ramp_1v0
+     - tt
+     - 0
+     - 0
+     - 1
+     - 0
+     - 0.601
+     - ``-``
+     - ``-``
+     - 11.7 min
    * - en_toggle
      - EN pulses of 5, 10 and 20 ns and a fall 3 ns after a rise, then EN high
    * - preset_amplify
@@ -122,3 +142,205 @@ the range where today's LOST releases (0.56 to 0.79 V) and the planned threshold
 0.95 V). A release between two levels is taken at the next level up, where the shifters are
 faster, so the decks can miss a READY that leads the core by a small margin just above the
 release.
+
+Results
+-------
+
+Each figure comes from ``signoff sim benches/supply_order/supply_order.toml BENCH --corner C
+-j 1`` on the schematic netlists. The tt rows were run by ``make supply-order
+ORDER_OUT=/tmp/order/make``, which was stopped after tt because of its run time (below).
+The ramp decks after the change of step, and the few runs at slow_cold and fast_hot, were
+started one at a time with the same command. The time is each run's elapsed time, which on
+this shared machine is close to its CPU time, and includes the model load of about 12 s. A dash
+means that the deck does not print the figure.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Deck
+     - Corner
+     - early_ready
+     - joined
+     - ready_edges
+     - ready_ahead
+     - core_lead_us
+     - ready_at_drop
+     - unforced_returns
+     - Time
+   * - vdd_first
+     - tt
+     - 0
+     - 0
+     - 1
+     - 0
+     - 0.600
+     - ``-``
+     - ``-``
+     - 8.1 min
+   * - vddd_first
+     - tt
+     - 0
+     - 0
+     - 1
+     - 0
+     - 0.600
+     - ``-``
+     - ``-``
+     - 11.7 min
+   * - vddd_lost
+     - tt
+     - 1
+     - 0
+     - 2
+     - 0
+     - 0.600
+     - 1
+     - 1
+     - 10.1 min
+   * - dropout_2us
+     - tt
+     - 1
+     - 0
+     - 2
+     - 0
+     - 0.600
+     - 1
+     - 1
+     - 10.0 min
+   * - dropout_6us
+     - tt
+     - 0
+     - 0
+     - 1
+     - 0
+     - 0.600
+     - 1
+     - 1
+     - 10.1 min
+   * - dropout_20us
+     - tt
+     - 0
+     - 0
+     - 1
+     - 0
+     - 0.600
+     - 1
+     - 1
+     - 10.3 min
+   * - dropout_200us
+     - tt
+     - 0
+     - 0
+     - 1
+     - 0
+     - 0.600
+     - 1
+     - 1
+     - 9.9 min
+   * - ramp_0v6
+     - tt
+     - 0
+     - 0
+     - 0
+     - 0
+     - ``-``
+     - ``-``
+     - ``-``
+     - 1.6 min
+   * - ramp_0v6
+     - fast_hot
+     - 0
+     - 0
+     - 1
+     - 0
+     - 0.128
+     - ``-``
+     - ``-``
+     - 8.2 min
+   * - ramp_0v7
+     - tt
+     - 1
+     - 0
+     - 1
+     - 1
+     - -1.476
+     - ``-``
+     - ``-``
+     - 9.7 min
+   * - en_toggle
+     - tt
+     - 0
+     - 0
+     - 1
+     - 0
+     - 0.600
+     - ``-``
+     - ``-``
+     - 8.2 min
+   * - preset_amplify
+     - tt
+     - 0
+     - 0
+     - 0
+     - 0
+     - ``-``
+     - ``-``
+     - ``-``
+     - 0.3 min
+
+ramp_0v6 at tt ran with a 1 us maximum step. At that step ramp_0v7 to ramp_1v0 stopped at
+tt with 'timestep too small' at 1.087 ms (VDDD 0.65 V), on the nodes ok_b and lost of
+sd_por where LOST falls, so the ramp decks now hold the step to 100 ns. The rows above
+come from that setting.
+
+What passes
+~~~~~~~~~~~
+
+- Each supply first. With VDD first the shifters take the off pattern as soon as VDD is up,
+  and EN_SEQ stays low until LOST falls, 33.6 us into the run. With VDDD first, CLK runs while
+  VDD ramps and the sequencer stays in reset, so READY does not rise before VDD is up. Both
+  decks then run one normal wake.
+- en_toggle. The 20 ns EN pulse lets EN_SEQ through for 7 ns and FORCE_ALL falls for 10 ns,
+  and no shifter output moves. No switch joins VIN to VCM, and the wake after EN settles is
+  normal.
+- preset_amplify. FORCE_ALL is high with VDDD absent, so the preset amplify pattern is
+  cleared within 2 ns, and READY stays low when VDDD returns with EN low.
+- A wake at 1.0 V after the slow ramp (tt) brings the core to amplify 0.60 us before READY,
+  as at the full supply.
+- No deck joined VIN to VCM (joined is 0 everywhere).
+
+What fails
+~~~~~~~~~~
+
+Every failure comes from LOST, which rises too late to see a dropout and falls at 0.58 to
+0.80 V on a slow ramp (sd_por notes). The redesigned detector is expected to change both,
+and the decks are meant to be rerun on it unchanged.
+
+- Dropouts (P1). At tt LOST never rose, not even in 200 us at 0 V after a 1 us fall. On
+  every return EN_SEQ followed VDDD up (high from 0.57 to 0.61 V) and FORCE_ALL stayed low, so
+  unforced_returns is 1 in every dropout deck. The flops of sd_seq came back at 0 in
+  SPICE, and the unforced shifters carried that state to the core while VDDD was still
+  rising, near 0.75 V (PU low, RST high, every plate open). On silicon the power-up state of each flop
+  is set by mismatch, so the core can receive any pattern, including both plates of a
+  group closed. The 200 us return showed a 37 ns FORCE_ALL pulse, 0.13 us after EN_SEQ had
+  risen, which is too late to count.
+- Short dropouts raise READY with no reset. After 1 and 2 us READY pulsed high for 21 ns
+  and 78 ns on the return, once EN_SEQ was high and before the sequencer's outputs had
+  settled, so early_ready is 1. A microcontroller that samples READY then reads a valid
+  flag over a gate that was never reset. The first version of vddd_lost, with CLK running
+  throughout, kept READY high straight through the return.
+- Slow ramp (P2). At tt EN_SEQ rose at 0.69 V, and the wake at 0.7 V raised READY 0.95 us
+  before PU reached the core and 1.48 us before the plates did. At slow_cold EN_SEQ rose at
+  0.80 V, and READY led PU by 4.5 us and the plates by 5.0 us. In both cases PA_CM never
+  rose at the core, because its 0.85 us pulse did not get through the slow shifter, so the
+  plates floated through the reset. At fast_hot EN_SEQ rose at 0.58 V and the wake at
+  0.6 V met the rule by 0.13 us only.
+
+Run time
+~~~~~~~~
+
+A deck with one wake takes 8 to 12 minutes at tt, of which the idle stretches are under
+2 minutes. The whole target (14 decks at 3 corners) therefore needs about 6 hours of CPU, or
+3 hours on 2 cores, against the 45 minutes aimed at. The only way to shorten it without
+losing a case is a cheaper clock edge, which waits on the solver stop described in the
+bench notes.

@@ -144,9 +144,9 @@ with the present sd_ls, sd_por and sd_seq.
      - READY = READY_SEQ AND EN_SEQ on VDDD.
      - met by construction
 
-The review's supply-order cases (dropouts of 2 to 200 us at every corner, a 2 ms VDDD ramp
-with EN high, a 1 ms VDD ramp with OUT checked afterwards) are not in the supply-order bench
-yet.
+The review's dropouts of 2 to 200 us and its slow VDDD ramp with EN high are now decks of
+the supply-order bench, with their results in the supply-order notes. Its 1 ms VDD ramp with
+OUT checked afterwards is not built yet.
 
 Solver stop on the switched rail
 --------------------------------
@@ -199,5 +199,5 @@ maxord = 1. OUT sat within 6 uV of VCM in power-down at every corner.
 
 With sd_pwr as built, wake at tt read 1.156 us (x1) and 1.232 us (x4), with READY at
 1.676 us (x4), from ``signoff sim signoff/segue.toml wake --corner tt``. The other
-whole-circuit figures come from the CI run in the README. The supply-order decks and
-por_block's new threshold figures at slow_hot and fast_hot have not been run.
+whole-circuit figures come from the CI run in the README. por_block's new threshold
+figures at slow_hot and fast_hot have not been run.

@@ -217,6 +217,26 @@ means that the deck does not print the figure.
      - 1
      - 1
      - 10.1 min
+   * - dropout_6us
+     - slow_cold
+     - 1
+     - 0
+     - 2
+     - 0
+     - 0.601
+     - 1
+     - 1
+     - 8.3 min
+   * - dropout_6us
+     - fast_hot
+     - 0
+     - 0
+     - 1
+     - 0
+     - 0.600
+     - 1
+     - 1
+     - 8.9 min
    * - dropout_20us
      - tt
      - 0
@@ -317,8 +337,8 @@ Every failure comes from LOST, which rises too late to see a dropout and falls a
 and the decks are meant to be rerun on it unchanged.
 
 - Dropouts (P1). At tt LOST never rose, not even in 200 us at 0 V after a 1 us fall. On
-  every return EN_SEQ followed VDDD up (high from 0.57 to 0.61 V) and FORCE_ALL stayed low, so
-  unforced_returns is 1 in every dropout deck. The flops of sd_seq came back at 0 in
+  every return EN_SEQ followed VDDD up (high from 0.57 to 0.61 V at tt) and FORCE_ALL stayed
+  low, so unforced_returns is 1 in every dropout deck run, at every corner. The flops of sd_seq came back at 0 in
   SPICE, and the unforced shifters carried that state to the core while VDDD was still
   rising, near 0.75 V (PU low, RST high, every plate open). On silicon the power-up state of each flop
   is set by mismatch, so the core can receive any pattern, including both plates of a
@@ -328,7 +348,9 @@ and the decks are meant to be rerun on it unchanged.
   and 78 ns on the return, once EN_SEQ was high and before the sequencer's outputs had
   settled, so early_ready is 1. A microcontroller that samples READY then reads a valid
   flag over a gate that was never reset. The first version of vddd_lost, with CLK running
-  throughout, kept READY high straight through the return.
+  throughout, kept READY high straight through the return. At slow_cold the sequencer kept
+  its state through 6 us at 0 V, and READY rose 0.3 us after the return and stayed high,
+  with the core still in the amplify pattern from before the dropout.
 - Slow ramp (P2). At tt EN_SEQ rose at 0.69 V, and the wake at 0.7 V raised READY 0.95 us
   before PU reached the core and 1.48 us before the plates did. At slow_cold EN_SEQ rose at
   0.80 V, and READY led PU by 4.5 us and the plates by 5.0 us. In both cases PA_CM never

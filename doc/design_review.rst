@@ -225,8 +225,8 @@ full.
      - EN_SEQ and RAIL_OK include NOT LOST, and LOST forces the EN and rail shifters. LOST
        itself must fall within about 1 us of a drop.
      - The supply-order decks vddd_lost and dropout_2us to dropout_200us (unforced_returns,
-       early_ready). They fail today: every return is unforced, and the 1 and 2 us dropouts
-       raise READY with no reset (supply-order notes).
+       early_ready). They fail today: every return is unforced, and READY rises with no reset
+       after 1 and 2 us at tt and after 6 and 20 us at slow_cold (supply-order notes).
    * - P2
      - On a slow VDDD ramp sd_seq runs where the shifters take microseconds, and READY rises
        before the core is reset.
@@ -234,7 +234,8 @@ full.
      - An absolute VDDD-good threshold of about 0.90 to 0.95 V holding EN_SEQ low and
        FORCE_ALL high.
      - The supply-order decks ramp_0v6 to ramp_1v0 (ready_ahead, core_lead_us). ramp_0v7
-       fails at tt, where READY leads the core by 1.48 us (supply-order notes).
+       fails at tt and ramp_0v8 at slow_cold, where READY leads the core by 1.48 and
+       5.04 us (supply-order notes).
    * - P3
      - With VDD_OK at 2.3 to 2.7 V the reset can finish far below the final VDD, and OUT
        moves by up to 171 mV afterwards.

@@ -207,6 +207,16 @@ means that the deck does not print the figure.
      - 1
      - 1
      - 10.0 min
+   * - dropout_2us
+     - fast_hot
+     - 0
+     - 0
+     - 1
+     - 0
+     - 0.600
+     - 1
+     - 1
+     - 10.4 min
    * - dropout_6us
      - tt
      - 0
@@ -247,6 +257,26 @@ means that the deck does not print the figure.
      - 1
      - 1
      - 10.3 min
+   * - dropout_20us
+     - slow_cold
+     - 1
+     - 0
+     - 2
+     - 0
+     - 0.601
+     - 1
+     - 1
+     - 8.3 min
+   * - dropout_20us
+     - fast_hot
+     - 0
+     - 0
+     - 1
+     - 0
+     - 0.600
+     - 1
+     - 1
+     - 9.5 min
    * - dropout_200us
      - tt
      - 0
@@ -308,10 +338,20 @@ means that the deck does not print the figure.
      - ``-``
      - 0.3 min
 
+ramp_0v9 at slow_cold stopped with 'timestep too small' at 1.330 ms (VDDD 0.80 V) on node
+lost, after 3.8 minutes, even with the 100 ns step. ramp_0v8 at slow_cold ran through the
+same point, so the stop moves with the run's length, as in the bench notes. It has not been
+mended, and ramp_0v9 has no figures at any corner.
+
 ramp_0v6 at tt ran with a 1 us maximum step. At that step ramp_0v7 to ramp_1v0 stopped at
 tt with 'timestep too small' at 1.087 ms (VDDD 0.65 V), on the nodes ok_b and lost of
 sd_por where LOST falls, so the ramp decks now hold the step to 100 ns. The rows above
 come from that setting.
+
+The decks not run are ramp_0v8 and ramp_0v9 at tt, ramp_0v7 and ramp_1v0 at slow_cold,
+ramp_0v7, ramp_0v8 and ramp_1v0 at fast_hot, and at both slow_cold and fast_hot vdd_first,
+vddd_first, vddd_lost, dropout_200us, en_toggle and preset_amplify, with dropout_2us at
+slow_cold.
 
 What passes
 ~~~~~~~~~~~
@@ -344,13 +384,14 @@ and the decks are meant to be rerun on it unchanged.
   is set by mismatch, so the core can receive any pattern, including both plates of a
   group closed. The 200 us return showed a 37 ns FORCE_ALL pulse, 0.13 us after EN_SEQ had
   risen, which is too late to count.
-- Short dropouts raise READY with no reset. After 1 and 2 us READY pulsed high for 21 ns
+- Dropouts raise READY with no reset. At tt, after 1 and 2 us, READY pulsed high for 21 ns
   and 78 ns on the return, once EN_SEQ was high and before the sequencer's outputs had
   settled, so early_ready is 1. A microcontroller that samples READY then reads a valid
   flag over a gate that was never reset. The first version of vddd_lost, with CLK running
   throughout, kept READY high straight through the return. At slow_cold the sequencer kept
-  its state through 6 us at 0 V, and READY rose 0.3 us after the return and stayed high,
-  with the core still in the amplify pattern from before the dropout.
+  its state through 6 and 20 us at 0 V, and READY rose 0.3 to 0.4 us after the return and
+  stayed high, with the core still in the amplify pattern from before the dropout. At
+  fast_hot LOST did not rise within 20 us either.
 - Slow ramp (P2). At tt EN_SEQ rose at 0.69 V, and the wake at 0.7 V raised READY 0.95 us
   before PU reached the core and 1.48 us before the plates did. At slow_cold EN_SEQ rose at
   0.80 V, and READY led PU by 4.5 us and the plates by 5.0 us. In both cases PA_CM never

@@ -348,7 +348,7 @@ tt with 'timestep too small' at 1.087 ms (VDDD 0.65 V), on the nodes ok_b and lo
 sd_por where LOST falls, so the ramp decks now hold the step to 100 ns. The rows above
 come from that setting.
 
-The decks not run are ramp_0v8 and ramp_0v9 at tt, ramp_0v7 and ramp_1v0 at slow_cold,
+The decks not run are ramp_0v8 and ramp_0v9 at tt, ramp_0v6, ramp_0v7 and ramp_1v0 at slow_cold,
 ramp_0v7, ramp_0v8 and ramp_1v0 at fast_hot, and at both slow_cold and fast_hot vdd_first,
 vddd_first, vddd_lost, dropout_200us, en_toggle and preset_amplify, with dropout_2us at
 slow_cold.
@@ -372,7 +372,7 @@ What passes
 What fails
 ~~~~~~~~~~
 
-Every failure comes from LOST, which rises too late to see a dropout and falls at 0.58 to
+Every failure of the circuit comes from LOST, which rises too late to see a dropout and falls at 0.58 to
 0.80 V on a slow ramp (sd_por notes). The redesigned detector is expected to change both,
 and the decks are meant to be rerun on it unchanged.
 

@@ -229,16 +229,19 @@ full.
        PMOS whose gate is coupled to VDDD raises LOST on a fast VDDD drop, and a MIM takes
        the sense node down with VDDD.
      - por_block: LOST rises 45 to 100 ns after VDDD passes 0.9 V on a 100 ns drop, at
-       every corner. A drop over 1 us left LOST low for 49 us at tt and slow_cold (deck of
-       our own), and the dropout cases are not in the supply-order bench.
+       every corner. The supply-order decks vddd_lost and dropout_2us to dropout_200us
+       (unforced_returns, early_ready) failed with the earlier LOST: every return was
+       unforced, and READY rose with no reset after 1 and 2 us at tt and after 6 and 20 us
+       at slow_cold (supply-order notes).
    * - P2
      - On a slow VDDD ramp sd_seq runs where the shifters take microseconds, and READY rises
        before the core is reset.
      - serious
      - An absolute VDDD-good threshold of about 0.90 to 0.95 V holding EN_SEQ low and
        FORCE_ALL high.
-     - Open. por_block reads LOST on 1 ms VDDD ramps: it rises at 0 to 0.17 V and falls at
-       0.60 to 0.77 V, because no settled reference exists in sd_por yet (sd_por notes).
+     - The supply-order decks ramp_0v6 to ramp_1v0 (ready_ahead, core_lead_us). With the
+       earlier LOST, ramp_0v7 failed at tt and ramp_0v8 at slow_cold, where READY led the
+       core by 1.48 and 5.04 us (supply-order notes).
    * - P3
      - With VDD_OK at 2.3 to 2.7 V the reset can finish far below the final VDD, and OUT
        moves by up to 171 mV afterwards.
@@ -253,9 +256,11 @@ full.
      - VDDS decays on leakage for 30 us to ms, through the detector's crowbar region.
      - minor
      - A clamp on VDDS while EN is low, and a detector whose pull-down EN cuts.
-     - ipd at every corner.
+     - ipd at every corner, and en_toggle in the supply-order bench, which pulses EN while
+       the rail ramps.
    * - P5
      - READY is undriven while VDDS is off.
      - minor
      - READY = READY_SEQ AND EN_SEQ on VDDD.
-     - The supply-order decks read READY.
+     - preset_amplify and en_toggle in the supply-order bench, which read READY at the pin
+       with EN low and the rail off.

@@ -281,10 +281,9 @@ def bench_hold(folder):
     return {"drift_mv": [1000.0 * (relative[1] - relative[0])]}
 
 
-# A started reference carries 40 to 130 pA a branch 2 ms after the ramp, still settling slowly.
-# The state with no current reads leakage alone, and the high-current state the first cut met
-# read about 6 uA.
-REFERENCE_RANGE_NA = (0.01, 3.0)
+# A started reference carries 1.5 (slow_cold) to 5.1 nA (fast_hot) a branch in its diode M3.
+# The state with no current reads leakage alone, far below the range.
+REFERENCE_RANGE_NA = (0.3, 15.0)
 
 
 def supply_started(ok, lost, vddd, vdd, reference_na):

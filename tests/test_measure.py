@@ -256,10 +256,10 @@ def test_main_fails_without_a_folder(monkeypatch, capsys):
 
 # START-UP
 
-def write_startup(folder, ok_slow=1.2, lost_fast=0.0, iref_slow=1e-10, rows=None):
+def write_startup(folder, ok_slow=1.2, lost_fast=0.0, iref_slow=1e-9, rows=None):
     header = ["time", "vddd", "vdd_fast", "vdd_slow", "ok_fast", "ok_slow", "lost_fast", "lost_slow",
               "iref_fast", "iref_slow"]
-    rows = rows or [(time, 1.2, 3.3, 3.3, 1.2, ok_slow, lost_fast, 0.0, 2e-10, iref_slow)
+    rows = rows or [(time, 1.2, 3.3, 3.3, 1.2, ok_slow, lost_fast, 0.0, 2e-9, iref_slow)
                     for time in (0.0, 2.9e-3, 3.0e-3)]
     write_table(folder, "startup.dat", header, rows)
     write_params(folder, {"win_0": 2.8e-3, "win_1": 3.0e-3})
@@ -269,14 +269,15 @@ def test_startup_reads_one_when_both_ramps_start(tmp_path):
     write_startup(tmp_path)
     found = measure.bench_startup(tmp_path)
     assert found["started"] == [1.0]
-    assert found["iref_na"] == pytest.approx([0.2, 0.1])
+    assert found["iref_na"] == pytest.approx([2.0, 1.0])
 
 
 @pytest.mark.parametrize("change", [
     {"ok_slow": 0.3},
     {"lost_fast": 3.3},
     {"iref_slow": 2e-12},
-    {"iref_slow": 6e-6},
+    {"iref_slow": 1e-10},
+    {"iref_slow": 3e-8},
 ])
 def test_startup_reads_zero_when_one_ramp_fails(tmp_path, change):
     write_startup(tmp_path, **change)

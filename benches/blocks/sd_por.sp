@@ -2,12 +2,13 @@ sd_por block bench: thresholds on slow supply ramps, idle current and VDD_OK on 
 
 * SUPPLIES
 * VDD ramps up over 1 ms with VDDD present. VDDD then ramps down and up over 100 us each,
-* drops within 100 ns at 1.7 ms and returns within 1 us at 2.2 ms. From 2.4 ms VDD falls to
+* drops within 100 ns at 1.7 ms and returns at 1.8 ms, drops within 1 us at 1.95 ms and
+* returns within 1 us at 2.2 ms. From 2.4 ms VDD falls to
 * 1 V and rises again at 0.25 V/ms for the VDD_OK thresholds. From 24 ms VDDD ramps down
 * and up over 1 ms each for LOST's thresholds.
 vvdd vdd 0 pwl(0 0 1m {vdd} 2.4m {vdd} {2.4m+(vdd-1)*4m} 1 {2.4m+(vdd-1)*8m} {vdd})
 vvddd vddd 0 pwl(0 {vddd} 1.1m {vddd} 1.2m 0 1.3m 0 1.4m {vddd}
-+ 1.7m {vddd} 1.7001m 0 2.2m 0 2.201m {vddd} 24m {vddd} 25m 0 26m 0 27m {vddd})
++ 1.7m {vddd} 1.7001m 0 1.8m 0 1.801m {vddd} 1.95m {vddd} 1.951m 0 2.2m 0 2.201m {vddd} 24m {vddd} 25m 0 26m 0 27m {vddd})
 
 xdut vdd vddd 0 lost vdd_ok sd_por
 
@@ -49,6 +50,9 @@ meas tran lost_fall_slow_v find v(vddd) at=t_lost_fall_slow
 meas tran t_drop when v(vddd)=0.9 fall=1 td=1.69m
 meas tran t_lost_drop when v(lost)=vdd_v/2 rise=1 td=1.69m
 let lost_drop_delay_ns = (t_lost_drop - t_drop) * 1e9
+meas tran t_drop_1us when v(vddd)=0.9 fall=1 td=1.9m
+meas tran t_lost_drop_1us when v(lost)=vdd_v/2 rise=1 td=1.9m
+let lost_drop_1us_delay_ns = (t_lost_drop_1us - t_drop_1us) * 1e9
 
 * STATES WITH VDDD ABSENT
 meas tran lost_absent_min min v(lost) from=1.25m to=1.3m
@@ -76,6 +80,7 @@ echo "lost_rise_v = $&lost_rise_v"
 echo "lost_rise_slow_v = $&lost_rise_slow_v"
 echo "lost_fall_slow_v = $&lost_fall_slow_v"
 echo "lost_drop_delay_ns = $&lost_drop_delay_ns"
+echo "lost_drop_1us_delay_ns = $&lost_drop_1us_delay_ns"
 echo "ipor_na = $&ipor_na"
 echo "ipor_end_na = $&ipor_end_na"
 echo "vddd_ok_delay_v = $&vddd_ok_delay_v"

@@ -121,8 +121,9 @@ Cases of the second reading
      - VDDD lost and back with EN high leaves the flops in any state, one of them amplify
        with READY high. VDD read good from 1.5 V.
      - serious
-     - VDD_OK is low while VDDD is coming up and while VDD is below about 2.6 V (2.56 to
-       2.90 V over the corners), and it holds sd_seq in reset.
+     - VDD_OK is low while VDDD is coming up and while VDD is below its threshold (rising at
+       2.66 to 2.85 V, falling at 2.41 to 2.55 V over the corners), and it holds sd_seq in
+       reset.
      - por_block reads the thresholds. The supply-order bench with slow ramps and a preset
        amplify state is not built yet.
    * - S3
@@ -190,13 +191,13 @@ Findings of the review of the first cut
        tripped at 2.90 V at slow_cold, 0.1 V under the lowest supply.
      - serious
      - The startup bench ramps VDD over 10 us and 1 ms and prints 1 only when VDD_OK is
-       high, LOST low and the reference current in range. The threshold aim of 2.3 to
-       2.7 V with hysteresis is not met: on slow ramps VDD_OK rises at 2.15 to 2.65 V and
-       falls at 1.16 to 1.53 V, because the comparator follows the reference's slow decay.
-       Eight attempts, four of them on a reference or divider that would not follow that
-       current, are recorded in the sd_por notes.
+       high, LOST low and the reference current in range. sd_por now trips on a
+       delta-Vbe reference of pnpMPA and rhigh: VDD/2 is compared with a bandgap string, so
+       on slow ramps VDD_OK falls at 2.41 to 2.55 V and rises at 2.66 to 2.85 V. Eight
+       attempts on the previous reference and five on this one are recorded in the sd_por
+       notes.
      - startup at every corner (1 at each). por_block prints both thresholds at every
-       corner, and the threshold stands in signoff/pending.
+       corner.
    * - R18
      - READY's time was not reported, though a user plans around it (1.63 us after EN at
        tt, against 1.22 us for the output).
@@ -226,26 +227,29 @@ full.
        unforced, and a flop's power-up state can reach a core switch.
      - serious
      - EN_SEQ and RAIL_OK include NOT LOST, and LOST forces the EN and rail shifters. A
-       PMOS whose gate is coupled to VDDD raises LOST on a fast VDDD drop, and a MIM takes
-       the sense node down with VDDD.
-     - por_block: LOST rises 45 to 100 ns after VDDD passes 0.9 V on a 100 ns drop, at
-       every corner. A drop over 1 us left LOST low for 49 us at tt and slow_cold (deck of
-       our own), and the dropout cases are not in the supply-order bench.
+       PMOS whose gate is coupled to VDDD raises LOST on a fast VDDD drop, and its gate is
+       restored by 3 nA (tt), so a 1 us drop trips it as well.
+     - por_block: LOST rises 23 to 71 ns after VDDD passes 0.9 V on a 100 ns drop and 91 to
+       571 ns after it on a 1 us drop, at every corner. The dropout cases are not in the
+       supply-order bench.
    * - P2
      - On a slow VDDD ramp sd_seq runs where the shifters take microseconds, and READY rises
        before the core is reset.
      - serious
      - An absolute VDDD-good threshold of about 0.90 to 0.95 V holding EN_SEQ low and
-       FORCE_ALL high.
-     - Open. por_block reads LOST on 1 ms VDDD ramps: it rises at 0 to 0.17 V and falls at
-       0.60 to 0.77 V, because no settled reference exists in sd_por yet (sd_por notes).
+       FORCE_ALL high. sd_por compares VDDD with taps of its bandgap string.
+     - por_block reads LOST on 1 ms VDDD ramps: it rises at 0.85 to 0.94 V and falls at 0.95
+       to 1.03 V of VDDD at every corner (sd_por notes). The supply-order bench's 2 ms ramp
+       is not run.
    * - P3
      - With VDD_OK at 2.3 to 2.7 V the reset can finish far below the final VDD, and OUT
        moves by up to 171 mV afterwards.
      - serious
      - VDD_OK rising near 2.85 to 2.95 V and falling within 2.3 to 2.7 V; the input pair's
        bulk off VDD in sd_fc.
-     - Open. por_block prints both thresholds.
+     - por_block: VDD_OK falls at 2.41 to 2.55 V and rises at 2.66 to 2.85 V, so the rising
+       threshold is below the 2.85 V aimed at for this case. The bulk change in sd_fc is
+       open.
    * - P4
      - VDDS decays on leakage for 30 us to ms, through the detector's crowbar region.
      - minor

@@ -1,16 +1,209 @@
 sd_por design notes
 ===================
 
-Bias
-----
+Design
+------
 
-The detectors run from a resistorless specific-current reference on VDD. Its branch
-current is set by a moderate-inversion NMOS pair (ratio 8) and two long NMOS in series
-with their gates on the diode. The current stays between roughly 0.1 and 0.3 nA a branch
-over the four corners, so the whole block draws 0.7 to 2.3 nA.
+sd_por compares VDD and VDDD with a bandgap-style reference built on the kit's pnpMPA. Both
+trip points are ratios of resistors and of pnp areas, so they move little with process, and
+the resistors are sized so that the sum of Vbe and the scaled delta-Vbe is nearly flat with
+temperature.
+
+.. list-table:: Ports
+   :header-rows: 1
+
+   * - Port
+     - Domain
+     - Function
+   * - VDD, VSS
+     - 3.0 to 3.6 V
+     - supply of every part except the VDD_OK output gate
+   * - VDDD
+     - 1.2 V
+     - sensed on a gate only, and supply of the VDD_OK output gate
+   * - LOST
+     - VDD
+     - high while VDDD is below its threshold, to the FORCE inputs of the shifters and sd_pwr
+   * - VDD_OK
+     - VDDD
+     - high while VDD is above its threshold and LOST is low, to sd_seq
+
+The block has six parts:
+
+- Reference. M1 to M4 force equal currents into a unit pnp (Q1) and into R1 over eight units
+  (Q2), so each branch carries Vt ln 8 / R1. R1 is 18 MOhm, which gives 2.8 nA a branch at
+  tt, 1.5 nA at slow_cold and 5.1 nA at fast_hot. C1 holds pg to VDD.
+- Bandgap string. M8 feeds four times the branch current through R2 to R5 into a third unit
+  pnp (Q3). The tap tf sits near 1.25 V, which is Vbe plus about 11 times delta-Vbe, and
+  moves by 70 mV over the four corners. The top of the string is 0.1 V (at tt) above tf. The
+  taps llo and lhi, 50 mV apart, sit near 0.92 and 0.97 V at tt. They are mostly Vbe, so they
+  fall by about 0.8 mV/K.
+- VDD divider. Two halves of eight hv PMOS (0.3/160 um) in series (M9 to M24), their gates
+  at the lower end of each half and each half in its own well, divide VDD by two whatever
+  their current. The divider draws 1 to 5 nA.
+- VDD_OK window. Two PMOS-input comparators compare VDD/2 with tf (M25 to M31) and with the
+  top of the string (M32 to M38). Their outputs above_f and above_r drive a latch of hv NAND
+  gates (M39 to M50) in which a low above_f wins. VDD_OK therefore rises near twice the top
+  and falls near twice tf.
+- LOST window. Two more comparators compare VDDD with llo (M51 to M58, output lost_n) and
+  with lhi (M61 to M67, output below_h). A second latch (M70 to M83) sets LOST while lost_n is
+  high and clears it once below_h falls, and the set wins. VDDD drives only gates, so the
+  block draws no static current from VDDD. The pull-down of lost_n is limited to about 2 nA
+  by M58, so the fast path below can override it.
+- Outputs. LOST drives the FORCE inputs from M82 and M83. The VDDD-domain gate of the first
+  cut (M84 to M89, C7) makes VDD_OK from good and NOT LOST.
+
+The comparators run from mirrors of pg at 0.5 to 2 nA, and each latch sees only full-swing
+signals, so no analog node lies inside a feedback loop. An earlier version that switched the
+comparator's reference between two taps did not reach an operating point (see the attempts
+below).
+
+The fast path of the previous design is kept with a weaker restore. A VDDD drop pulls kick
+down through C6 (12 x 12 um MIM), and M69 raises lost_n within ns. M68 restores kick with 3 nA
+(tt), so kick stays down for about 100 us after a drop of 100 ns or of 1 us, and the
+comparator has taken over by then. On a 1 ms ramp the restore current exceeds the current
+through C6, so kick stays at VDD and the comparators alone set the thresholds. The LOST
+comparators' input devices and loads are small so that their outputs move within about
+20 us on a 1 ms ramp.
+
+The resistors are rhigh of 0.5 um width, 26.9 mm in all (R1 6156 um, R2 2820 um, R3 7900
+um, R4 1410 um, R5 8650 um), about 79 MOhm at the typical sheet resistance. Drawn as
+serpentines at the PCell's 0.18 um spacing they take about 0.018 mm2. The layout of sd_por
+is not drawn.
+
+Results
+-------
+
+Each figure comes from ``signoff sim signoff/segue.toml por_block --corner C`` on the
+schematic. VDD_OK is read on VDD ramps of 0.25 V/ms, LOST on VDDD ramps over 1 ms, and the
+delays count from VDDD passing 0.9 V on a drop from its corner value to 0 in 100 ns or 1 us.
+
+.. list-table:: por_block
+   :header-rows: 1
+
+   * - Corner
+     - VDD_OK falls
+     - VDD_OK rises
+     - Hysteresis
+     - LOST rises (VDDD)
+     - LOST falls (VDDD)
+     - Delay, 100 ns drop
+     - Delay, 1 us drop
+     - Idle current
+   * - tt
+     - 2.480 V
+     - 2.758 V
+     - 0.277 V
+     - 0.900 V
+     - 0.990 V
+     - 45 ns
+     - 307 ns
+     - 27.6 nA
+   * - slow_cold
+     - 2.409 V
+     - 2.660 V
+     - 0.251 V
+     - 0.937 V
+     - 1.027 V
+     - 71 ns
+     - 571 ns
+     - 15.9 nA
+   * - slow_hot
+     - 2.515 V
+     - 2.839 V
+     - 0.324 V
+     - 0.851 V
+     - 0.948 V
+     - 60 ns
+     - 433 ns
+     - 26.8 nA
+   * - fast_hot
+     - 2.550 V
+     - 2.852 V
+     - 0.301 V
+     - 0.872 V
+     - 0.962 V
+     - 23 ns
+     - 91 ns
+     - 47.9 nA
+
+Every aim is met at the four corners: VDD_OK falls within 2.3 to 2.7 V and rises at most at
+2.95 V with a hysteresis of 0.25 V or more, and VDDD is read good from 0.95 to 1.03 V and lost
+below 0.85 to 0.94 V, inside 0.80 to 1.08 V. LOST trails the taps by 20 to 35 mV on the 1 ms
+ramp, which is the comparator's delay. The idle current is flat in time, because the
+reference settles within the start-up.
+
+The bench also prints figures on faster ramps, which are not aims. On the 1 ms VDD ramp of
+the start-up VDD_OK rises as VDD reaches 3.0 to 3.07 V, because good_n is charged by 1 nA
+into C2. On the 100 us VDDD ramps LOST rises at 0.72 to 0.77 V and falls at 1.02 to 1.08 V.
+After a VDDD return within 1 us VDD_OK stays low through the ramp and rises 4.4 to 10.7 us
+later, once LOST has fallen.
+
+Start-up and special cases
+--------------------------
+
+- Start-up. M5 feeds ng from VDD while start is low. M6, a tenth of a branch, charges C2
+  (6 x 6 um) in about 0.5 ms at slow_cold. While start is low, M7 also holds the top of the
+  string at VDD, so neither VDD_OK comparator can see VDD/2 above its tap before the string
+  carries its current.
+- VDD dips. When VDD falls, start follows it down through the drain junction of M6, so on
+  the way up M5 and M7 act again until the loop runs.
+- VDD below about 2 V. C3 holds above_f low while the comparator has no bias, and a low
+  above_f sets the VDD_OK latch to bad.
+- VDDD absent at power-up. kick starts at 0 V and M69 holds LOST high until M68 has raised
+  kick, a few hundred us into the ramp. C4 and C5 keep lost_n and below_h at VDD until the
+  comparators are biased. Both are the safe state.
+- Fast VDDD ramps. C7 still carries ok_b up with VDDD, so VDD_OK stays low while LOST is
+  high.
+- Operating point. The whole-circuit benches start from DC with both supplies up, where each
+  latch has a single solution. The operating point of sd_por alone converged at the four
+  corners, with and without the whole-circuit solver options.
+
+The startup bench (row startup) ramps VDD over 10 us and over 1 ms with VDDD present and reads
+the state from 2.8 to 3.0 ms. It prints 1 only if VDD_OK is high, LOST is low and the
+reference's NMOS diode M3 carries 0.3 to 15 nA on both copies. The range follows the new
+reference, which carries 1.5 (slow_cold) to 5.1 nA (fast_hot) a branch. A reference that did
+not start reads leakage alone, far below the range. The deck keeps chgtol = 1e-15 and
+backward Euler.
+
+.. list-table:: ``signoff sim signoff/segue.toml startup --corner C``
+   :header-rows: 1
+
+   * - Corner
+     - started
+     - Branch current
+   * - tt
+     - 1
+     - 2.77 nA
+   * - slow_cold
+     - 1
+     - 1.47 nA
+   * - slow_hot
+     - 1
+     - 3.02 nA
+   * - fast_hot
+     - 1
+     - 5.09 nA
 
 Failed attempts
 ---------------
+
+The specific-current design
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The previous sd_por ran from a resistorless specific-current reference: a moderate-inversion
+NMOS pair of ratio 8 and two long NMOS in series on the diode's gate. VDD_OK tripped one
+PMOS drop above a lift diode on VDDD, and LOST compared VDDD through a stack of 20 hv PMOS with
+the reference sink. The gate node of the reference (about 3 pF) discharged through the diode
+alone after start-up, so the current fell roughly as 1/t for tens of ms (0.31 nA at 3 ms,
+0.07 nA at 20 ms at tt), and both trip points followed it. On the block bench VDD_OK rose at
+2.15 to 2.65 V and fell at 1.16 to 1.53 V on slow ramps, and LOST rose at 0 to 0.17 V and fell
+at 0.60 to 0.77 V of VDDD on 1 ms ramps. Its fast path (the coupled PMOS kept here) made LOST
+rise 45 to 100 ns after a 100 ns drop, but its restore of four 0.3/10 um PMOS with grounded
+gates discharged the coupling capacitor within a 1 us drop, so LOST stayed low for 49 us at tt
+and slow_cold.
+
+Three problems were solved on the way to that design.
 
 We first biased the comparators from diode stacks across VDD. The current of such a stack
 falls by about four decades from fast_hot to slow_cold. At 85 C the current had to be near
@@ -30,157 +223,8 @@ below about 0.7 V of VDDD, so the input of the output inverter stayed low. A MIM
 from that input to VDDD now carries it up with the ramp, and the lv PMOS of the output
 inverter is kept weak.
 
-Start-up
---------
-
-The bench ``startup`` (row startup) ramps VDD over 10 us and over 1 ms with VDDD present,
-with one copy of sd_por on each ramp, and reads the state from 2.8 to 3.0 ms. It prints 1
-only if VDD_OK is high, LOST is low and the reference's diode (M3) carries 0.01 to 3 nA on
-both copies. A reference that did not start reads leakage alone, and the high-current state
-of the first design read about 6 uA. The deck runs with chgtol = 1e-15 and backward Euler,
-because the 10 us ramp stopped with 'timestep too small' on the reference's gate node
-without them (at tt, and at slow_cold with chgtol alone).
-
-.. list-table:: ``signoff sim signoff/segue.toml startup --corner C``
-   :header-rows: 1
-
-   * - Corner
-     - started
-     - Branch current, 10 us ramp
-     - Branch current, 1 ms ramp
-   * - tt
-     - 1
-     - 46 pA
-     - 59 pA
-   * - slow_cold
-     - 1
-     - 43 pA
-     - 53 pA
-   * - slow_hot
-     - 1
-     - 60 pA
-     - 75 pA
-   * - fast_hot
-     - 1
-     - 116 pA
-     - 128 pA
-
-The reference has not settled by then. After the start-up PMOS lets go, the gate node ng
-(about 3 pF, most of it the 48/10 um M4) discharges through the diode alone, so the current
-falls roughly as 1/t. At tt with VDD held at 2.5 V the whole block drew 0.31 nA at 3 ms,
-0.11 nA at 10 ms and 0.07 nA at 20 ms. The branch current quoted above is therefore a
-start-up figure, and the block's settled current is lower than the 0.1 to 0.3 nA a branch
-given under Bias.
-
-LOST
-----
-
-LOST is high while VDDD is absent. Its slow path is unchanged: a stack of 20 hv PMOS from
-VDDD feeds the sense node against the reference sink M29, M30 pulls lost_n low while sense
-is high, and M31 pulls it up with four times the reference current. That path alone took
-110 to 120 us after a VDDD drop, because M31 charges lost_n with a fraction of a nA.
-
-A fast path now sits beside it:
-
-- C6 (12 x 12 um MIM, about 0.2 pF) couples VDDD onto the gate node kick of M54 (1/0.5 um).
-  A fast VDDD drop pulls kick about 1 V below VDD, and M54 raises lost_n within ns.
-- C7 (4 x 4 um) couples VDDD onto sense, so M30 turns off with the drop instead of waiting
-  for M29's pA to discharge sense.
-- Four hv PMOS of 0.3/10 um in series with their gates on VSS restore kick to VDD. They carry
-  no current once kick is at VDD, and they limit the restore current. A slower drop is
-  left to the slow path.
-
-The block bench (``signoff sim signoff/segue.toml por_block --corner C``) drops VDDD from its
-corner value to 0 in 100 ns and reads LOST's delay from VDDD passing 0.9 V. It also ramps VDDD
-down and up over 1 ms each for LOST's thresholds on a slow ramp.
-
-.. list-table:: LOST, ``por_block``
-   :header-rows: 1
-
-   * - Corner
-     - Delay after a 100 ns drop
-     - VDDD at LOST's rise, 1 ms ramp
-     - VDDD at LOST's fall, 1 ms ramp
-     - Idle current at 1.6 ms
-     - Idle current at 24 ms
-   * - tt
-     - 62 ns
-     - 0 V
-     - 0.63 V
-     - 0.95 nA
-     - 0.09 nA
-   * - slow_cold
-     - 100 ns
-     - 0 V
-     - 0.77 V
-     - 0.74 nA
-     - 0.05 nA
-   * - slow_hot
-     - 74 ns
-     - 0 V
-     - 0.60 V
-     - 1.11 nA
-     - 0.10 nA
-   * - fast_hot
-     - 45 ns
-     - 0.17 V
-     - 0.62 V
-     - 2.34 nA
-     - 1.35 nA
-
-The delay aim (about 1 us) is met at every corner on a fast drop. The threshold aim (LOST
-rising near 0.90 V and falling near 0.95 V of VDDD) is not: on a 1 ms ramp LOST rises only as
-VDDD reaches 0 to 0.17 V and falls at 0.60 to 0.77 V, because the slow path still compares
-VDDD with a stack of threshold voltages at the reference's decaying current. The startup row
-still reads 1 at every corner with the fast path in (``signoff sim signoff/segue.toml
-startup --corner C``), with the same reference currents as before, so its expected range is
-unchanged.
-
-VDD_OK thresholds
------------------
-
-The VDD_OK detector is unchanged. A lift diode (M37) sits one drop above VDDD, and the
-comparator M38 turns on once VDD exceeds VDDD by a further drop. Both run deep in weak
-inversion at the reference's decaying current, so the two drops add up to 0.4 to 0.6 V above
-VDDD near the trip and follow that current.
-
-The block bench ramps VDD down to 1 V and up again at 0.25 V/ms.
-
-.. list-table:: VDD_OK, ``por_block``
-   :header-rows: 1
-
-   * - Corner
-     - Rising, 1 ms ramp
-     - Rising, slow ramp
-     - Falling, slow ramp
-     - Hysteresis
-   * - tt
-     - 2.73 V
-     - 2.39 V
-     - 1.16 V
-     - 1.22 V
-   * - slow_cold
-     - 2.90 V
-     - 2.65 V
-     - 1.32 V
-     - 1.33 V
-   * - slow_hot
-     - 2.56 V
-     - 2.16 V
-     - 1.39 V
-     - 0.77 V
-   * - fast_hot
-     - 2.56 V
-     - 2.15 V
-     - 1.53 V
-     - 0.63 V
-
-Neither aim is met (falling within 2.3 to 2.7 V, rising above it by a clear hysteresis and at
-most 2.95 V). A trip within these bounds needs a reference that holds about 5 % over the four
-corners, within the 30 nA that the block may draw at fast_hot.
-
-Failed attempts
-~~~~~~~~~~~~~~~
+The eight attempts below were made on that design, and device names in them refer to its
+schematic.
 
 The first four were made on sd_por alone, on slow ramps:
 
@@ -220,18 +264,47 @@ current. Each was run at the four corners in decks of our own with the kit's cor
 The kit's pnpMPA is the tightest element found: at 1 nA its emitter-base voltage is 0.402 V
 (fast_hot) and 0.405 V (slow_hot), so process moves it by 3 mV. It falls by about 2.3 mV/K,
 and the PTAT term that a bandgap trip needs takes either a resistor of tens of MOhm at nA
-(about 20 000 squares of rhigh for 27 MOhm) or a chain of MOS delta-Vgs stages. Neither is
-built, and the row stays open.
+(about 20 000 squares of rhigh for 27 MOhm) or a chain of MOS delta-Vgs stages. The present design takes the resistor.
+
+Attempts on the bandgap design
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Each was run at the four corners in decks of our own with the kit's corner models, and the
+last one also in por_block and ipd.
+
+- The first LOST comparator pulled lost_n down through a 2/2 um NMOS on its output. It
+  overpowered the coupled PMOS, so LOST rose 12 us after a 100 ns drop and 15 us after a 1 us
+  drop (tt). M58 now limits the pull-down to a few nA.
+- kick was first restored by a 0.3/10 um mirror (0.28 nA at tt). At power-up kick needed more
+  than 0.5 ms to reach VDD, so LOST stayed high until 1.4 ms, and lost_n crossed mid-rail so
+  slowly that the output inverter drew 3.3 uA in the idle window. A 3/10 um restore fixed
+  this, but when VDDD returned it pushed kick above VDD, its gate charge moved pg, and the
+  transient stopped with 'timestep too small' on Q1 at tt. M68 is now 1/3.3 um with the same
+  current, and C1 holds pg.
+- The LOST comparator first had 2/4 um inputs, 1/10 um loads and a 1 nA tail. Its output
+  took about 60 us to slew, so LOST rose at 0.83 V of a 1 ms VDDD ramp with its tap at 0.90 V
+  (tt). The smaller devices and the 2 nA tail bring the lag to 20 to 35 mV.
+- VDD_OK rose early while the string was not yet up. Without M7 it rose at 1.1 V of the 1 ms
+  VDD ramp at fast_hot. With M7 at 0.3/1 um on start, and M6 as wide as a branch, it rose at
+  2.24 V after VDD had dipped to 1 V at slow_cold, because start stayed charged and the loop
+  sat in its zero-current state until about 2.2 V. With M6 at a tenth of a branch it still
+  rose at 1.92 V, because M7 had only 0.7 V of gate drive. M7 is now 4/0.5 um.
+- The first hysteresis switched each comparator's reference between two taps with a pass
+  device driven from its own output. It met every threshold aim (VDD_OK falling at 2.41 to
+  2.55 V, rising at 2.66 to 2.85 V), but the operating point failed: sd_por alone did not
+  converge at slow_cold (and at tt after small changes), with the trouble reported on Q1,
+  and ipd at fast_hot stopped before its transient. Without the switches sd_por converged at
+  every corner, so the loops through the nA comparators were the cause. The window
+  comparators and latches replaced them.
 
 Open points
 -----------
 
-- The VDD_OK thresholds miss their aim (see above), and the reference keeps decaying for
-  tens of ms after start-up.
-- LOST is fast on a fast VDDD drop, but its threshold on a slow VDDD ramp is still set by
-  the reference (0 to 0.17 V rising, 0.60 to 0.77 V falling on a 1 ms ramp), so a slow sag
-  leaves the sequencer running where sd_ls takes microseconds (sd_pwr notes, P2).
-- The fast path misses a drop over 1 us, one of the dropout cases of the supply review. In a
-  deck of our own (sd_por alone, VDDD from its corner value to 0 in 1 us) LOST was still low
-  49 us after the drop at tt and slow_cold. The restore current is too large against C6 for
-  that slope, and the case is not in the block bench.
+- The rising threshold of VDD_OK (2.66 to 2.85 V) is below the 2.85 to 2.95 V that the supply
+  review (P3) asked for. Its spread of 0.19 V over the corners is wider than that window,
+  because the top tap carries more PTAT voltage than tf.
+- The trip points come from corners only. No mismatch run has been made, and the loop's
+  delta-Vbe of 55 mV is multiplied about 11 times into tf, so an offset in M1 to M4 moves both
+  thresholds.
+- The whole-circuit benches other than ipd at fast_hot have not been rerun with this design.
+- The supply-order decks and the review's dropout cases have not been run with this design.

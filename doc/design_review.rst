@@ -185,7 +185,8 @@ Findings of the review of the first cut
        EN drives from an always-powered shifter, clamps VDDS while EN is low, holds sd_seq
        in reset and the core shifters forced until the rail is up, and drives READY from
        VDDD. The plan was reviewed first (P1 to P5 below).
-     - ipd at every corner (20.2 nA at fast_hot with ``signoff sim``).
+     - ipd at every corner (64.6 nA at fast_hot with ``signoff sim``, of which sd_por takes
+       about 48 nA).
    * - R17
      - Nothing showed the supply detector's self-biased reference starting, and VDD_OK
        tripped at 2.90 V at slow_cold, 0.1 V under the lowest supply.

@@ -32,26 +32,28 @@ The block has six parts:
 
 - Reference. M1 to M4 force equal currents into a unit pnp (Q1) and into R1 over eight units
   (Q2), so each branch carries Vt ln 8 / R1. R1 is 18 MOhm, which gives 2.8 nA a branch at
-  tt, 1.5 nA at slow_cold and 5.1 nA at fast_hot. C1 holds pg to VDD.
+  tt, 1.5 nA at slow_cold and 5.1 nA at fast_hot. C1 holds pg to VDD, and C2 couples ng
+  to ea.
 - Bandgap string. M8 feeds four times the branch current through R2 to R5 into a third unit
   pnp (Q3). The tap tf sits near 1.25 V, which is Vbe plus about 11 times delta-Vbe, and
   moves by 70 mV over the four corners. The top of the string is 0.1 V (at tt) above tf. The
   taps llo and lhi, 50 mV apart, sit near 0.92 and 0.97 V at tt. They are mostly Vbe, so they
   fall by about 0.8 mV/K.
-- VDD divider. Two halves of eight hv PMOS (0.3/160 um) in series (M9 to M24), their gates
-  at the lower end of each half and each half in its own well, divide VDD by two whatever
-  their current. The divider draws 1 to 5 nA.
-- VDD_OK window. Two PMOS-input comparators compare VDD/2 with tf (M25 to M31) and with the
-  top of the string (M32 to M38). Their outputs above_f and above_r drive a latch of hv NAND
-  gates (M39 to M50) in which a low above_f wins. VDD_OK therefore rises near twice the top
+- VDD divider. Two identical hv PMOS of 0.3/1280 um (M9, M10), each with its gate at its
+  lower end and in its own well, divide VDD by two whatever their current. The divider draws
+  1 to 5 nA.
+- VDD_OK window. Two PMOS-input comparators compare VDD/2 with tf (M11 to M17) and with the
+  top of the string (M18 to M24). Their outputs above_f and above_r drive a latch of hv NAND
+  gates (M25 to M36) in which a low above_f wins. VDD_OK therefore rises near twice the top
   and falls near twice tf.
-- LOST window. Two more comparators compare VDDD with llo (M51 to M58, output lost_n) and
-  with lhi (M61 to M67, output below_h). A second latch (M70 to M83) sets LOST while lost_n is
+- LOST window. Two more comparators compare VDDD with llo (M37 to M46, output lost_n) and
+  with lhi (M47 to M53, output below_h). A second latch (M56 to M67) sets LOST while lost_n is
   high and clears it once below_h falls, and the set wins. VDDD drives only gates, so the
   block draws no static current from VDDD. The pull-down of lost_n is limited to about 2 nA
-  by M58, so the fast path below can override it.
-- Outputs. LOST drives the FORCE inputs from M82 and M83. The VDDD-domain gate of the first
-  cut (M84 to M89, C7) makes VDD_OK from good and NOT LOST.
+  by M44, so the fast path below can override it.
+- Outputs. LOST drives the FORCE inputs from M68 and M69. The VDDD-domain gate of the first
+  cut (M70 to M77, C8) makes VDD_OK from good and NOT LOST, and M75 and M77 hold VDD_OK low
+  while LOST is high.
 
 The comparators run from mirrors of pg at 0.5 to 2 nA, and each latch sees only full-swing
 signals, so no analog node lies inside a feedback loop. An earlier version that switched the
@@ -59,10 +61,10 @@ comparator's reference between two taps did not reach an operating point (see th
 below).
 
 The fast path of the previous design is kept with a weaker restore. A VDDD drop pulls kick
-down through C6 (12 x 12 um MIM), and M69 raises lost_n within ns. M68 restores kick with 3 nA
+down through C7 (12 x 12 um MIM), and M55 raises lost_n within ns. M54 restores kick with 3 nA
 (tt), so kick stays down for about 100 us after a drop of 100 ns or of 1 us, and the
 comparator has taken over by then. On a 1 ms ramp the restore current exceeds the current
-through C6, so kick stays at VDD and the comparators alone set the thresholds. The LOST
+through C7, so kick stays at VDD and the comparators alone set the thresholds. The LOST
 comparators' input devices and loads are small so that their outputs move within about
 20 us on a 1 ms ramp.
 
@@ -91,73 +93,76 @@ delays count from VDDD passing 0.9 V on a drop from its corner value to 0 in 100
      - Delay, 1 us drop
      - Idle current
    * - tt
-     - 2.480 V
-     - 2.758 V
-     - 0.277 V
-     - 0.900 V
-     - 0.990 V
-     - 45 ns
-     - 307 ns
-     - 27.6 nA
+     - 2.476 V
+     - 2.763 V
+     - 0.287 V
+     - 0.899 V
+     - 0.988 V
+     - 44 ns
+     - 304 ns
+     - 27.2 nA
    * - slow_cold
-     - 2.409 V
-     - 2.660 V
-     - 0.251 V
+     - 2.406 V
+     - 2.656 V
+     - 0.250 V
      - 0.937 V
-     - 1.027 V
-     - 71 ns
-     - 571 ns
-     - 15.9 nA
+     - 1.024 V
+     - 70 ns
+     - 569 ns
+     - 15.6 nA
    * - slow_hot
-     - 2.515 V
-     - 2.839 V
-     - 0.324 V
-     - 0.851 V
-     - 0.948 V
-     - 60 ns
-     - 433 ns
-     - 26.8 nA
+     - 2.511 V
+     - 2.847 V
+     - 0.337 V
+     - 0.850 V
+     - 0.946 V
+     - 59 ns
+     - 430 ns
+     - 27.4 nA
    * - fast_hot
-     - 2.550 V
-     - 2.852 V
-     - 0.301 V
+     - 2.549 V
+     - 2.863 V
+     - 0.314 V
      - 0.872 V
      - 0.962 V
      - 23 ns
-     - 91 ns
-     - 47.9 nA
+     - 88 ns
+     - 48.3 nA
 
 Every aim is met at the four corners: VDD_OK falls within 2.3 to 2.7 V and rises at most at
-2.95 V with a hysteresis of 0.25 V or more, and VDDD is read good from 0.95 to 1.03 V and lost
+2.95 V with a hysteresis of 0.25 V or more, and VDDD is read good from 0.95 to 1.02 V and lost
 below 0.85 to 0.94 V, inside 0.80 to 1.08 V. LOST trails the taps by 20 to 35 mV on the 1 ms
 ramp, which is the comparator's delay. The idle current is flat in time, because the
 reference settles within the start-up.
 
 The bench also prints figures on faster ramps, which are not aims. On the 1 ms VDD ramp of
-the start-up VDD_OK rises as VDD reaches 3.0 to 3.07 V, because good_n is charged by 1 nA
-into C2. On the 100 us VDDD ramps LOST rises at 0.72 to 0.77 V and falls at 1.02 to 1.08 V.
-After a VDDD return within 1 us VDD_OK stays low through the ramp and rises 4.4 to 10.7 us
+the start-up VDD_OK rises as VDD reaches 2.94 to 3.07 V, because above_f is charged by
+0.5 nA into C4. On the 100 us VDDD ramps LOST rises at 0.72 to 0.77 V and falls at 1.02 to 1.08 V.
+After a VDDD return within 1 us VDD_OK stays low through the ramp and rises 4.3 to 10.1 us
 later, once LOST has fallen.
 
 Start-up and special cases
 --------------------------
 
-- Start-up. M5 feeds ng from VDD while start is low. M6, a tenth of a branch, charges C2
+- Start-up. M5 feeds ng from VDD while start is low. M6, a tenth of a branch, charges C3
   (6 x 6 um) in about 0.5 ms at slow_cold. While start is low, M7 also holds the top of the
   string at VDD, so neither VDD_OK comparator can see VDD/2 above its tap before the string
   carries its current.
 - VDD dips. When VDD falls, start follows it down through the drain junction of M6, so on
   the way up M5 and M7 act again until the loop runs.
-- VDD below about 2 V. C3 holds above_f low while the comparator has no bias, and a low
+- VDD below about 2 V. C4 holds above_f low while the comparator has no bias, and a low
   above_f sets the VDD_OK latch to bad.
-- VDDD absent at power-up. kick starts at 0 V and M69 holds LOST high until M68 has raised
-  kick, a few hundred us into the ramp. C4 and C5 keep lost_n and below_h at VDD until the
+- VDDD absent at power-up. kick starts at 0 V and M55 holds LOST high until M54 has raised
+  kick, a few hundred us into the ramp. C5 and C6 keep lost_n and below_h at VDD until the
   comparators are biased. Both are the safe state.
-- Fast VDDD ramps. C7 still carries ok_b up with VDDD, so VDD_OK stays low while LOST is
-  high.
+- Fast VDDD ramps. C8 still carries ok_b up with VDDD, and M75 and M77 hold VDD_OK low while
+  LOST is high. VDD_OK rises once LOST has fallen, 4 to 10 us after a VDDD return within
+  1 us.
 - Operating point. The whole-circuit benches start from DC with both supplies up, where each
   latch has a single solution. The operating point of sd_por alone converged at the four
-  corners, with and without the whole-circuit solver options.
+  corners, with and without the whole-circuit solver options. In ipd at fast_hot it is
+  sensitive to small changes of the netlist (see the attempts), and C2 is in because with
+  it the operating point converged there.
 
 The startup bench (row startup) ramps VDD over 10 us and over 1 ms with VDDD present and reads
 the state from 2.8 to 3.0 ms. It prints 1 only if VDD_OK is high, LOST is low and the
@@ -270,16 +275,16 @@ Attempts on the bandgap design
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 Each was run at the four corners in decks of our own with the kit's corner models, and the
-last one also in por_block and ipd.
+later ones also in por_block, startup and ipd.
 
 - The first LOST comparator pulled lost_n down through a 2/2 um NMOS on its output. It
   overpowered the coupled PMOS, so LOST rose 12 us after a 100 ns drop and 15 us after a 1 us
-  drop (tt). M58 now limits the pull-down to a few nA.
+  drop (tt). M44 now limits the pull-down to a few nA.
 - kick was first restored by a 0.3/10 um mirror (0.28 nA at tt). At power-up kick needed more
   than 0.5 ms to reach VDD, so LOST stayed high until 1.4 ms, and lost_n crossed mid-rail so
   slowly that the output inverter drew 3.3 uA in the idle window. A 3/10 um restore fixed
   this, but when VDDD returned it pushed kick above VDD, its gate charge moved pg, and the
-  transient stopped with 'timestep too small' on Q1 at tt. M68 is now 1/3.3 um with the same
+  transient stopped with 'timestep too small' on Q1 at tt. M54 is now 1/3.3 um with the same
   current, and C1 holds pg.
 - The LOST comparator first had 2/4 um inputs, 1/10 um loads and a 1 nA tail. Its output
   took about 60 us to slew, so LOST rose at 0.83 V of a 1 ms VDDD ramp with its tap at 0.90 V
@@ -296,6 +301,20 @@ last one also in por_block and ipd.
   and ipd at fast_hot stopped before its transient. Without the switches sd_por converged at
   every corner, so the loops through the nA comparators were the cause. The window
   comparators and latches replaced them.
+- The divider was first two halves of eight 0.3/160 um PMOS in series with common gates.
+  On the 10 us ramp of the startup bench at slow_cold their inner nodes were left floating
+  (one at -0.83 V), and the run stopped with 'timestep too small' 18 to 27 us into the
+  ramp. Capacitors on ng and ea only moved the stop. One long device per half has no inner
+  node, and the run finishes at every corner.
+- With the window comparators, VDD_OK rose to 0.54 V at slow_cold while VDDD returned within
+  1 us with LOST still high. C8 had carried ok_b to -0.27 V on the drop, and the output
+  gate's weak pull-up ran ahead of it on the return. M75 and M77 now hold VDD_OK low
+  from LOST.
+- With M75 and M77 and the long divider devices, the operating point of ipd at fast_hot
+  failed again, with the trouble on Q1, although sd_por alone converged. Adding C2, which
+  has no effect on the operating point itself, let it converge in 13 s. The failure follows
+  the ordering of the netlist rather than a fault of the circuit, so it stays a risk for
+  the other whole-circuit benches.
 
 Open points
 -----------
@@ -306,5 +325,7 @@ Open points
 - The trip points come from corners only. No mismatch run has been made, and the loop's
   delta-Vbe of 55 mV is multiplied about 11 times into tf, so an offset in M1 to M4 moves both
   thresholds.
-- The whole-circuit benches other than ipd at fast_hot have not been rerun with this design.
+- Of the whole-circuit benches only ipd at fast_hot has been run with the final design, and
+  iq at slow_cold with the first version of it (140.9 uA, met). ipd at fast_hot reads
+  64.6 nA against 100 nA (``signoff sim signoff/segue.toml ipd --corner fast_hot``).
 - The supply-order decks and the review's dropout cases have not been run with this design.

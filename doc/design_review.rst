@@ -121,8 +121,9 @@ Cases of the second reading
      - VDDD lost and back with EN high leaves the flops in any state, one of them amplify
        with READY high. VDD read good from 1.5 V.
      - serious
-     - VDD_OK is low while VDDD is coming up and while VDD is below about 2.6 V (2.56 to
-       2.90 V over the corners), and it holds sd_seq in reset.
+     - VDD_OK is low while VDDD is coming up and while VDD is below its threshold (rising at
+       2.66 to 2.85 V, falling at 2.41 to 2.55 V over the corners), and it holds sd_seq in
+       reset.
      - por_block reads the thresholds. The supply-order bench with slow ramps and a preset
        amplify state is not built yet.
    * - S3
@@ -184,19 +185,20 @@ Findings of the review of the first cut
        EN drives from an always-powered shifter, clamps VDDS while EN is low, holds sd_seq
        in reset and the core shifters forced until the rail is up, and drives READY from
        VDDD. The plan was reviewed first (P1 to P5 below).
-     - ipd at every corner (20.2 nA at fast_hot with ``signoff sim``).
+     - ipd at every corner (64.6 nA at fast_hot with ``signoff sim``, of which sd_por takes
+       about 48 nA).
    * - R17
      - Nothing showed the supply detector's self-biased reference starting, and VDD_OK
        tripped at 2.90 V at slow_cold, 0.1 V under the lowest supply.
      - serious
      - The startup bench ramps VDD over 10 us and 1 ms and prints 1 only when VDD_OK is
-       high, LOST low and the reference current in range. The threshold aim of 2.3 to
-       2.7 V with hysteresis is not met: on slow ramps VDD_OK rises at 2.15 to 2.65 V and
-       falls at 1.16 to 1.53 V, because the comparator follows the reference's slow decay.
-       Eight attempts, four of them on a reference or divider that would not follow that
-       current, are recorded in the sd_por notes.
+       high, LOST low and the reference current in range. sd_por now trips on a
+       delta-Vbe reference of pnpMPA and rhigh: VDD/2 is compared with a bandgap string, so
+       on slow ramps VDD_OK falls at 2.41 to 2.55 V and rises at 2.66 to 2.85 V. Eight
+       attempts on the previous reference and five on this one are recorded in the sd_por
+       notes.
      - startup at every corner (1 at each). por_block prints both thresholds at every
-       corner, and the threshold stands in signoff/pending.
+       corner.
    * - R18
      - READY's time was not reported, though a user plans around it (1.63 us after EN at
        tt, against 1.22 us for the output).
@@ -226,32 +228,35 @@ full.
        unforced, and a flop's power-up state can reach a core switch.
      - serious
      - EN_SEQ and RAIL_OK include NOT LOST, and LOST forces the EN and rail shifters. A
-       PMOS whose gate is coupled to VDDD raises LOST on a fast VDDD drop, and a MIM takes
-       the sense node down with VDDD.
-     - por_block: LOST rises 45 to 100 ns after VDDD passes 0.9 V on a 100 ns drop, at
-       every corner. The supply-order decks vddd_lost and dropout_2us to dropout_200us
-       (unforced_returns, early_ready) failed with the earlier LOST: every return was
-       unforced, and READY rose with no reset after 1 and 2 us at tt and after 6 and 20 us
-       at slow_cold (supply-order notes).
+       PMOS whose gate is coupled to VDDD raises LOST on a fast VDDD drop, and its gate is
+       restored by 3 nA (tt), so a 1 us drop trips it as well.
+     - por_block: LOST rises 23 to 71 ns after VDDD passes 0.9 V on a 100 ns drop and 91 to
+       571 ns after it on a 1 us drop, at every corner. The supply-order decks vddd_lost and
+       dropout_2us to dropout_200us (unforced_returns, early_ready) failed with the earlier
+       LOST: every return was unforced, and READY rose with no reset after 1 and 2 us at tt
+       and after 6 and 20 us at slow_cold (supply-order notes).
    * - P2
      - On a slow VDDD ramp sd_seq runs where the shifters take microseconds, and READY rises
        before the core is reset.
      - serious
      - An absolute VDDD-good threshold of about 0.90 to 0.95 V holding EN_SEQ low and
-       FORCE_ALL high.
-     - The supply-order decks ramp_0v6 to ramp_1v0 (ready_ahead, core_lead_us). With the
-       earlier LOST, ramp_0v7 failed at tt and ramp_0v8 at slow_cold, where READY led the
-       core by 1.48 and 5.04 us (supply-order notes).
+       FORCE_ALL high. sd_por compares VDDD with taps of its bandgap string.
+     - por_block reads LOST on 1 ms VDDD ramps: it rises at 0.85 to 0.94 V and falls at 0.95
+       to 1.03 V of VDDD at every corner (sd_por notes). The supply-order decks ramp_0v6 to
+       ramp_1v0 (ready_ahead, core_lead_us) failed with the earlier LOST: ramp_0v7 at tt and
+       ramp_0v8 at slow_cold, where READY led the core by 1.48 and 5.04 us (supply-order
+       notes).
    * - P3
      - With VDD_OK at 2.3 to 2.7 V the reset can finish far below the final VDD, and OUT
        moves by up to 171 mV afterwards.
      - serious
      - VDD_OK rising near 2.85 to 2.95 V and falling within 2.3 to 2.7 V. The input pair's
        bulk is on its tail in a well of its own, and FG has VCM shields under its wiring.
-     - Thresholds open, and por_block prints both. core_supply_block prints the shift of the
-       held output for 3.0 to 3.6 V, 3.6 to 3.0 V and 2.7 to 3.0 V at x1 and x4. From 3.0 to
-       3.6 V it reads +9.9 mV at tt (-55.5 mV before) and +11.0 mV at fast_hot, still over
-       4 mV, so the item stays in signoff/pending.
+     - por_block: VDD_OK falls at 2.41 to 2.55 V and rises at 2.66 to 2.85 V, so the rising
+       threshold is below the 2.85 V aimed at for this case. core_supply_block prints the
+       shift of the held output for 3.0 to 3.6 V, 3.6 to 3.0 V and 2.7 to 3.0 V at x1 and x4.
+       From 3.0 to 3.6 V it reads +9.9 mV at tt (-55.5 mV before) and +11.0 mV at fast_hot,
+       still over 4 mV, so the item stays in signoff/pending.
    * - P4
      - VDDS decays on leakage for 30 us to ms, through the detector's crowbar region.
      - minor

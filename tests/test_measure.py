@@ -401,32 +401,31 @@ def test_core_lead_needs_its_columns():
         measure.core_leads(table)
 
 
+def run_core_table(tmp_path, table, reset_s):
+    """Enabled supply-order run with the other plate controls low, measured."""
+    table["en"] = [1.2] * len(table["time"])
+    for name in ("pa_cm", "pb_in", "pb_cm", "pc_in", "pc_cm"):
+        table[name] = [0.0] * len(table["time"])
+    names = list(table)
+    write_table(tmp_path, "supply_order.dat", names, zip(*(table[name] for name in names)))
+    write_params(tmp_path, {"reset_s": reset_s, "ready_expected": 1})
+    return measure.bench_supply_order(tmp_path)
+
+
 @pytest.mark.parametrize("first, second", [((1.1e-6, 2.0e-6), (3.4e-6, 3.2e-6)),
                                            ((1.4e-6, 1.2e-6), (3.1e-6, 4.0e-6))])
 def test_worst_core_lead_in_either_order(tmp_path, first, second):
     (plate_1, ready_1), (plate_2, ready_2) = first, second
     table = core_table(pu=[(0.1e-6, 9)], rst=[(0.1e-6, 1.0e-6), (2.5e-6, 3.0e-6)],
                        pa_in=[(plate_1, 2.5e-6), (plate_2, 9)], ready=[(ready_1, 2.5e-6), (ready_2, 9)])
-    table["en"] = [1.2] * len(table["time"])
-    for name in ("pa_cm", "pb_in", "pb_cm", "pc_in", "pc_cm"):
-        table[name] = [0.0] * len(table["time"])
-    names = list(table)
-    write_table(tmp_path, "supply_order.dat", names, zip(*(table[name] for name in names)))
-    write_params(tmp_path, {"reset_s": 0.4e-6, "ready_expected": 1})
-    found = measure.bench_supply_order(tmp_path)
+    found = run_core_table(tmp_path, table, 0.4e-6)
     assert found["ready_ahead"] == [1.0]
     assert found["core_lead_us"] == [pytest.approx(-0.2, abs=0.02)]
 
 
 def test_a_core_that_never_arrives_counts_as_ahead(tmp_path):
     table = core_table(pu=[(0.1e-6, 9)], rst=[(0.1e-6, 1.0e-6)], pa_in=[], ready=[(2.0e-6, 9)])
-    table["en"] = [1.2] * len(table["time"])
-    for name in ("pa_cm", "pb_in", "pb_cm", "pc_in", "pc_cm"):
-        table[name] = [0.0] * len(table["time"])
-    names = list(table)
-    write_table(tmp_path, "supply_order.dat", names, zip(*(table[name] for name in names)))
-    write_params(tmp_path, {"reset_s": 0.76e-6, "ready_expected": 1})
-    found = measure.bench_supply_order(tmp_path)
+    found = run_core_table(tmp_path, table, 0.76e-6)
     assert (found["ready_ahead"], found["core_missing"]) == ([1.0], [1.0])
     assert "core_lead_us" not in found
 

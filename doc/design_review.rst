@@ -166,7 +166,10 @@ Findings of the review of the first cut
        and trtol = 30 each brought the stop back in some runs. gain, offset, swing
        and step have rshunt = 1e12, a DC path for the floating plates, so their operating
        points converge by gmin stepping.
-     - wake and func at every corner in the CI run; the CI time in the README.
+     - wake and func at every corner in the CI run; the CI time in the README. The CI time
+       stays over its 30 minute aim. Shorter decks cut about a tenth of it, and every
+       cheaper solver setting we tried either stopped a run or gained 5% (bench notes, CI
+       time).
    * - R16
      - The noise row read 0.582 mV at fast_hot against 0.6 mV, and the drawn FG adds to the
        noise gain.

@@ -37,6 +37,142 @@ combinations that the specification's ranges allow. They run outside CI with
      - 85 C
      - wcs
 
+Results on the drawn core
+-------------------------
+
+``signoff sim crossings/crossings.toml gain step loop loop_reset capnet_block --corner
+slow_cold_high,fast_hot_low,slow_fast_passives,fast_slow_passives`` ran these on the core
+extracted from its layout, with the input pair's bulk on its tail. Every row they feed is met
+at every crossing. capnet_block still holds the sd_capnet leaf, so its figures are those of
+the schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench (row)
+     - slow_cold_high
+     - fast_hot_low
+     - slow_fast_passives
+     - fast_slow_passives
+   * - gain (gain_error), worst of x1 and x4
+     - -0.256%
+     - -0.440%
+     - -0.305%
+     - -0.353%
+   * - step (step)
+     - 144.6 ns
+     - 168.8 ns
+     - 136.6 ns
+     - 186.1 ns
+   * - loop (phase_margin), worst
+     - 67.9 deg
+     - 66.4 deg
+     - 64.1 deg
+     - 69.9 deg
+   * - loop_reset (stability_reset)
+     - 59.4 deg
+     - 57.1 deg
+     - 54.4 deg
+     - 61.1 deg
+   * - capnet_block, reset switch Ron
+     - 1205 Ohm
+     - 1913 Ohm
+     - 1769 Ohm
+     - 1427 Ohm
+   * - capnet_block, injection at OUT
+     - -0.14 mV
+     - +0.02 mV
+     - -0.01 mV
+     - -0.06 mV
+
+The extracted core loses more gain than the schematic at fast_hot_low (-0.440% against
+-0.183%), from the wiring on FG. It is the tightest figure of the crossings, at 88% of the
+0.5% limit.
+
+Supply detector, sequencer and whole circuit
+--------------------------------------------
+
+por_block ran with the bandgap detector (``signoff sim crossings/crossings.toml por_block
+--corner C``). Every threshold stays within the aims of the four corners of the check.
+
+.. list-table::
+   :header-rows: 1
+
+   * - por_block
+     - slow_cold_high
+     - fast_hot_low
+     - slow_fast_passives
+     - fast_slow_passives
+   * - VDD_OK falls, slow ramp
+     - 2.406 V
+     - 2.549 V
+     - 2.437 V
+     - 2.518 V
+   * - VDD_OK rises, slow ramp
+     - 2.656 V
+     - 2.863 V
+     - 2.663 V
+     - 2.855 V
+   * - LOST rises, VDDD on a 1 ms ramp
+     - 0.928 V
+     - 0.873 V
+     - 0.961 V
+     - 0.849 V
+   * - LOST falls, VDDD on a 1 ms ramp
+     - 1.026 V
+     - 0.957 V
+     - 1.032 V
+     - 0.953 V
+   * - LOST delay, 100 ns and 1 us drops
+     - 42, 296 ns
+     - 46, 311 ns
+     - 70, 571 ns
+     - 23, 86 ns
+   * - Idle current
+     - 18.2 nA
+     - 45.7 nA
+     - 24.0 nA
+     - 31.4 nA
+
+seq_block (wake time and leakage of sd_seq on a fixed rail) read READY 1.625 us after EN at
+every crossing. The run at slow_cold_high stopped with 'timestep too small' on CLK at 1.55 us
+while the block bench still had trtol = 1; with the whole circuit's settings it finishes
+(leakage 2.6 nA). The other three ran with trtol = 1: 387 nA of leakage at fast_hot_low,
+478 nA at fast_slow_passives and 1.2 nA at slow_fast_passives, which is why the rail is
+switched off in power-down.
+
+sd_pwr has no block bench, so the whole circuit stands for it: wake at x1
+(``signoff sim crossings/crossings.toml wake --corner C --at x4=0``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Wake to 0.1%
+     - READY after EN
+   * - fast_hot_low
+     - 1.181 us
+     - 1.626 us
+   * - slow_fast_passives
+     - 1.203 us
+     - 1.677 us
+   * - fast_slow_passives
+     - 1.206 us
+     - 1.626 us
+   * - slow_cold_high
+     - stopped
+     - stopped
+
+Two faults came out of these runs:
+
+- With the first fast LOST path (a PMOS coupled to VDDD and restored by a chain of four
+  PMOS), the whole circuit never woke at fast_hot_low: LOST rose within 200 ns of the start
+  with VDDD at 1.08 V. The same deck with the earlier sd_por woke. The bandgap detector
+  replaced that design, and the fast_hot_low figure above is from it.
+- wake at slow_cold_high stops with 'timestep too small' on vcm, at 426 ns with the first
+  fast LOST path and at 576 ns with the earlier sd_por, both at chgtol = 1e-16. It is the
+  solver fault of the bench notes at a corner outside the check, and stays listed.
+
 Results on the schematic core
 -----------------------------
 

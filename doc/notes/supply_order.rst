@@ -143,6 +143,62 @@ the range where today's LOST releases (0.56 to 0.79 V) and the planned threshold
 faster, so the decks can miss a READY that leads the core by a small margin just above the
 release.
 
+Results with the bandgap detector
+---------------------------------
+
+sd_por now compares VDDD and VDD with taps of a bandgap string (sd_por notes). We reran the
+decks that had failed, and vdd_first, with ``signoff sim benches/supply_order/supply_order.toml
+BENCH --corner C -j 1`` on the merged design. The other decks were not rerun, so their figures
+in the next section are those of the earlier detector.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Deck
+     - Corner
+     - early_ready
+     - unforced_returns
+     - Result
+   * - vddd_lost
+     - tt
+     - 0
+     - 0
+     - pass, core in amplify 0.60 us before READY
+   * - dropout_2us, dropout_6us, dropout_200us
+     - tt
+     - 0
+     - 0
+     - pass, core in amplify 0.60 us before READY
+   * - dropout_6us
+     - slow_cold
+     - 1
+     - 0
+     - fail: the return is forced, but READY rises again with no full reset seen at the core
+       (core_missing = 1)
+   * - ramp_0v7, ramp_0v9
+     - tt
+     - 0
+     - no return
+     - pass, READY held low below LOST's threshold
+   * - ramp_0v8
+     - slow_cold
+     - 0
+     - no return
+     - pass, READY held low
+   * - vdd_first
+     - tt
+     - no figure
+     - no figure
+     - READY never rises within the deck
+
+Every dropout at tt now returns forced, and no switch joined VIN to VCM in any run. Two
+cases stay open. At slow_cold a 6 us dropout still lets READY rise without a full reset at
+the core, although EN_SEQ was low and FORCE_ALL high at the return; the cause has not been
+traced. In vdd_first VDDD arrives 100 us after VDD. With VDDD absent at power-up the fast
+path's gate starts at 0 V and holds LOST high for a few hundred us (sd_por notes), so the
+sequence had not started when the deck ended. READY stays low, which is safe, but the deck
+needs a later wake to read the sequence.
+
 Results
 -------
 

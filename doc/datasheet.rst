@@ -67,8 +67,10 @@ Conditions of use
   at 85 C (hold bench, fast_hot), so a new wake or a range change is needed within 0.2 ms of
   the last one where the drift must stay under 1 mV. The hold bench has run at mid-range
   output only, so this limit is provisional.
-- EN is ignored while VDD reads below its good threshold (2.56 to 2.90 V over the corners,
-  from por_block) or while VDDD is coming up.
+- EN is ignored while VDD is low or VDDD is absent. VDD is read good above 2.66 to 2.86 V
+  and bad below 2.41 to 2.55 V, and VDDD is read lost below 0.85 to 0.94 V and good again
+  above 0.95 to 1.03 V, over the four corners on slow ramps (por_block). After a power-up
+  with VDDD absent, the detector holds LOST for a few hundred us once VDDD arrives.
 
 Characteristics
 ---------------

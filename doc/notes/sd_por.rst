@@ -207,6 +207,10 @@ at 0.60 to 0.77 V of VDDD on 1 ms ramps. Its fast path (the coupled PMOS kept he
 rise 45 to 100 ns after a 100 ns drop, but its restore of four 0.3/10 um PMOS with grounded
 gates discharged the coupling capacitor within a 1 us drop, so LOST stayed low for 49 us at tt
 and slow_cold.
+In the whole circuit that design never woke at the crossing fast_hot_low (ff, 85 C, VDD
+3.0 V, VDDD 1.08 V): LOST rose within 200 ns of the start with VDDD present, while the same
+deck with the design before the fast path woke (crossings notes). The bandgap detector wakes
+there in 1.18 us.
 
 Three problems were solved on the way to that design.
 

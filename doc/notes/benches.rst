@@ -216,3 +216,10 @@ mechanism. ngspice goes on with the control block after a stop, so a deck could 
 at 1e-16 after a stop at 1e-15, but the check voids any run with an ngspice error. The whole
 circuit therefore stays at chgtol = 1e-16, and the CI time stays above its 30 minute aim
 until a run of the whole circuit costs about half as much.
+
+The CI run of cd82f7a, with the shorter decks, the bandgap supply detector and the input
+pair's bulk on its tail, took 3475 s. wake took 599 to 648 s a run for 2.3 us, as long as the
+3.2 us runs before, with the same timepoints for the same stretch. The detector's pnp
+devices, rhigh resistors and comparators cost time at every timepoint: the wake deck at tt
+run to 0.5 us took 140 s with the new sd_por against 125 s with the earlier one, on the same
+12100 iterations. func_long started 1605 s into the check and ended it.

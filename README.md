@@ -19,7 +19,7 @@ in sg13g2_stdcell logic runs the reset, the plate switches and READY.
                      +---+--[Co: 1 Cu]<--------------------- FB ---+         +-- 10 kOhm to VCM
                          |  [reset switch: FG to FB]      |
                          +--------------------------------+
-  sd_por: VDDD absent forces every sd_ls to the off pattern; VDD good (in VDDD) gates EN
+  sd_por: bandgap detector; VDDD lost forces every sd_ls to the off pattern, VDD good gates EN
   sd_pwr: a thick-oxide header feeds sd_seq's rail VDDS from VDDD only while EN is high
 ```
 
@@ -32,52 +32,51 @@ rail is up.
 
 ## Results
 
-All figures come from schematic simulation (xschem leaves with estimated wire loads, no
-layout yet) in `signoff run signoff/segue.toml` within a CI run of the circuits and
-benches of commit f1cf8bb (run on an earlier commit of the same sources, which was lost), over
-the corners tt (3.3 V, 27 C), slow_cold (ss, 3.0 V, -40 C), slow_hot (ss, 3.0 V, 85 C) and
-fast_hot (ff, 3.6 V, 85 C). Worst values are given, with the corner that gave them.
+The figures below come from `signoff run signoff/segue.toml` in the CI run of `.ci/run` on a
+clean clone of commit cd82f7a (8 cores, empty HOME), which ended SIGNOFF OPEN, over the
+corners tt (3.3 V, 27 C), slow_cold (ss, 3.0 V, -40 C), slow_hot (ss, 3.0 V, 85 C) and
+fast_hot (ff, 3.6 V, 85 C). sd_core is simulated as extracted from its layout, and sd_por,
+sd_pwr, sd_ls and the sequencer's kit cells from their schematics. Worst values are given,
+with the corner that gave them. The same run ended SIGNOFF PASS on `signoff/sd_core.toml`
+(DRC, LVS, the planted layout fault and core_gain) and caught the planted fault
+miller_cap_digit.
 
-| Row | Limit | Worst | Where | Status |
+| Row | Limit | Worst | Where | Core | Status |
+|---|---|---|---|---|---|
+| gain error, x1 and x4 | within 0.5% | -0.408% | fast_hot, x4 | extracted | met |
+| offset, 30 samples a corner, with injection | within 4 mV | +2.03 mV | slow_cold, sample 19 | extracted | met |
+| gain error at the swing ends | within 1% | -0.382% | fast_hot, x4 | extracted | met |
+| wake to 0.1% | 2 us | 1.359 us | slow_hot, x4 | extracted | met |
+| wake to 0.1% (stretch) | 1 us | 1.359 us | slow_hot, x4 | extracted | missed (stretch) |
+| 1 V step at x4 to 0.1% | 500 ns | 220 ns | slow_hot | extracted | met |
+| phase margin, x1 and x4 | 55 deg or more | 66.3 deg | fast_hot, x1 | extracted | met |
+| phase margin in reset | 45 deg or more | 57.7 deg | fast_hot | extracted | met |
+| output noise at x4 (.noise estimate) | 0.6 mV | 0.492 mV | fast_hot | extracted | met |
+| quiescent current | 250 uA | 147.8 uA | tt | extracted | met |
+| power-down current at 85 C | 100 nA | 63.2 nA | fast_hot | extracted | met |
+| drift over 1 ms at 85 C (stretch) | 0.5 mV | +65.5 mV | fast_hot | extracted | missed (stretch) |
+| function (envelope) | 1 | 0.436 | fast_hot | extracted | met |
+| function, long sequence (envelope) | 1 | 0.286 | tt | extracted | met |
+| supply detector start-up | 1 | 1 | every corner | schematic | met |
+| model, sequencer bench, reset test, flow | | | | | not built (pending) |
+
+Wake and READY, from EN's rise (wake bench, same run):
+
+| Corner | Wake x1 | Wake x4 | READY x1 | READY x4 |
 |---|---|---|---|---|
-| gain error, x1 and x4 | within 0.5% | -0.131% | fast_hot, x4 | met |
-| offset, 30 samples a corner, with injection | within 4 mV | +3.19 mV | slow_hot, sample 5 | met |
-| gain error at the swing ends | within 1% | -0.145% | fast_hot, x1 | met |
-| wake to 0.1% | 2 us | 1.347 us | slow_hot, x4 | met (1.216 to 1.347 us over 8 runs) |
-| wake to 0.1% (stretch) | 1 us | 1.347 us | slow_hot, x4 | missed (stretch) |
-| 1 V step at x4 to 0.1% | 500 ns | 265 ns | slow_hot | met |
-| phase margin, x1 and x4 | 55 deg or more | 75.3 deg | fast_hot, x1 | met |
-| phase margin in reset | 45 deg or more | 64.8 deg | slow_cold | met |
-| output noise at x4 (.noise estimate) | 0.6 mV | 0.582 mV | fast_hot | met |
-| quiescent current | 250 uA | 147.7 uA | tt | met |
-| power-down current at 85 C | 100 nA | 494 nA | fast_hot | missed (pending) |
-| drift over 1 ms at 85 C (stretch) | 0.5 mV | -5.09 mV | fast_hot | missed (stretch) |
-| function (envelope) | 1 | 0.261 | fast_hot | met |
-| function, long sequence (envelope) | 1 | 0.091 | tt | met |
-| supply detector start-up | 1 | | | not built (pending) |
-| model, sequencer bench, reset test, flow | | | | not built (pending) |
+| tt | 1.155 us | 1.232 us | 1.626 us | 1.676 us |
+| slow_cold | 1.220 us | 1.297 us | 1.677 us | 1.727 us |
+| slow_hot | 1.289 us | 1.359 us | 1.677 us | 1.727 us |
+| fast_hot | 1.182 us | 1.205 us | 1.626 us | 1.676 us |
 
-The table above predates the drawn core. `signoff/segue.toml` now simulates the core extracted
-from its layout in place of the four leaves sd_capnet, sd_fc, sd_ab and sd_bias. The core's
-own configuration, `signoff/sd_core.toml`, passes whole (DRC, LVS, the planted layout fault
-and core_gain at the four corners, worst -0.391% at fast_hot, x4). Of the rows of
-`signoff/segue.toml` only single benches have been run on the extracted core so far. Since the
-input pair's bulk moved to its tail and FG got its VCM shields, they were run at tt and at each
-row's worst corner: offset at all four corners (30 samples each, -2.01 to +2.03 mV), gain
-(-0.408% at fast_hot, x4), swing (-0.382% at fast_hot, x4), step (220 ns at slow_hot), loop
-(66.3 deg at fast_hot, x1), loop_reset (57.7 deg at fast_hot) and noise (0.492 mV at
-fast_hot), and iq reads 147.8 uA at tt. Before that change offset read -2.48 to +1.81 mV over
-all four corners. The offset row met only after the folded cascode's sinks and top sources were
-lengthened, as the amplifier design notes record. After a reset at 3.0 V the held output
-still moves by up to +11.0 mV (fast_hot) when VDD rises to 3.6 V, which the block bench
-core_supply_block prints and signoff/pending lists.
-`doc/notes/sd_core_layout.rst` describes the layout.
-
-The noise row is an estimate from .noise, because ngspice has no periodic noise analysis:
-the amplify-phase noise at OUT plus the noise of (Ctot/Co) v(FG) - v(FB) with the reset
-switch and cx closed, added in power. Power-down at fast_hot is dominated by the leakage of
-the sequencer's 17 flops (about 20 nA each in the kit's models at 85 C). The drift limits
-how long READY may be trusted, so the datasheet gives a maximum time in amplify.
+Power-down reads 31.8 nA at the ss corners and 40.8 nA at tt (all at 85 C), of which sd_por
+takes 16 to 48 nA, because its bandgap reference runs continuously. Drift over the 1 ms hold
+reads -1.9 to -2.3 mV at the other corners, so fast_hot sets the datasheet's time in amplify;
+that limit is still provisional (`signoff/pending`, hold-time-limit). The noise row is an
+estimate from .noise, because ngspice has no periodic noise analysis: the amplify-phase
+noise at OUT plus the noise of (Ctot/Co) v(FG) - v(FB) with the reset switch and cx closed,
+added in power. The crossings of the specification's ranges and the supply-order cases run
+outside CI; their results are in `doc/notes/crossings.rst` and `doc/notes/supply_order.rst`.
 
 ## Set-up and use
 
@@ -114,9 +113,10 @@ While designing, one bench runs at one corner with
 
 ## CI time
 
-The CI run of `.ci/run` on a clean clone of the sources of commit f1cf8bb (8 cores, empty HOME) took
-3553 s, of which the spec check took 3540 s. It ended SIGNOFF OPEN: every miss stands in
-`signoff/pending`. The spec check starts func_long, the longest single run (about 28 minutes
-of one core), only after most other benches, so it sets the end of the run. The
-whole-circuit benches run with chgtol = 1e-16 and no step clamp, as the bench notes
-explain under 'Timestep too small in the whole circuit'.
+The CI run above took 3475 s, of which the check of `signoff/segue.toml` took 3432 s. It
+misses the specification's 30 minute aim. The whole-circuit benches (wake, func, func_long,
+iq and ipd) take about 90% of the CPU at 3 to 4 minutes of one core a simulated
+microsecond, and the check starts func_long, the longest single run, after most other
+benches. They run with chgtol = 1e-16, the only setting that finished every whole-circuit
+run; shorter decks saved about a tenth, and the bandgap supply detector added about 12% to
+each timepoint. The bench notes give the attempts under 'CI time'.

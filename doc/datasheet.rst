@@ -66,7 +66,9 @@ Conditions of use
 - The gate holds its charge only between resets. OUT drifts by leakage, up to 5.1 mV per ms
   at 85 C (hold bench, fast_hot), so a new wake or a range change is needed within 0.2 ms of
   the last one where the drift must stay under 1 mV. The hold bench has run at mid-range
-  output only, so this limit is provisional.
+  output only, so this limit is provisional. On the core extracted from the layout the same
+  bench reads +65.5 mV over 1 ms at fast_hot (CI run of cd82f7a), and -1.9 to -2.3 mV at the
+  other corners; until that is explained, no time in amplify is given for fast_hot.
 - EN is ignored while VDD is low or VDDD is absent. VDD is read good above 2.66 to 2.86 V
   and bad below 2.41 to 2.55 V, and VDDD is read lost below 0.85 to 0.94 V and good again
   above 0.95 to 1.03 V, over the four corners on slow ramps (por_block). After a power-up

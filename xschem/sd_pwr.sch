@@ -218,6 +218,18 @@ C {lab_pin.sym} 760 1360 0 0 {name=l126 lab=ready_b}
 C {lab_pin.sym} 800 1390 0 1 {name=l127 lab=VSS}
 C {lab_pin.sym} 800 1360 0 1 {name=l128 lab=VSS}
 T {half the pull-up, 10 fF pin load} 820 1300 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1040 1360 0 0 {name=M35 l=0.45u w=0.6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1060 1330 0 1 {name=l147 lab=READY}
+C {lab_pin.sym} 1020 1360 0 0 {name=l148 lab=LOST}
+C {lab_pin.sym} 1060 1390 0 1 {name=l149 lab=VSS}
+C {lab_pin.sym} 1060 1360 0 1 {name=l150 lab=VSS}
+T {gate on VDD, so READY is held low while VDDD ramps below the gates' thresholds} 1080 1300 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1300 1460 0 0 {name=M36 l=0.45u w=0.6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1320 1430 0 1 {name=l151 lab=EN_SEQ}
+C {lab_pin.sym} 1280 1460 0 0 {name=l152 lab=LOST}
+C {lab_pin.sym} 1320 1490 0 1 {name=l153 lab=VSS}
+C {lab_pin.sym} 1320 1460 0 1 {name=l154 lab=VSS}
+T {as M35, keeps sd_seq in reset} 1340 1400 0 0 0.15 0.15 {}
 T {FORCE OF THE CORE SHIFTERS, VDD DOMAIN} 0 1600 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 1680 0 0 {name=M24 l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 1650 0 1 {name=l129 lab=VDD}

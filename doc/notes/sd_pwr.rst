@@ -67,6 +67,9 @@ The circuit has five parts:
   sd_seq at once, as before.
 - FORCE_ALL is an hv NAND2 on VDD of en_h and rail_h. READY is an hv NAND2 and inverter on
   VDDD of READY_SEQ and EN_SEQ, so the pin is driven low while the rail is off.
+- Two hv NMOS (M35, M36) with their gates on LOST pull READY and EN_SEQ to VSS while VDDD is
+  lost. Their gates swing to VDD, so they hold while VDDD is too low for the VDDD gates to
+  switch.
 
 Every gate is static, so the only currents in power-down are the leakage of the header, the
 clamp and the hv gates.
@@ -147,6 +150,24 @@ with the present sd_ls, sd_por and sd_seq.
 The review's dropouts of 2 to 200 us and its slow VDDD ramp with EN high are now decks of
 the supply-order bench, with their results in the supply-order notes. Its 1 ms VDD ramp with
 OUT checked afterwards is not built yet.
+
+READY on a VDDD return at slow_cold
+-----------------------------------
+
+The supply-order dropouts of 2, 6 and 20 us and vddd_lost failed at slow_cold: READY rose
+for about 20 ns as VDDD came back, with no reset at the core (early_ready = 1). LOST was high
+throughout and the core was forced off, but below about 0.75 V of VDDD the hv gates on VDDD
+do not switch. Their internal nodes start at 0 V, so the inverters that drive EN_SEQ, RAIL_OK
+and READY leak their outputs up with VDDD through the PMOS, and at slow_cold READY reached
+0.55 V at 0.76 V of VDDD before the NAND took over (a run of the dropout_2us deck with the
+internal nets saved). At tt and fast_hot the gates switch before READY reaches half of VDDD,
+so the same decks passed.
+
+M35 and M36 clamp READY and EN_SEQ while LOST is high. With them dropout_2us at slow_cold
+reads early_ready = 0 and a single READY rise (``signoff sim
+benches/supply_order/supply_order.toml order_dropout_2us --corner slow_cold``). In normal
+operation LOST is low and the clamps are off. In power-down READY and EN_SEQ are low, so the
+clamps add no leakage.
 
 Solver stop on the switched rail
 --------------------------------

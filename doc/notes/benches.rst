@@ -223,3 +223,27 @@ pair's bulk on its tail, took 3475 s. wake took 599 to 648 s a run for 2.3 us, a
 devices, rhigh resistors and comparators cost time at every timepoint: the wake deck at tt
 run to 0.5 us took 140 s with the new sd_por against 125 s with the earlier one, on the same
 12100 iterations. func_long started 1605 s into the check and ended it.
+
+Where the whole circuit's time goes
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+We ran the wake deck of that CI run (tt, x1) to 0.6 us in ngspice with ``rusage all``. It
+has 1162 PSP devices: 749 in sd_seq (17 flops of 32 transistors each make 544 of them), 154
+in the eleven shifters, 82 in sd_por, 34 in sd_pwr and 143 in the drawn core. With their
+internal nodes the matrix has 5681 equations. The run took 4945 timepoints, of which 1363
+were rejected by the truncation error test, and 15144 Newton iterations, about three a
+timepoint. Loading the devices took 73% of the 120 s and factoring 17%. No timepoint needed
+more than five iterations: itl4 = 5 and 30 gave the same counts.
+
+In the CI run's wake output at tt, x1 a clock cycle costs about 220 timepoints in amplify and
+370 while the counter runs, and nearly all of them fall inside the 2 ns CLK edges. With the
+edges at 1 ns or 0.5 ns (the benches' 2 ns edges are set by the architecture, so this was a
+diagnostic only) the same deck stopped with 'timestep too small' exactly at a CLK edge, at
+275 ns and 375 ns.
+
+So the cost is set by the sequencer's transistors at each clock edge, and the fixed rule that
+the whole-circuit rows run sd_seq as kit cells leaves no large saving in the circuit. Gating
+the clock of the counter and output flops in amplify would remove their internal edges, but
+amplify is only about an eighth of the simulated time of wake and func, and the device count,
+which sets the cost of each timepoint, would not change. The 120 offset runs take about 17 s
+each, of which about 12 s is loading the kit's models, so a shorter offset deck saves little.

@@ -241,3 +241,26 @@ offset      slow_hot     -2.01 to +1.77 mV, 30 samples
 offset      fast_hot     -1.79 to +2.00 mV, 30 samples
 iq          tt           147.8 uA
 ==========  ===========  ===============================
+
+Hold drift on the extracted core
+--------------------------------
+
+The hold bench at fast_hot (85 C) reads +65.5 mV over 1 ms on the extracted core and -5.04 mV
+with ``--schematic`` (``signoff sim signoff/segue.toml hold --corner fast_hot``, both). We
+ran the deck that this wrote in ngspice with one change at a time:
+
+- The extracted areas of the reset switch's two dummies set to the schematic's (the NMOS
+  dummy carries 2.135 um2 and 28.4 um of source, the PMOS dummy none): no change.
+- A maximum step of 0.5 us in place of 5 us, reltol = 1e-6, or trapezoidal integration: no
+  change, so the step control is not the cause.
+- All 1148 extracted wire capacitors removed: no change.
+
+FG itself moves by 50 uV over the millisecond while OUT moves by 65 mV, so charge flows onto
+the feedback capacitor. Zero-volt sources in series with each element at FG read, constant
+from 0.1 to 1 ms, 14.4 pA into the gates of the eight input pair fingers and 1.8 pA into each
+unit MIM (3.6 pA into the one at VIN), balanced by 21.9 pA from the feedback capacitor. The
+voltage across the MIMs changes by only 9 uV over that time, and the same sources in the
+schematic read 1.4e-17 A into the amplifier. A lone pair finger at the same bias draws no
+gate current at DC. The charge therefore enters through terminals that the models treat as
+capacitive, with no matching change of voltage, and the cause is not found. The drift row is
+a stretch row; the datasheet gives no time in amplify for fast_hot until this is explained.

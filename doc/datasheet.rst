@@ -71,8 +71,10 @@ Conditions of use
   other corners; until that is explained, no time in amplify is given for fast_hot.
 - EN is ignored while VDD is low or VDDD is absent. VDD is read good above 2.66 to 2.86 V
   and bad below 2.41 to 2.55 V, and VDDD is read lost below 0.85 to 0.94 V and good again
-  above 0.95 to 1.03 V, over the four corners on slow ramps (por_block). After a power-up
-  with VDDD absent, the detector holds LOST for a few hundred us once VDDD arrives.
+  above 0.95 to 1.03 V, over the four corners on slow ramps (por_block). While VDDD is lost,
+  READY is held low from the VDD domain, also while VDDD ramps back through the levels at
+  which its own gates cannot switch, and it rises again only after a full reset. After a
+  power-up with VDDD absent, the detector holds LOST for a few hundred us once VDDD arrives.
 
 Characteristics
 ---------------

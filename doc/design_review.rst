@@ -237,7 +237,9 @@ full.
        571 ns after it on a 1 us drop, at every corner. The supply-order decks vddd_lost and
        dropout_2us to dropout_200us (unforced_returns, early_ready) failed with the earlier
        LOST: every return was unforced, and READY rose with no reset after 1 and 2 us at tt
-       and after 6 and 20 us at slow_cold (supply-order notes).
+       and after 6 and 20 us at slow_cold (supply-order notes). With the bandgap detector and
+       the LOST clamps of O1 every dropout deck and vddd_lost passes at slow_cold and
+       fast_hot, and the tt runs pass (dropout_6us and vddd_lost).
    * - P2
      - On a slow VDDD ramp sd_seq runs where the shifters take microseconds, and READY rises
        before the core is reset.
@@ -248,7 +250,8 @@ full.
        to 1.03 V of VDDD at every corner (sd_por notes). The supply-order decks ramp_0v6 to
        ramp_1v0 (ready_ahead, core_lead_us) failed with the earlier LOST: ramp_0v7 at tt and
        ramp_0v8 at slow_cold, where READY led the core by 1.48 and 5.04 us (supply-order
-       notes).
+       notes). With the bandgap detector ramp_0v6 to ramp_1v0 pass at slow_cold and
+       fast_hot, and ramp_0v6 passes at tt.
    * - P3
      - With VDD_OK at 2.3 to 2.7 V the reset can finish far below the final VDD, and OUT
        moves by up to 171 mV afterwards.
@@ -272,3 +275,35 @@ full.
      - READY = READY_SEQ AND EN_SEQ on VDDD.
      - preset_amplify and en_toggle in the supply-order bench, which read READY at the pin
        with EN low and the rail off.
+
+Findings of the supply-order runs
+---------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - O1
+     - At slow_cold, on a VDDD return after a dropout of 2 to 20 us, READY rose for about
+       20 ns with no reset at the core. LOST was high, but below about 0.75 V of VDDD the hv
+       gates on VDDD do not switch, and their outputs leaked up with VDDD.
+     - serious
+     - Two hv NMOS in sd_pwr with their gates on LOST (VDD domain) clamp READY and EN_SEQ to
+       VSS while VDDD is lost.
+     - dropout_2us, dropout_6us, dropout_20us and vddd_lost of the supply-order bench at
+       slow_cold read early_ready = 0 with a single READY rise (supply-order notes). The
+       bench runs outside CI.
+   * - O2
+     - After a power-up, vdd_first and vddd_first stop with 'timestep too small' on a node of
+       sd_por where its reference starts or a latch releases, 17.7 us to 374 us into the run
+       at tt, slow_cold and fast_hot, at a time that moves with the maximum step (0.1 or
+       1 us).
+     - minor
+     - None yet. It is the solver fault of the bench notes on sd_por's transitions. The ramp
+       decks pass through LOST's release with the 100 ns step.
+     - Open, listed under supply-order-bench in signoff/pending.

@@ -170,8 +170,10 @@ Two faults came out of these runs:
   with VDDD at 1.08 V. The same deck with the earlier sd_por woke. The bandgap detector
   replaced that design, and the fast_hot_low figure above is from it.
 - wake at slow_cold_high stops with 'timestep too small' on vcm, at 426 ns with the first
-  fast LOST path and at 576 ns with the earlier sd_por, both at chgtol = 1e-16. It is the
-  solver fault of the bench notes at a corner outside the check, and stays listed.
+  fast LOST path and at 576 ns with the earlier sd_por, both at chgtol = 1e-16. With the
+  bandgap detector and the LOST clamps of sd_pwr it stops at 575.7 ns, 0.7 ns into a rising
+  CLK edge (``signoff sim crossings/crossings.toml wake --corner slow_cold_high --at x4=0``).
+  It is the solver fault of the bench notes at a corner outside the check, and stays listed.
 
 Results on the schematic core
 -----------------------------

@@ -30,8 +30,9 @@ The bursts are placed where the sequencer can act:
   unreset to raise READY, and too few for a full reset (16 cycles);
 - nothing while LOST is high or VDDD is down, because the sequencer is then held or unpowered.
 
-LOST falls 26 us (fast_hot) to 51 us (slow_cold) after VDDD comes up, and VDD_OK rises up to
-68 us after it at slow_cold, so a wake after a fresh VDDD waits until 100 us.
+After a power-up the bandgap reference takes about 0.5 ms to start at slow_cold, and with VDDD
+absent at power-up LOST is held for a few hundred us (sd_por notes), so vdd_first and
+vddd_first wake at 3 ms, with a 1 us maximum step before it.
 
 Figures
 ~~~~~~~
@@ -143,67 +144,76 @@ the range where today's LOST releases (0.56 to 0.79 V) and the planned threshold
 faster, so the decks can miss a READY that leads the core by a small margin just above the
 release.
 
-Results with the bandgap detector
----------------------------------
+Results with the bandgap detector and the LOST clamps
+-----------------------------------------------------
 
-sd_por now compares VDDD and VDD with taps of a bandgap string (sd_por notes). We reran the
-decks that had failed, and vdd_first, with ``signoff sim benches/supply_order/supply_order.toml
-BENCH --corner C -j 1`` on the merged design. The other decks were not rerun, so their figures
-in the next section are those of the earlier detector.
+sd_por compares VDDD and VDD with taps of a bandgap string (sd_por notes), and sd_pwr clamps
+READY and EN_SEQ while LOST is high (sd_pwr notes). Every figure below comes from ``signoff
+sim benches/supply_order/supply_order.toml BENCH --corner C -j 1`` on that design. A pass
+means early_ready = 0, joined = 0, ready_ahead = 0 and core_missing = 0, unforced_returns = 0
+where the deck prints it, and a READY rise where the deck ends enabled above LOST's
+threshold, in every case with the core in amplify 0.600 to 0.601 us before READY.
 
 .. list-table::
    :header-rows: 1
 
    * - Deck
-     - Corner
-     - early_ready
-     - unforced_returns
-     - Result
+     - tt
+     - slow_cold
+     - fast_hot
+   * - dropout_2us, dropout_6us, dropout_20us
+     - dropout_6us pass, the others not run
+     - pass
+     - pass
+   * - dropout_200us
+     - not run
+     - pass
+     - pass
    * - vddd_lost
-     - tt
-     - 0
-     - 0
-     - pass, core in amplify 0.60 us before READY
-   * - dropout_2us, dropout_6us, dropout_200us
-     - tt
-     - 0
-     - 0
-     - pass, core in amplify 0.60 us before READY
-   * - dropout_6us
-     - slow_cold
-     - 1
-     - 0
-     - fail: the return is forced, but READY rises again with no full reset seen at the core
-       (core_missing = 1)
-   * - ramp_0v7, ramp_0v9
-     - tt
-     - 0
-     - no return
-     - pass, READY held low below LOST's threshold
-   * - ramp_0v8
-     - slow_cold
-     - 0
-     - no return
+     - pass
+     - pass
+     - pass
+   * - en_toggle, preset_amplify
+     - preset_amplify pass, en_toggle not run
+     - pass
+     - pass
+   * - ramp_0v6 to ramp_0v9
+     - ramp_0v6 pass, READY held low, the others not run
      - pass, READY held low
+     - pass, READY held low
+   * - ramp_1v0
+     - not run
+     - pass, READY held low (LOST releases at 1.02 V)
+     - pass, one READY rise
    * - vdd_first
-     - tt
-     - no figure
-     - no figure
-     - READY never rises within the deck
+     - stop at 17.7 us (1 us step) and 274.5 us (100 ns step, the same deck in ngspice)
+     - stop at 171 ns (the 103 us deck, before the clamps)
+     - stop at 190.8 us
+   * - vddd_first
+     - stop at 192.0 us
+     - stop at 350.8 us (1 us step) and 374.4 us (100 ns step, the same deck in ngspice)
+     - READY never rose (the 103 us deck, before the clamps)
 
-Every dropout at tt now returns forced, and no switch joined VIN to VCM in any run. Two
-cases stay open. At slow_cold a 6 us dropout still lets READY rise without a full reset at
-the core, although EN_SEQ was low and FORCE_ALL high at the return; the cause has not been
-traced. In vdd_first VDDD arrives 100 us after VDD. With VDDD absent at power-up the fast
-path's gate starts at 0 V and holds LOST high for a few hundred us (sd_por notes), so the
-sequence had not started when the deck ended. READY stays low, which is safe, but the deck
-needs a later wake to read the sequence.
+No switch joined VIN to VCM in any run. Before the clamps, dropout_2us, dropout_6us,
+dropout_20us and vddd_lost failed at slow_cold with early_ready = 1: READY rose for about
+20 ns as VDDD came back, while LOST was high and the core forced off (design review O1,
+sd_pwr notes). The same decks passed at tt and fast_hot, and dropout_200us passed at
+slow_cold, because the gates on VDDD switch before READY reaches half of VDDD there.
 
-Results
--------
+The power-up decks have no figures. With the bandgap detector the reference takes about
+0.5 ms to start at slow_cold, so vdd_first and vddd_first now wake at 3 ms. Every run
+stopped with 'timestep too small' on a node of sd_por (ng, of, good) or on LOST, where the
+reference starts or a latch of the detector releases, at a time that moves with the maximum
+step. It is the solver fault of the bench notes on sd_por's transitions, and it stays listed
+under supply-order-bench in signoff/pending. The runs of the ramp decks pass through LOST's
+release at 0.6 V/ms with the 100 ns step.
 
-Each figure comes from ``signoff sim benches/supply_order/supply_order.toml BENCH --corner C
--j 1`` on the schematic netlists. The tt rows were run by ``make supply-order
+Results with the first detector
+-------------------------------
+
+These runs were made before the bandgap detector and the LOST clamps. Each figure comes
+from ``signoff sim benches/supply_order/supply_order.toml BENCH --corner C -j 1`` on the
+schematic netlists. The tt rows were run by ``make supply-order
 ORDER_OUT=/tmp/order/make``, which was stopped after tt because of its run time (below).
 The ramp decks after the change of step, and the few runs at slow_cold and fast_hot, were
 started one at a time with the same command. The time is each run's elapsed time, which on

@@ -238,8 +238,8 @@ full.
        dropout_2us to dropout_200us (unforced_returns, early_ready) failed with the earlier
        LOST: every return was unforced, and READY rose with no reset after 1 and 2 us at tt
        and after 6 and 20 us at slow_cold (supply-order notes). With the bandgap detector and
-       the LOST clamps of O1 every dropout deck and vddd_lost passes at slow_cold and
-       fast_hot, and the tt runs pass (dropout_6us and vddd_lost).
+       the LOST clamps of O1 every dropout deck and vddd_lost passes at tt, slow_cold and
+       fast_hot.
    * - P2
      - On a slow VDDD ramp sd_seq runs where the shifters take microseconds, and READY rises
        before the core is reset.
@@ -250,8 +250,8 @@ full.
        to 1.03 V of VDDD at every corner (sd_por notes). The supply-order decks ramp_0v6 to
        ramp_1v0 (ready_ahead, core_lead_us) failed with the earlier LOST: ramp_0v7 at tt and
        ramp_0v8 at slow_cold, where READY led the core by 1.48 and 5.04 us (supply-order
-       notes). With the bandgap detector ramp_0v6 to ramp_1v0 pass at slow_cold and
-       fast_hot, and ramp_0v6 passes at tt.
+       notes). With the bandgap detector ramp_0v6 to ramp_1v0 pass at tt, slow_cold and
+       fast_hot.
    * - P3
      - With VDD_OK at 2.3 to 2.7 V the reset can finish far below the final VDD, and OUT
        moves by up to 171 mV afterwards.

@@ -115,8 +115,7 @@ with the present sd_ls, sd_por and sd_seq.
        holds only once LOST is fast. sd_por has a PMOS whose gate is coupled to VDDD, and
        LOST rises 22 to 70 ns after VDDD passes 0.9 V on a 100 ns drop and 88 to 569 ns
        after it on a 1 us drop at every corner (sd_por notes). With the clamps M35 and M36
-       the dropout decks of the supply-order bench pass at slow_cold and fast_hot, and
-       dropout_6us passes at tt.
+       the dropout decks of the supply-order bench pass at tt, slow_cold and fast_hot.
      - met
    * - P2
      - On a slow VDDD ramp LOST falls at 0.56 to 0.79 V, where sd_ls takes microseconds,
@@ -127,7 +126,7 @@ with the present sd_ls, sd_por and sd_seq.
        0.95 V. sd_por now compares VDDD with taps of a bandgap string, and on 1 ms ramps
        LOST rises at 0.85 to 0.94 V and falls at 0.95 to 1.02 V of VDDD at every corner
        (sd_por notes).
-     - met in por_block and in the ramp decks at slow_cold and fast_hot
+     - met in por_block and in the ramp decks at tt, slow_cold and fast_hot
    * - P3
      - With VDD_OK at 2.3 to 2.7 V the reset can finish far below the final VDD, and the
        input pair's nwell on VDD then moves OUT by up to 171 mV.

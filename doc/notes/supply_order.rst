@@ -162,11 +162,11 @@ threshold, in every case with the core in amplify 0.600 to 0.601 us before READY
      - slow_cold
      - fast_hot
    * - dropout_2us, dropout_6us, dropout_20us
-     - dropout_6us pass, the others not run
+     - pass
      - pass
      - pass
    * - dropout_200us
-     - not run
+     - pass
      - pass
      - pass
    * - vddd_lost
@@ -174,15 +174,15 @@ threshold, in every case with the core in amplify 0.600 to 0.601 us before READY
      - pass
      - pass
    * - en_toggle, preset_amplify
-     - preset_amplify pass, en_toggle not run
+     - pass
      - pass
      - pass
    * - ramp_0v6 to ramp_0v9
-     - ramp_0v6 pass, READY held low, the others not run
+     - pass, READY held low
      - pass, READY held low
      - pass, READY held low
    * - ramp_1v0
-     - not run
+     - pass, one READY rise
      - pass, READY held low (LOST releases at 1.02 V)
      - pass, one READY rise
    * - vdd_first

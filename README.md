@@ -33,7 +33,7 @@ rail is up.
 ## Results
 
 The figures below come from `signoff run signoff/segue.toml` in the CI run of `.ci/run` on a
-clean clone of commit cd82f7a (8 cores, empty HOME), which ended SIGNOFF OPEN, over the
+clean clone of commit fbcfe66 (8 cores, empty HOME), which ended SIGNOFF OPEN, over the
 corners tt (3.3 V, 27 C), slow_cold (ss, 3.0 V, -40 C), slow_hot (ss, 3.0 V, 85 C) and
 fast_hot (ff, 3.6 V, 85 C). sd_core is simulated as extracted from its layout, and sd_por,
 sd_pwr, sd_ls and the sequencer's kit cells from their schematics. Worst values are given,
@@ -71,8 +71,9 @@ Wake and READY, from EN's rise (wake bench, same run):
 
 Power-down reads 31.8 nA at the ss corners and 40.8 nA at tt (all at 85 C), of which sd_por
 takes 16 to 48 nA, because its bandgap reference runs continuously. Drift over the 1 ms hold
-reads -1.9 to -2.3 mV at the other corners, so fast_hot sets the datasheet's time in amplify;
-that limit is still provisional (`signoff/pending`, hold-time-limit). The noise row is an
+reads -1.9 to -2.3 mV at the other corners. The +65.5 mV at fast_hot is not explained yet
+(amplifier notes), so the datasheet gives no time in amplify for fast_hot
+(`signoff/pending`, hold-time-limit). The noise row is an
 estimate from .noise, because ngspice has no periodic noise analysis: the amplify-phase
 noise at OUT plus the noise of (Ctot/Co) v(FG) - v(FB) with the reset switch and cx closed,
 added in power. The crossings of the specification's ranges and the supply-order cases run
@@ -113,10 +114,13 @@ While designing, one bench runs at one corner with
 
 ## CI time
 
-The CI run above took 3475 s, of which the check of `signoff/segue.toml` took 3432 s. It
+The CI run above took 3397 s, of which the check of `signoff/segue.toml` took 3352 s. It
 misses the specification's 30 minute aim. The whole-circuit benches (wake, func, func_long,
 iq and ipd) take about 90% of the CPU at 3 to 4 minutes of one core a simulated
 microsecond, and the check starts func_long, the longest single run, after most other
-benches. They run with chgtol = 1e-16, the only setting that finished every whole-circuit
-run; shorter decks saved about a tenth, and the bandgap supply detector added about 12% to
-each timepoint. The bench notes give the attempts under 'CI time'.
+benches. Even packed perfectly on eight cores, the check's 16500 s of run time would take
+34 minutes. The whole circuit runs with chgtol = 1e-16, the only setting that finished
+every whole-circuit run. Most of each timepoint's cost is the 749 transistors of the
+sequencer's kit cells, which the whole-circuit rows run as transistors, and nearly all
+timepoints fall in the CLK edges. The bench notes give the attempts and this analysis
+under 'CI time'.

@@ -274,11 +274,17 @@ def bench_supply(folder, name, figure, scale):
 
 
 def bench_hold(folder):
-    table, params = read_table(Path(folder, "hold.dat")), _params(folder)
-    t_0, t_1, span = _need(params, "t_start", "t_end", "span")
-    time, out, vcm = (column(table, name) for name in ("time", "out", "vcm"))
-    relative = [mean(time, out, when, when + span) - mean(time, vcm, when, when + span) for when in (t_0, t_1)]
-    return {"drift_mv": [1000.0 * (relative[1] - relative[0])]}
+    """Drift of OUT - VCM over the hold, with the output held near VSS and then near VDD."""
+    t_0, t_1, span = _need(_params(folder), "t_start", "t_end", "span")
+    drifts = []
+    for end, sign in (("low", -1), ("high", 1)):
+        table = read_table(Path(folder, f"hold_{end}.dat"))
+        time, out, vcm = (column(table, name) for name in ("time", "out", "vcm"))
+        relative = [mean(time, out, when, when + span) - mean(time, vcm, when, when + span) for when in (t_0, t_1)]
+        if sign * relative[0] <= 0:
+            raise MeasureError(f"hold_{end}.dat: the output is held on the wrong side of VCM")
+        drifts.append(1000.0 * (relative[1] - relative[0]))
+    return {"drift_mv": drifts}
 
 
 # A started reference carries 1.5 (slow_cold) to 5.1 nA (fast_hot) a branch in its diode M3.

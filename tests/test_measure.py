@@ -254,6 +254,40 @@ def test_main_fails_without_a_folder(monkeypatch, capsys):
     assert measure.main(["measure.py", "nonsense"]) == 2
 
 
+# HOLD
+
+def write_hold(folder, low_slope, high_slope, low=0.15, high=3.15, vcm_slope=0.0):
+    """OUT ramps from its level at the given slope in V/s, so 1 V/s reads 1 mV over the 1 ms hold."""
+    for end, level, slope in (("low", low, low_slope), ("high", high, high_slope)):
+        rows = [(time, level + slope * time, 1.65 + vcm_slope * time) for time in (0.0, 1e-6, 0.5e-3, 1.0035e-3)]
+        write_table(folder, f"hold_{end}.dat", ["time", "out", "vcm"], rows)
+    write_params(folder, {"t_start": 2.5e-6, "t_end": 1.0025e-3, "span": 1e-6})
+
+
+@pytest.mark.parametrize("low_slope, high_slope", [(-2.0, 3.0), (3.0, -2.0)])
+def test_hold_drift_at_both_ends_in_order(tmp_path, low_slope, high_slope):
+    write_hold(tmp_path, low_slope, high_slope)
+    assert measure.bench_hold(tmp_path)["drift_mv"] == pytest.approx([low_slope, high_slope])
+
+
+def test_hold_drift_is_taken_against_vcm(tmp_path):
+    write_hold(tmp_path, -2.0, -2.0, vcm_slope=-2.0)
+    assert measure.bench_hold(tmp_path)["drift_mv"] == pytest.approx([0.0, 0.0], abs=1e-9)
+
+
+def test_hold_without_the_high_record_fails(tmp_path):
+    write_hold(tmp_path, -2.0, 3.0)
+    Path(tmp_path, "hold_high.dat").unlink()
+    with pytest.raises(MeasureError, match="no such file"):
+        measure.bench_hold(tmp_path)
+
+
+def test_hold_with_both_records_at_one_end_fails(tmp_path):
+    write_hold(tmp_path, -2.0, 3.0, low=3.15)
+    with pytest.raises(MeasureError, match="hold_low.dat: the output is held on the wrong side"):
+        measure.bench_hold(tmp_path)
+
+
 # START-UP
 
 def write_startup(folder, ok_slow=1.2, lost_fast=0.0, iref_slow=1e-9, rows=None):

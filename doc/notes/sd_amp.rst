@@ -245,22 +245,97 @@ iq          tt           147.8 uA
 Hold drift on the extracted core
 --------------------------------
 
-The hold bench at fast_hot (85 C) reads +65.5 mV over 1 ms on the extracted core and -5.04 mV
-with ``--schematic`` (``signoff sim signoff/segue.toml hold --corner fast_hot``, both). We
-ran the deck that this wrote in ngspice with one change at a time:
+Between resets FG floats, so a net current I into FG makes OUT fall at I/Cf. The hold bench
+keeps the input constant, releases the reset at 1 us with x1 selected and holds for 1 ms at
+85 C, once with the input at VDD - 0.15 V (OUT near 0.15 V) and once at 0.15 V (OUT near
+VDD - 0.15 V). It prints the change of OUT - VCM from 2.5 us to 1.0025 ms for each. Results
+on the extracted core, each from `signoff sim signoff/segue.toml hold --corner C` with
+gmin = 1e-15 (the row forces 85 C, so slow_cold runs the same deck as slow_hot):
 
-- The extracted areas of the reset switch's two dummies set to the schematic's (the NMOS
-  dummy carries 2.135 um2 and 28.4 um of source, the PMOS dummy none): no change.
-- A maximum step of 0.5 us in place of 5 us, reltol = 1e-6, or trapezoidal integration: no
-  change, so the step control is not the cause.
-- All 1148 extracted wire capacitors removed: no change.
+==========  ==============  ===============  ==========
+Corner      OUT low (mV)    OUT high (mV)    Worst (mV)
+==========  ==============  ===============  ==========
+tt          -2.238          -2.610           -2.610
+slow_cold   -1.830          -1.941           -1.941
+slow_hot    -1.830          -1.941           -1.941
+fast_hot    -3.054          -4.574           -4.574
+==========  ==============  ===============  ==========
 
-FG itself moves by 50 uV over the millisecond while OUT moves by 65 mV, so charge flows onto
-the feedback capacitor. Zero-volt sources in series with each element at FG read, constant
-from 0.1 to 1 ms, 14.4 pA into the gates of the eight input pair fingers and 1.8 pA into each
-unit MIM (3.6 pA into the one at VIN), balanced by 21.9 pA from the feedback capacitor. The
-voltage across the MIMs changes by only 9 uV over that time, and the same sources in the
-schematic read 1.4e-17 A into the amplifier. A lone pair finger at the same bias draws no
-gate current at DC. The charge therefore enters through terminals that the models treat as
-capacitive, with no matching change of voltage, and the cause is not found. The drift row is
-a stretch row; the datasheet gives no time in amplify for fast_hot until this is explained.
+OUT falls at both extremes and at every corner, so the net current flows into FG. The drift is
+steady over the hold, within 3 % of a straight line at fast_hot. The row drift (0.5 mV, stretch)
+is missed by 4 to 9 times.
+
+Solver floor
+~~~~~~~~~~~~
+
+The first version of the bench held OUT at VCM - 0.3 V with ngspice's default gmin and read
++65.5 mV at fast_hot on the extracted core and -5.04 mV with ``--schematic``. The extracted
+areas of the reset switch's dummies set to the schematic's, a maximum step of 0.5 us in place of
+5 us, reltol = 1e-6, trapezoidal integration and the removal of all 1148 extracted wire
+capacitors each left that figure unchanged. Zero-volt sources at FG read 1.8 pA into each of
+the eight pair fingers and into each MIM unit, with no matching change of voltage.
+
+The cause is ngspice's source stepping. When the operating point of a tran run is reached by
+source stepping (after both gmin stepping methods fail), ngspice 45 leaves a conductance of
+gmin from every node to ground for the rest of that analysis. At the default 1e-12 S a node
+near 1.8 V loses 1.8 pA through it, the current that the sources read, and the nodes on FG
+together lose more than FG's real leakage. Whether an operating point needs source stepping
+changes with small edits to the deck (the input level, or abstol and vntol, in the runs below),
+so the error came and went with changes that have nothing to do with leakage. The bench now
+sets gmin = 1e-15, which puts that shunt three orders below FG's leakage.
+
+We ran the deck that signoff wrote at fast_hot (run.sp, with signoff's start-up file) by hand
+with other solver options in place of gmin = 1e-15. Drift in mV, with the way each operating
+point was reached:
+
+==========================================  ==========================  ==========================
+Options                                     OUT low                     OUT high
+==========================================  ==========================  ==========================
+gmin = 1e-15 (the bench)                    -3.054, gmin stepping       -4.574, gmin stepping
+gmin = 1e-18                                -3.054, gmin stepping       -4.575, gmin stepping
+default gmin                                -3.055, gmin stepping       +62.19, source stepping
+default gmin, abstol = 1e-16, vntol = 1e-9  +65.78, source stepping     +62.19, source stepping
+default gmin, gminsteps = 0                 +65.78, source stepping     +62.19, source stepping
+gmin = 1e-15, gminsteps = 0                 -3.023, source stepping     -4.527, source stepping
+gmin = 1e-15, gshunt = 1e-12                +65.78, gmin stepping       +62.20, gmin stepping
+==========================================  ==========================  ==========================
+
+The default gmin reads the same as gmin = 1e-15 whenever gmin stepping succeeds, and a
+1e-12 S shunt on every node reproduces the error even then. Tightening abstol and vntol is
+therefore no check of this floor. With the input of the first version (OUT at VCM - 0.3 V) the
+same options read -3.658 mV at fast_hot, because that operating point was found by gmin
+stepping, while here both operating points needed source stepping. With gmin = 1e-15 a forced
+source stepping moves the reading by +0.03 and +0.05 mV. At tt the default gmin reads -2.226
+and -2.607 mV, both with gmin stepping. In all four bench runs above every operating point was
+found by gmin stepping.
+
+Where the charge comes from
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+We put zero-volt sources in series with the FG terminals of the four reset devices and their
+bulk terminals in a copy of the fast_hot deck (which then read -3.12 and -4.64 mV). Mean
+currents into FG over 0.5 to 1 ms, in pA:
+
+=======================================  =========  ==========
+Device on FG                             OUT low    OUT high
+=======================================  =========  ==========
+reset PMOS, 3.6/0.4 um                   +0.85      +1.18
+PMOS dummy                               +0.60      +0.60
+reset NMOS, 1.6/0.45 um                  -0.22      -0.01
+NMOS dummy                               -0.08      -0.08
+input pair gates                         0.00       0.00
+=======================================  =========  ==========
+
+The dummies have both terminals on FG and carry their bulk current, so their figures are
+junction leakage alone. The p+ diffusion of the PMOS dummy (0.54 um2) leaks 0.60 pA into FG
+from the n-well on VDD, and the n+ diffusions of the NMOS dummy (2.41 um2) leak 0.08 pA out
+of FG to the substrate. The reset NMOS's bulk carries 0.01 to 0.04 pA, so its 0.22 pA at the
+low extreme flows through its channel to OUT, which is then its source at 0.15 V. The reset
+PMOS's bulk carries 0.95 pA at the high extreme, an upper bound for the leakage of its FG-side
+diffusion. Its current into FG rises by 0.33 pA from the low extreme to the high one, where
+OUT is its source at VDD - 0.15 V.
+
+The p+ junctions in the VDD well therefore dominate at fast_hot, and the reset devices' channels
+add to the drift at the high extreme and take from it at the low one. The split of the reset
+PMOS's current between its junction and its channel is bounded, not measured, and the currents
+were not probed at the other corners.

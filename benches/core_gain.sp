@@ -6,9 +6,11 @@ sd_core alone: gain error at two DC inputs, with the controls as in amplify
 .csparam gain={gain}
 
 * SOLVER
-* Open plate switches leave the plates floating at t = 0, so the operating point needs
-* 1e12 Ohm to ground from every node to converge without ngspice's transient fallback.
-.option rshunt=1e12
+* Open plate switches leave the plates floating at t = 0, so every node gets a DC path to
+* ground for the operating point. At 1e12 Ohm that path, like the default gmin, is as large
+* as FG's own leakage and drifts OUT, so both stay at 1e-15 S. reltol = 1e-5 holds the
+* charge on FG through the switching edges.
+.option rshunt=1e15 gmin=1e-15 reltol=1e-5
 
 * SUPPLIES AND PINS
 vdd VDD 0 {vdd}
@@ -17,7 +19,7 @@ rcm vref VCM 10
 ccm VCM 0 100p
 iref 0 IREF 10u
 rref IREF 0 10meg
-vsrc vsrc 0 pwl(0 {vdd/2-span} 3u {vdd/2-span} 3.01u {vdd/2+span})
+vsrc vsrc 0 pwl(0 {vdd/2-span} 2u {vdd/2-span} 2.01u {vdd/2+span})
 rin vsrc VIN 1k
 
 * CONTROLS
@@ -51,7 +53,8 @@ rl OUT VCM 10k
 
 .control
 save v(OUT) v(VIN) v(VCM)
-tran 1n 6u
+* the step grows to 20 ns once the output has settled after each edge
+tran 1n 3u 0 20n
 let out = v(OUT)
 let vin = v(VIN)
 let vcm = v(VCM)
@@ -59,8 +62,8 @@ set wr_singlescale
 set wr_vecnames
 wrdata gain.dat out vin vcm
 echo "gain $&gain" > params.dat
-echo "win_a0 2.5e-6" >> params.dat
-echo "win_a1 3.0e-6" >> params.dat
-echo "win_b0 5.5e-6" >> params.dat
-echo "win_b1 6.0e-6" >> params.dat
+echo "win_a0 1.8e-6" >> params.dat
+echo "win_a1 2.0e-6" >> params.dat
+echo "win_b0 2.8e-6" >> params.dat
+echo "win_b1 3.0e-6" >> params.dat
 .endc

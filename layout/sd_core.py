@@ -132,8 +132,8 @@ def draw_mos(part, x, y):
 
         # FB steps outwards before it drops, away from the FG drop beside it
         if net == 'FB':
-            rect('Metal2', x + strip, y + 0.1, x + strip + 1.6, y + 0.3)
-            strip += 1.5
+            rect('Metal2', x + strip, y + 0.1, x + strip + 3.1, y + 0.3)
+            strip += 3.0
         terminals.append(('down', x + strip, y + 0.2, net))
 
     # gate bar over the poly ends, one contact in the middle finger
@@ -181,13 +181,14 @@ def track_nets(nets, row_above):
     if 'FG' not in nets:
         return nets
 
-    # FG lies next to its row, to keep its drops short, between VCM shields one empty track
-    # away; FB, whose coupling to FG adds to Co, takes the track farthest away
+    # FG lies near its row, to keep its drops short, between VCM shields one empty track
+    # away. FB, whose coupling to FG adds to Co, takes the track next to the row, so that its
+    # drop, right of every FG drop, crosses no FG track.
     others = [n for n in nets if n not in ('FG', 'VCM', 'FB')]
-    far = ['FB'] if 'FB' in nets else []
+    fb = ['FB'] if 'FB' in nets else []
     if row_above:
-        return far + others + SHIELDED
-    return SHIELDED + others + far
+        return others + SHIELDED + fb
+    return SHIELDED + others + fb
 
 
 def channel(y, drops, row_above):
@@ -394,18 +395,23 @@ for unit in ((1, 2), (3, 2), (2, 1), (2, 3)):
     strap('TopMetal1', (2, 2), unit)
 
 # Every FG strap couples its top plate to the bottom plate edge it crosses, and Co is crossed on
-# all four sides. Short dead-end straps give each input unit the same four crossings, so that
-# this coupling stays in the ratio of the units instead of adding to Co alone.
+# all four sides. Dead-end straps give each input unit the same four crossings, so that this
+# coupling stays in the ratio of the units instead of adding to Co alone.
+# Co also couples 0.6 fF to FG through the reset switch's own strips, its FB drops and
+# tracks, so the dead-end straps are widened until each input unit's coupling equals Co's.
+# The widths come from the extracted netlist and must be found again after any change to FB.
+TRIM = {(1, 2): 11.7, (3, 2): 12.7, (2, 1): 12.0, (2, 3): 12.0}     # dead-end strap width
 crossed = {(1, 2): [(1, 0)], (3, 2): [(-1, 0)], (2, 1): [(0, 1), (0, -1)], (2, 3): [(0, -1)]}
 for (i, j), real in crossed.items():
     cx, cy = middle(i, j)
+    half = TRIM[(i, j)] / 2
     for dx, dy in ((1, 0), (-1, 0), (0, 1), (0, -1)):
         if (dx, dy) not in real:
             reach = SIDE / 2 + 0.05 + 1.5
             if dx:
-                rect('TopMetal1', cx, cy - 1, cx + dx * reach, cy + 1)
+                rect('TopMetal1', cx, cy - half, cx + dx * reach, cy + half)
             else:
-                rect('TopMetal1', cx - 1, cy, cx + 1, cy + dy * reach)
+                rect('TopMetal1', cx - half, cy, cx + half, cy + dy * reach)
 
 # bottom plates leave by a Metal5 tab into a side gap, then down that gap on Metal4
 drops = []

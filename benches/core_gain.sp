@@ -5,12 +5,10 @@ sd_core alone: gain error at two DC inputs, with the controls as in amplify
 .param ton=10n trel=1u
 .csparam gain={gain}
 
-* SOLVER
-* Open plate switches leave the plates floating at t = 0, so every node gets a DC path to
-* ground for the operating point. At 1e12 Ohm that path, like the default gmin, is as large
-* as FG's own leakage and drifts OUT, so both stay at 1e-15 S. reltol = 1e-5 holds the
-* charge on FG through the switching edges.
-.option rshunt=1e15 gmin=1e-15 reltol=1e-5
+.include lib/core_solver.sp
+
+* reltol = 1e-5 holds the charge on FG through the switching edges to 0.001% of gain
+.option reltol=1e-5
 
 * SUPPLIES AND PINS
 vdd VDD 0 {vdd}

@@ -1,12 +1,9 @@
 segue-drive gain error at two DC inputs
 .include lib/core_fixture.sp
+.include lib/core_solver.sp
 
-* SOLVER
-* Open plate switches leave the plates floating at t = 0, so every node gets a DC path to
-* ground for the operating point. At 1e12 Ohm that path, like the default gmin, is as large
-* as FG's own leakage and drifted OUT by 66 mV/ms at fast_hot, so both stay at 1e-15 S.
-* reltol = 1e-5 holds the charge on FG through the switching edges to 0.001% of gain.
-.option rshunt=1e15 gmin=1e-15 reltol=1e-5
+* reltol = 1e-5 holds the charge on FG through the switching edges to 0.001% of gain
+.option reltol=1e-5
 .param x4=0
 .param gain={1+3*x4}
 .param span={0.4*(vdd-0.3)/2/gain}

@@ -1,10 +1,6 @@
 segue-drive output offset after reset and release
 .include lib/core_fixture.sp
-
-* SOLVER
-* Open plate switches leave the plates floating at t = 0, and the operating point failed
-* into ngspice's transient fallback. 1e12 Ohm to ground from every node gives it a DC path.
-.option rshunt=1e12
+.include lib/core_solver.sp
 .param x4=1
 .param gain={1+3*x4}
 .param span={0.4*(vdd-0.3)/2/gain}

@@ -1,10 +1,6 @@
 segue-drive settling of a 1 V output step at x4
 .include lib/core_fixture.sp
-
-* SOLVER
-* Open plate switches leave the plates floating at t = 0, and the operating point failed
-* into ngspice's transient fallback. 1e12 Ohm to ground from every node gives it a DC path.
-.option rshunt=1e12
+.include lib/core_solver.sp
 .param x4=1
 .param vlow={vdd/2-0.125}
 .param vhigh={vdd/2+0.125}

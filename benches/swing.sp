@@ -1,10 +1,6 @@
 segue-drive gain at the ends of the output swing
 .include lib/core_fixture.sp
-
-* SOLVER
-* Open plate switches leave the plates floating at t = 0, and the operating point failed
-* into ngspice's transient fallback. 1e12 Ohm to ground from every node gives it a DC path.
-.option rshunt=1e12
+.include lib/core_solver.sp
 .param x4=0
 .param gain={1+3*x4}
 .param vmid={vdd/2}

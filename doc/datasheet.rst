@@ -7,8 +7,8 @@ the floating gate of a PMOS input pair. The gate is reset to the output on every
 range change, so the amplifier needs no bleed resistor and its offset appears at the output
 unamplified. A sequencer clocked at 20 MHz runs the reset, the input switches and READY.
 
-Every figure here is from schematic simulation (leaf netlists from xschem with estimated
-wire loads, no layout yet) and names the run that made it.
+Every figure here names the run that made it, and whether it comes from the core extracted
+from its layout or from schematics (leaf netlists from xschem with estimated wire loads).
 
 Pins
 ----
@@ -63,12 +63,21 @@ Conditions of use
   the reference current itself.
 - The VCM source impedance must stay at or below 10 Ohm with 100 pF at the pin. The load
   current returns through VCM.
-- The gate holds its charge only between resets. OUT drifts by leakage, up to 5.1 mV per ms
-  at 85 C (hold bench, fast_hot), so a new wake or a range change is needed within 0.2 ms of
-  the last one where the drift must stay under 1 mV. The hold bench has run at mid-range
-  output only, so this limit is provisional. On the core extracted from the layout the same
-  bench reads +65.5 mV over 1 ms at fast_hot (CI run of cd82f7a), and -1.9 to -2.3 mV at the
-  other corners; until that is explained, no time in amplify is given for fast_hot.
+- The gate holds its charge only between resets, and OUT falls by leakage into FG. A new
+  wake or range change must follow the last one within the time below, at 85 C. It comes
+  from the hold bench at both ends of the output swing on the extracted core (``signoff sim
+  signoff/segue.toml hold``, every corner at 85 C), at the worse end:
+
+  =========  ===============  ====================  =======================
+  Corner     Drift in 1 ms    OUT within 1 mV       OUT within VDD/2048
+  =========  ===============  ====================  =======================
+  tt         -2.67 mV         0.38 ms               0.60 ms
+  slow       -1.99 mV         0.51 ms               0.74 ms
+  fast_hot   -4.76 mV         0.21 ms               0.37 ms
+  =========  ===============  ====================  =======================
+
+  The hold bench runs at 85 C at every corner, so slow_cold and slow_hot give one figure.
+  Below 85 C the leakage, and so the drift, is smaller.
 - EN is ignored while VDD is low or VDDD is absent. VDD is read good above 2.66 to 2.86 V
   and bad below 2.41 to 2.55 V, and VDDD is read lost below 0.85 to 0.94 V and good again
   above 0.95 to 1.03 V, over the four corners on slow ramps (por_block). While VDDD is lost,

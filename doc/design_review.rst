@@ -130,7 +130,8 @@ Cases of the second reading
      - READY stays high while FG drifts by leakage, with no maximum enabled time.
      - minor
      - The datasheet gives a maximum time in amplify before a new wake or range change.
-     - hold (drift at 85 C). The maximum time is taken from tt until the corners are run.
+     - hold (drift at 85 C) at both ends of the swing at every corner, on the extracted core.
+       The datasheet gives the time for each corner, 0.21 ms at fast_hot for 1 mV.
    * - S4
      - A short RANGE pulse gives READY for about 100 ns just before a new reset.
      - serious
@@ -307,3 +308,56 @@ Findings of the supply-order runs
      - None yet. It is the solver fault of the bench notes on sd_por's transitions. The ramp
        decks pass through LOST's release with the 100 ns step.
      - Open, listed under supply-order-bench in signoff/pending.
+
+Findings of the review of the drawn core
+----------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R19
+     - The hold bench read +65.5 mV over 1 ms at fast_hot on the extracted core, against
+       -5.04 mV on the schematic. An operating point reached by source stepping leaves gmin
+       from every node to ground for the whole run, and the default 1e-12 S (like the
+       core benches' rshunt of 1e12 Ohm) is as large as FG's real leakage.
+     - serious
+     - The hold bench sets gmin = 1e-15 S, and the other core benches set rshunt and gmin to
+       1e-15 S. The hold runs at both ends of the output swing. abstol = 1e-16 with
+       vntol = 1e-9 is no check of this floor, because it changes only how the operating
+       point is found (amplifier notes, "Solver floor").
+     - hold (row drift, stretch) at every corner at 85 C: -1.86 to -4.76 mV, worst at
+       fast_hot with OUT near VDD. The datasheet's time in amplify comes from it.
+   * - R20
+     - With R19 fixed the extracted core still drifts -1.9 to -4.8 mV over 1 ms at 85 C, 4 to
+       10 times the stretch row. The p+ junctions on FG in the VDD wells (the reset PMOS and
+       its dummy) dominate at fast_hot.
+     - minor
+     - None yet. Balancing the N and P leakage on FG, or a refresh that drops READY and
+       resets before the drift reaches half an LSB, comes after the specification is built.
+       The datasheet limits the time in amplify.
+     - hold (row drift, stretch), missed and printed.
+   * - R21
+     - In every wake run the bias settles from IREF 0.35 to 1.0 us after EN, and the release
+       follows; the amplify step then settles in 150 to 300 ns.
+     - minor
+     - None. The 1 us stretch row needs a faster bias start, not a faster amplifier.
+     - wake (row wake_1us, stretch), missed and printed.
+   * - R22
+     - The gain row had no mismatch samples. Over 30 samples at fast_hot the extracted core
+       read -0.532 % (x1) and -0.509 % (x4) at its worst. Co coupled 2.78 fF to FG against
+       1.93 to 2.05 fF for each input unit, through FB drops that crossed an FG track and the
+       reset switch's own strips.
+     - serious
+     - The lock's gain row takes 30 samples at every corner. FB's track lies next to its
+       row, the FB drop steps 3 um out, and the input units' dead-end straps are widened so
+       that each unit couples 2.66 fF to FG, as Co does (sd_core layout notes). The rest of
+       the nominal error at fast_hot is the amplifier's finite loop gain (amplifier notes,
+       "Gain error").
+     - gain (row gain_error) with 30 samples at every corner and both ranges: -0.281 to
+       +0.111 %. core_gain (row core_gain_error) at every corner.

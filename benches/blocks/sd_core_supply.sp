@@ -1,8 +1,6 @@
 sd_core supply block bench: shift of the held output when VDD moves after a reset
 .include ../lib/core_fixture.sp
-
-* SOLVER
-.option rshunt=1e12
+.include ../lib/core_solver.sp
 .param x4=1 vfrom=3.0 vto=3.6
 
 * SUPPLIES AND PINS

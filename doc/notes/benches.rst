@@ -161,6 +161,45 @@ edges, still stopped func_long at tt (895 ns) and wake at fast_hot with trtol = 
 (500.9 ns), so the source's corners are not the trigger. Trapezoidal integration at 1e-15
 finished the ipd deck, but stopped func at fast_hot in the first cut.
 
+Gain deck and the core benches' solver floor
+--------------------------------------------
+
+The gain row runs 240 times in a check (30 samples, four corners, two ranges), so its deck
+was cut from 6 us at a 1 ns maximum step to 3 us with a maximum step of 20 ns. The PWL edges
+of the controls and the input still force short steps where something moves. The second
+input level now starts at 2 us, and the windows are 1.8 to 2.0 us and 2.8 to 3.0 us.
+
+The earlier deck also gave every node 1e12 Ohm to ground (rshunt) for the operating point.
+Like the default gmin, that conductance is as large as FG's own leakage (amplifier notes,
+"Solver floor"), and OUT drifted by 66 uV/us at fast_hot in the gain deck. The core benches
+(gain, core_gain, offset, swing, step and core_supply_block) now include
+``benches/lib/core_solver.sp``, which sets rshunt and gmin to 1e-15 S. The whole-circuit
+benches keep rshunt = 1e12 in ``whole_solver.sp``, because power-down leaves nodes that need
+it. That drift is below their resolution (a 4 mV envelope, a 0.1% band).
+
+The gain decks also set reltol = 1e-5, because the Newton tolerance lets charge onto FG
+through the switching edges. One fast_hot sample at x4, run by hand in ngspice:
+
+===============================================  ========  =======
+Deck                                             err_pct   CPU
+===============================================  ========  =======
+6 us, 1 ns step, rshunt 1e12, reltol 1e-4        -0.4508   18.8 s
+the same with a 20 ns step                       -0.4381   4.6 s
+6 us, 20 ns step, rshunt 1e12, reltol 1e-5       -0.4347   7.2 s
+6 us, 1 ns step, rshunt 1e12, reltol 1e-5        -0.4343   19.5 s
+6 us, 20 ns step, 1e-15 floor, reltol 1e-5       -0.4189   7.9 s
+3 us, 20 ns step, 1e-15 floor, reltol 1e-4       -0.4229   4.1 s
+3 us, 20 ns step, 1e-15 floor, reltol 3e-5       -0.4204   5.2 s
+3 us, 20 ns step, 1e-15 floor, reltol 1e-5       -0.4194   8.2 s
+3 us, 20 ns step, 1e-15 floor, reltol 1e-6       -0.4184   11.1 s
+===============================================  ========  =======
+
+The last four rows are the deck now in use with the tolerance changed. Releasing the reset
+at 0.3 us in place of 1 us read -0.388 %, because the bias has not settled by then, and at
+0.5 us it saved no CPU. The 240 runs of the gain row took 34.7 min of CPU (8.7 s a run,
+with signoff's model load) and 8.9 min on four cores (``signoff sim signoff/segue.toml
+gain -j 4``), against about 22 s a run before.
+
 CI time
 -------
 

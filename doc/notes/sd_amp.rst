@@ -242,6 +242,48 @@ offset      fast_hot     -1.79 to +2.00 mV, 30 samples
 iq          tt           147.8 uA
 ==========  ===========  ===============================
 
+Gain error
+----------
+
+The gain row takes 30 fixed-seed samples at every corner, because the gain is a capacitor
+ratio. On the extracted core with the units' couplings to FG matched (sd_core layout notes),
+``signoff sim signoff/segue.toml gain`` reads, in %:
+
+=========  ===================================  ===================================
+Corner     x1, 30 samples (sigma)               x4, 30 samples (sigma)
+=========  ===================================  ===================================
+tt         -0.166 to +0.096 (0.067)             -0.153 to +0.042 (0.055)
+slow_cold  -0.149 to +0.111 (0.067)             -0.136 to +0.060 (0.055)
+slow_hot   -0.190 to +0.076 (0.068)             -0.174 to +0.024 (0.057)
+fast_hot   -0.281 to -0.000 (0.073)             -0.262 to -0.039 (0.064)
+=========  ===================================  ===================================
+
+The nominal core reads -0.052 % at tt and -0.152 % at fast_hot (x1). Before the couplings
+were matched the worst samples were -0.532 % (x1) and -0.509 % (x4) at fast_hot. The spread
+is the MIM mismatch of the kit, about 0.06 % a unit, and does not change with the layout.
+
+We split the nominal error at x1 by editing the extracted netlist of the layout before the
+match, in the same gain deck:
+
+=============================================  =========  ==========
+Extracted netlist                              tt (%)     fast_hot (%)
+=============================================  =========  ==========
+as extracted                                   -0.250     -0.371
+FB to FG set to 2.0 fF, an input unit's        -0.058     -0.158
+every coupling on FG removed                   -0.017     -0.109
+schematic (``--schematic``)                    -0.015     -0.107
+=============================================  =========  ==========
+
+Co's excess coupling cost 0.19 % at every corner. FG's other couplings, chiefly 67 fF to
+VCM, cost about 0.04 % through the lower feedback factor. The rest is the amplifier's own
+finite loop gain, which falls at fast_hot: the loop bench on the schematic reads a loop gain
+of 3395 at 1 kHz at tt and 765 at fast_hot. On the extracted core the same bench reads 1311
+and 528, lower than the gain deck implies. FG couples to AO (0.09 fF) and to nodes inside
+sd_ab (0.12 fF each to vabn and vabp), and these close loops that the probe between AO and FB
+does not break. Without every coupling on FG the extracted bench reads 3415 at tt, and
+without the one to AO alone 1795. From 10 kHz up the extracted and schematic loop gains agree
+within 10 %, so the phase margin, read near 4 MHz, is not affected.
+
 Hold drift on the extracted core
 --------------------------------
 

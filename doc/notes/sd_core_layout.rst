@@ -61,10 +61,53 @@ Matching
   The sinks and the top sources are split in two and placed ABBA with dummies,
   and the cascodes are placed ABBA or AB next to them. LVS merges the parts.
 - In sd_capnet's rows the reset switch is placed last, next to the spines,
-  with its FB terminal outwards. Its FB drop steps 1.5 um away from the FG drop
-  before it goes down, and in every channel that carries FG the FB track is
-  the one farthest from it. The reset drivers sit just before the switch, and
+  with its FB terminal outwards. Its FB drop steps 3 um away from the FG drop
+  before it goes down, and FB's track is the one next to the row, so the drop
+  crosses no FG track. The reset drivers sit just before the switch, and
   5 um separate them from the plate drivers.
+
+Coupling of the units to FG
+---------------------------
+
+The gain is (Cin + cin)/(Co + co), where cin and co are each group's extracted
+coupling to FG, so co must equal one input unit's coupling and C's must be
+twice it. The MIM's own perimeter gives every unit about 2.0 fF. Co carries
+more, because FB also reaches FG through the reset switch and its wiring. We
+found where by extracting a copy of the layout with FB's vias left out and
+each piece labelled (Magic, flat, with the kit's extraction rules). On the
+layout of the CI run of fbcfe66, in fF:
+
+===========================================  ======  ==========
+FB piece                                     Before  After
+===========================================  ======  ==========
+Co's bottom plate, tab and Metal4 line       2.06    2.10
+reset switch strips (NMOS 1.6 um, PMOS 3.6)  0.29    0.29
+FB drops at the reset switch                 0.31    0.09
+FB tracks                                    0.12    0.16
+FB in all                                    2.78    2.65
+===========================================  ======  ==========
+
+The drops crossed the FG track of their channel on their way to FB's track,
+the farthest one. FB's track now lies next to the row, and the drop steps
+3 um out, which left FB at 2.61 fF. The switch's own strips and the tracks
+that reach FB's spine cannot be routed away, so each input unit's dead-end
+straps are widened until its coupling equals Co's. Each micrometre of width
+adds about 0.021 fF a strap. The widths found by extraction are 11.7 um (A),
+12.7 um (B) and 12.0 um (C), against 2 um before. They add 0.04 fF to Co's
+line, where the lower C unit's strap lies beside it.
+
+=====  ===========  ==========
+Group  Before (fF)  After (fF)
+=====  ===========  ==========
+Co     2.78         2.652
+A      2.00         2.663
+B      1.93         2.658
+C      4.10         5.326
+=====  ===========  ==========
+
+These come from ``signoff extract signoff/sd_core.toml sd_core`` on the
+final layout. The widths must be found again after any change to FB's
+route or the reset switch.
 
 FG shields
 ----------
@@ -120,26 +163,26 @@ matched, the planted layout fault caught by LVS, and core_gain within its
 row at every corner. The core measures 117,812 um2 by signoff's figure.
 ``tools/kit_rules.py`` counts no violation of any rule.
 
-The core_gain row, on the extracted core alone:
+The core_gain row, on the extracted core alone (``signoff sim
+signoff/sd_core.toml core_gain``), with the units' couplings matched and
+before:
 
-=========  =========  =========
-Corner     x1 (%)     x4 (%)
-=========  =========  =========
-tt         -0.264     -0.269
-slow_cold  -0.229     -0.234
-slow_hot   -0.265     -0.270
-fast_hot   -0.385     -0.391
-=========  =========  =========
+=========  =========  =========  =============  =============
+Corner     x1 (%)     x4 (%)     x1 before (%)  x4 before (%)
+=========  =========  =========  =============  =============
+tt         -0.052     -0.060     -0.264         -0.269
+slow_cold  -0.036     -0.044     -0.229         -0.234
+slow_hot   -0.072     -0.080     -0.265         -0.270
+fast_hot   -0.151     -0.160     -0.385         -0.391
+=========  =========  =========  =============  =============
 
-The same bench on the netlist without wire loads reads -0.005 % at tt (x1)
-and -0.116 % at fast_hot (x4), so the wiring adds about 0.25 %, more than the
-0.1 % that the gain budget sets aside for coupling into FG. The extraction
-gives FG 106 fF of wiring capacitance in all, 67 fF of it to VCM and 13 fF to
-the tail, and 2.78 fF to FB against 2.00 fF, 1.93 fF and 4.10 fF to the A, B
-and C plates. Before the pair's well moved to the tail and FG got its shields
-the row read -0.242 % at tt and -0.349 % at fast_hot (x4). In a scratch AC
-deck at tt the bulk tie alone lowered the closed-loop gain by 0.021 % and the
-shields by 0.006 %.
+The figures before come from the deck of that time, which ran 6 us at a
+1 ns step with rshunt = 1e12. The error that remains is the amplifier's
+finite loop gain and FG's loading (amplifier notes, "Gain error"). The
+extraction gives FG about 106 fF of wiring capacitance before the straps were
+widened, 67 fF of it to VCM and 13 fF to the tail. Before the pair's well
+moved to the tail and FG got its shields the row read -0.242 % at tt and
+-0.349 % at fast_hot (x4).
 
 Single benches of ``signoff/segue.toml`` were run on the extracted core with
 ``signoff sim``:
@@ -147,16 +190,20 @@ Single benches of ``signoff/segue.toml`` were run on the extracted core with
 ==========================  ================  ==========================
 Bench                       Corner            Result
 ==========================  ================  ==========================
-gain                        tt                -0.280 % (x1), -0.286 % (x4)
-loop                        tt                67.6 deg (x1), 69.2 deg (x4)
-loop_reset                  fast_hot          57.7 deg
-noise                       fast_hot          0.492 mV
-offset, 30 samples          all four corners  -2.01 to +2.03 mV
+gain, 30 samples            all four corners  -0.281 to +0.111 %
+loop                        all four corners  66.3 to 72.8 deg
+loop_reset                  all four corners  57.7 to 61.8 deg
+noise                       all four corners  0.363 to 0.493 mV
+step                        all four corners  117 to 223 ns
+swing                       all four corners  -0.179 to -0.035 %
+offset, 30 samples          all four corners  -2.26 to +1.78 mV
 ==========================  ================  ==========================
 
-These come from the core with the pair's well on the tail and the FG shields. The amplifier
-notes list the other benches. Before that change offset read -2.48 to +1.81 mV over all four
-corners.
+These come from the core with the matched couplings and the core benches' solver floor at
+1e-15 S (bench notes). The amplifier notes list the other benches and the gain over its
+samples. With the pair's well on the tail and the FG shields, and before the couplings were
+matched, offset read -2.01 to +2.03 mV over 30 samples at all four corners, and -2.48 to
++1.81 mV before that change.
 
 The offset row first missed by one sample at slow_hot (-4.33 mV) with the
 sinks at 16/4 um and the top sources at 16/2 um. They are now 32/8 um and
@@ -168,6 +215,11 @@ whole of ``signoff/segue.toml`` has not been run on the drawn core.
 Failures met
 ------------
 
+- Over 30 mismatch samples a corner, the gain row missed by one sample of each range at
+  fast_hot (-0.532 % at x1, -0.509 % at x4), because Co coupled 0.78 fF more to FG than an
+  input unit. The FB drops crossed an FG track, and the reset switch's own strips couple FB
+  to FG. FB's track order, a longer FB step and wider dead-end straps on the input units
+  fixed it (Coupling of the units to FG).
 - The first extraction found 313 nets against 60. The source and drain strips
   had no via to their Metal2 drops. A via stack now sits at the foot of every
   strip.

@@ -86,10 +86,10 @@ Decks
    * - Deck
      - Sequence
    * - vdd_first
-     - VDD over 1 us with VDDD absent, then VDDD and EN 1.5 us later, one wake at 100 us
+     - VDD over 1 us with VDDD absent, then VDDD and EN 1.5 us later, one wake at 3 ms
    * - vddd_first
      - VDDD and EN first, CLK for 36 cycles while VDD ramps over 3 us, then one wake at
-       100 us
+       3 ms
    * - vddd_lost
      - enabled and ready, then VDDD and the pins lost for 1 us with 0.2 us edges, 10 cycles
        after the return
@@ -99,26 +99,6 @@ Decks
    * - ramp_0v6, ramp_0v7, ramp_0v8, ramp_0v9, ramp_1v0
      - VDDD and EN ramped at 0.6 V/ms to 0.6, 0.7, 0.8, 0.9 or 1.0 V and held, one wake
        5 us later with CLK at the same level
-   * - ramp_0v8
-     - slow_cold
-     - 1
-     - 0
-     - 1
-     - 1
-     - -5.041
-     - ``-``
-     - ``-``
-     - 10.7 min
-   * - ramp_1v0
-     - tt
-     - 0
-     - 0
-     - 1
-     - 0
-     - 0.601
-     - ``-``
-     - ``-``
-     - 11.7 min
    * - en_toggle
      - EN pulses of 5, 10 and 20 ns and a fall 3 ns after a rise, then EN high
    * - preset_amplify
@@ -383,6 +363,26 @@ means that the deck does not print the figure.
      - ``-``
      - ``-``
      - 9.7 min
+   * - ramp_0v8
+     - slow_cold
+     - 1
+     - 0
+     - 1
+     - 1
+     - -5.041
+     - ``-``
+     - ``-``
+     - 10.7 min
+   * - ramp_1v0
+     - tt
+     - 0
+     - 0
+     - 1
+     - 0
+     - 0.601
+     - ``-``
+     - ``-``
+     - 11.7 min
    * - en_toggle
      - tt
      - 0

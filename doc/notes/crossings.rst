@@ -175,6 +175,33 @@ Two faults came out of these runs:
   CLK edge (``signoff sim crossings/crossings.toml wake --corner slow_cold_high --at x4=0``).
   It is the solver fault of the bench notes at a corner outside the check, and stays listed.
 
+The floor settings that the design review found for the floating gate's hold did not carry
+this wake through. We ran the deck that ``signoff sim crossings/crossings.toml wake --corner
+slow_cold_high --at x4=0`` wrote, on the extracted core, in ngspice with the run's start-up
+and one more ``.option`` line. The CPU time is user and system time of ngspice, and the
+repeat with the bench's own settings was not timed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Setting
+     - Result
+     - CPU
+   * - the bench's own (repeat, signoff sim)
+     - stop at 575.72 ns on vcm
+     - ``-``
+   * - gmin = 1e-15
+     - stop at 625.72 ns on sd_por's Q1
+     - 154 s
+   * - abstol = 1e-16, vntol = 1e-9
+     - stop at 475.72 ns on sd_por's Q1
+     - 108 s
+
+Every stop falls 0.72 ns into a rising CLK edge (the edges start at 225 ns, 50 ns apart),
+and the settings move it only by whole cycles. It has the signature of the flops' failed
+Newton solve at a CLK edge (bench notes), which neither setting reaches, so the bench keeps
+its settings and the crossing stays open.
+
 Results on the schematic core
 -----------------------------
 

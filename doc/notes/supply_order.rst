@@ -166,13 +166,13 @@ threshold, in every case with the core in amplify 0.600 to 0.601 us before READY
      - pass, READY held low (LOST releases at 1.02 V)
      - pass, one READY rise
    * - vdd_first
-     - stop at 17.7 us (1 us step) and 274.5 us (100 ns step, the same deck in ngspice)
-     - stop at 171 ns (the 103 us deck, before the clamps)
-     - stop at 190.8 us
-   * - vddd_first
-     - stop at 192.0 us
-     - stop at 350.8 us (1 us step) and 374.4 us (100 ns step, the same deck in ngspice)
-     - READY never rose (the 103 us deck, before the clamps)
+     - pass with abstol = 1e-16 and vntol = 1e-9 (below), stop at 17.7 us without
+     - stop at 151 ns with them and 171 ns without
+     - pass with abstol = 1e-16 and vntol = 1e-9, stop at 190.8 us without
+   * - vddd_first (abstol = 1e-16, vntol = 1e-9)
+     - pass
+     - pass
+     - pass
 
 No switch joined VIN to VCM in any run. Before the clamps, dropout_2us, dropout_6us,
 dropout_20us and vddd_lost failed at slow_cold with early_ready = 1: READY rose for about
@@ -180,13 +180,135 @@ dropout_20us and vddd_lost failed at slow_cold with early_ready = 1: READY rose 
 sd_pwr notes). The same decks passed at tt and fast_hot, and dropout_200us passed at
 slow_cold, because the gates on VDDD switch before READY reaches half of VDDD there.
 
-The power-up decks have no figures. With the bandgap detector the reference takes about
-0.5 ms to start at slow_cold, so vdd_first and vddd_first now wake at 3 ms. Every run
-stopped with 'timestep too small' on a node of sd_por (ng, of, good) or on LOST, where the
-reference starts or a latch of the detector releases, at a time that moves with the maximum
-step. It is the solver fault of the bench notes on sd_por's transitions, and it stays listed
-under supply-order-bench in signoff/pending. The runs of the ramp decks pass through LOST's
-release at 0.6 V/ms with the 100 ns step.
+With the bandgap detector the reference takes about 0.5 ms to start at slow_cold, so
+vdd_first and vddd_first now wake at 3 ms. With the whole-circuit solver settings alone every
+run of them stopped with 'timestep too small' on a node of sd_por (ng, of, good) or on LOST,
+where the reference starts or a latch of the detector releases, at a time that moved with the
+maximum step. With abstol = 1e-16 and vntol = 1e-9 both decks pass at tt and fast_hot, and
+vddd_first at slow_cold too, so vddd_first now sets them. vdd_first still stops at slow_cold
+while VDD rises, keeps the defaults and has no figures (below). The runs of the ramp decks
+pass through LOST's release at 0.6 V/ms with the 100 ns step.
+
+Tighter tolerances on the power-up decks
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+sd_por runs at 1 to 5 nA a branch, close to ngspice's floor (abstol 1 pA, gmin 1 pS). The
+design review found that the floating gate's hold on the extracted core needs gmin = 1e-15 S,
+or abstol = 1e-16 A with vntol = 1e-9 V, so we tried both settings on the power-up decks.
+Each run added one ``.option`` line to the deck that ``signoff sim
+benches/supply_order/supply_order.toml BENCH --corner C -j 1`` wrote, on the schematic
+netlists. The runs marked ngspice used a copy of that run.sp with the run's start-up, and
+their figures come from ``python3 benches/measure.py supply_order`` with SIGNOFF_DIR set to
+the copy. The runs marked signoff sim carried the line in the deck, and the two slow_cold
+runs of vdd_first in ngspice used that deck with the line replaced or taken out. The CPU time
+is user and system time of ngspice, or of the whole signoff sim run. The repeats with the
+defaults at tt were not timed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Deck
+     - Setting
+     - Corner
+     - Run
+     - Result
+     - CPU
+   * - vdd_first
+     - defaults (repeat)
+     - tt
+     - signoff sim
+     - stop at 17.658 us on ng
+     - ``-``
+   * - vdd_first
+     - gmin = 1e-15
+     - tt
+     - ngspice
+     - stop at 17.664 us on good
+     - 25 s
+   * - vdd_first
+     - abstol = 1e-16, vntol = 1e-9
+     - tt
+     - ngspice
+     - pass, core_lead_us 0.600
+     - 494 s
+   * - vdd_first
+     - defaults
+     - slow_cold
+     - ngspice
+     - stop at 171.5 ns on df
+     - 10 s
+   * - vdd_first
+     - gmin = 1e-15
+     - slow_cold
+     - ngspice
+     - stop at 171.5 ns on of
+     - 10 s
+   * - vdd_first
+     - abstol = 1e-16, vntol = 1e-9
+     - slow_cold
+     - signoff sim
+     - stop at 151.1 ns on Q1
+     - 10 s
+   * - vdd_first
+     - abstol = 1e-16, vntol = 1e-9
+     - fast_hot
+     - signoff sim
+     - pass, core_lead_us 0.600
+     - 427 s
+   * - vddd_first
+     - defaults (repeat)
+     - tt
+     - signoff sim
+     - stop at 191.99 us on good
+     - ``-``
+   * - vddd_first
+     - gmin = 1e-15
+     - tt
+     - ngspice
+     - stop at 191.99 us on good
+     - 173 s
+   * - vddd_first
+     - abstol = 1e-16, vntol = 1e-9
+     - tt
+     - ngspice
+     - pass, core_lead_us 0.600
+     - 528 s
+   * - vddd_first
+     - abstol = 1e-16, vntol = 1e-9
+     - tt
+     - signoff sim
+     - pass, core_lead_us 0.600
+     - 630 s
+   * - vddd_first
+     - abstol = 1e-16, vntol = 1e-9
+     - slow_cold
+     - signoff sim
+     - pass, core_lead_us 0.601
+     - 513 s
+   * - vddd_first
+     - abstol = 1e-16, vntol = 1e-9
+     - fast_hot
+     - signoff sim
+     - pass, core_lead_us 0.600
+     - 590 s
+
+Every pass has early_ready = 0, joined = 0, ready_ahead = 0, core_missing = 0 and one READY
+rise. The runs that finished cost about as much as a deck with one wake (8 to 12 minutes).
+
+- gmin alone moved neither stop at tt, and only the node named changed. The benches'
+  rshunt of 1e12 Ohm still puts 1 pS on every node, so this setting lowers only the devices'
+  own gmin and not the conductance on sd_por's nodes.
+- abstol with vntol carried both decks through at tt. With the defaults vdd_first came to
+  its stop in steps of 210 to 280 ns, and with the tighter tolerances the steps near that
+  point were 50 to 130 ns and fell to 0.1 ns through the transition at 18.06 us. vddd_first
+  showed the same at 192.2 us. abstol enters the truncation-error tolerance of every
+  capacitor current, so at 1 pA the currents that charge sd_por's nodes seem to escape the
+  step control, as the flops' gate charges did before chgtol = 1e-16 (bench notes).
+- vdd_first at slow_cold stops within 0.2 us of the start with every setting, with VDD at
+  0.45 to 0.51 V and VDDD absent, on the reference's Q1 or on the VDD_OK comparator (df, of).
+  That is a different point from the tt stops, before the reference can start, and neither
+  floor setting reaches it. The deck keeps the defaults, because the setting does not carry
+  it through at every corner, and vdd_first at slow_cold stays open.
 
 Results with the first detector
 -------------------------------

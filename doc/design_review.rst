@@ -305,9 +305,11 @@ Findings of the supply-order runs
        at tt, slow_cold and fast_hot, at a time that moves with the maximum step (0.1 or
        1 us).
      - minor
-     - None yet. It is the solver fault of the bench notes on sd_por's transitions. The ramp
-       decks pass through LOST's release with the 100 ns step.
-     - Open, listed under supply-order-bench in signoff/pending.
+     - Both decks set abstol = 1e-16 and vntol = 1e-9, so that ngspice takes sd_por's nA
+       transitions in short steps. gmin = 1e-15 moved no stop.
+     - vddd_first passes at tt, slow_cold and fast_hot, and vdd_first at tt and fast_hot
+       (supply-order notes). vdd_first at slow_cold still stops at 151 ns on sd_por's pnp
+       while VDD rises, and stays listed under supply-order-bench.
 
 Findings of the review of the drawn core
 ----------------------------------------

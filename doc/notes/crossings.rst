@@ -42,9 +42,10 @@ Results on the drawn core
 
 ``signoff sim crossings/crossings.toml gain step loop loop_reset capnet_block --corner
 slow_cold_high,fast_hot_low,slow_fast_passives,fast_slow_passives`` ran these on the core
-extracted from its layout, with the input pair's bulk on its tail. Every row they feed is met
-at every crossing. capnet_block still holds the sd_capnet leaf, so its figures are those of
-the schematic.
+extracted from its layout, with the input pair's bulk on its tail and the units' couplings
+to FG matched (sd_core layout notes). gain ran its 30 mismatch samples at each crossing.
+Every row they feed is met at every crossing. capnet_block still holds the sd_capnet leaf,
+so its figures are those of the schematic and were not run again.
 
 .. list-table::
    :header-rows: 1
@@ -54,20 +55,20 @@ the schematic.
      - fast_hot_low
      - slow_fast_passives
      - fast_slow_passives
-   * - gain (gain_error), worst of x1 and x4
-     - -0.256%
-     - -0.440%
-     - -0.305%
-     - -0.353%
+   * - gain (gain_error), worst of 30 samples at x1 and x4
+     - -0.148%
+     - -0.320%
+     - -0.155%
+     - -0.273%
    * - step (step)
-     - 144.6 ns
-     - 168.8 ns
-     - 136.6 ns
-     - 186.1 ns
+     - 146.9 ns
+     - 170.0 ns
+     - 137.4 ns
+     - 189.1 ns
    * - loop (phase_margin), worst
      - 67.9 deg
-     - 66.4 deg
-     - 64.1 deg
+     - 66.5 deg
+     - 64.2 deg
      - 69.9 deg
    * - loop_reset (stability_reset)
      - 59.4 deg
@@ -85,9 +86,9 @@ the schematic.
      - -0.01 mV
      - -0.06 mV
 
-The extracted core loses more gain than the schematic at fast_hot_low (-0.440% against
--0.183%), from the wiring on FG. It is the tightest figure of the crossings, at 88% of the
-0.5% limit.
+Before the couplings were matched, the nominal extracted core read -0.440% at fast_hot_low
+against -0.183% on the schematic. The worst sample now reads -0.320% there, the tightest
+figure of the crossings, at 64% of the 0.5% limit.
 
 Supply detector, sequencer and whole circuit
 --------------------------------------------

@@ -165,10 +165,10 @@ threshold, in every case with the core in amplify 0.600 to 0.601 us before READY
      - pass, one READY rise
      - pass, READY held low (LOST releases at 1.02 V)
      - pass, one READY rise
-   * - vdd_first
-     - pass with abstol = 1e-16 and vntol = 1e-9 (below), stop at 17.7 us without
-     - stop at 151 ns with them and 171 ns without
-     - pass with abstol = 1e-16 and vntol = 1e-9, stop at 190.8 us without
+   * - vdd_first (abstol = 1e-16, vntol = 1e-9)
+     - pass (stop at 17.7 us without)
+     - stop at 151 ns (171 ns without)
+     - pass (stop at 190.8 us without)
    * - vddd_first (abstol = 1e-16, vntol = 1e-9)
      - pass
      - pass
@@ -185,8 +185,8 @@ vdd_first and vddd_first now wake at 3 ms. With the whole-circuit solver setting
 run of them stopped with 'timestep too small' on a node of sd_por (ng, of, good) or on LOST,
 where the reference starts or a latch of the detector releases, at a time that moved with the
 maximum step. With abstol = 1e-16 and vntol = 1e-9 both decks pass at tt and fast_hot, and
-vddd_first at slow_cold too, so vddd_first now sets them. vdd_first still stops at slow_cold
-while VDD rises, keeps the defaults and has no figures (below). The runs of the ramp decks
+vddd_first at slow_cold too, so both decks now set them. vdd_first still stops at slow_cold
+while VDD rises, and has no figures there (below). The runs of the ramp decks
 pass through LOST's release at 0.6 V/ms with the 100 ns step.
 
 Tighter tolerances on the power-up decks
@@ -307,8 +307,10 @@ rise. The runs that finished cost about as much as a deck with one wake (8 to 12
 - vdd_first at slow_cold stops within 0.2 us of the start with every setting, with VDD at
   0.45 to 0.51 V and VDDD absent, on the reference's Q1 or on the VDD_OK comparator (df, of).
   That is a different point from the tt stops, before the reference can start, and neither
-  floor setting reaches it. The deck keeps the defaults, because the setting does not carry
-  it through at every corner, and vdd_first at slow_cold stays open.
+  floor setting reaches it. The deck keeps abstol and vntol, which give it figures at tt
+  and fast_hot, and vdd_first at slow_cold stays open. With the line in the deck, ``signoff
+  sim benches/supply_order/supply_order.toml order_vdd_first`` passed at tt (core_lead_us
+  0.600) and stopped at slow_cold at 151.1 ns on the pnp xq1 of sd_por.
 
 Results with the first detector
 -------------------------------

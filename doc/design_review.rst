@@ -165,8 +165,8 @@ Findings of the review of the first cut
      - The stop needs the lv NMOS gate tunnelling current in the sequencer's flops (bench
        notes). The whole-circuit benches run with chgtol = 1e-16 and no step clamp; 1e-15
        and trtol = 30 each brought the stop back in some runs. gain, offset, swing
-       and step have rshunt = 1e12, a DC path for the floating plates, so their operating
-       points converge by gmin stepping.
+       and step have a DC path for the floating plates (rshunt, now 1e14 Ohm, see R19), so
+       their operating points converge by gmin stepping.
      - wake and func at every corner in the CI run; the CI time in the README. The CI time
        stays over its 30 minute aim. Shorter decks cut about a tenth of it, and every
        cheaper solver setting we tried either stopped a run or gained 5% (bench notes, CI
@@ -329,8 +329,8 @@ Findings of the review of the drawn core
        from every node to ground for the whole run, and the default 1e-12 S (like the
        core benches' rshunt of 1e12 Ohm) is as large as FG's real leakage.
      - serious
-     - The hold bench sets gmin = 1e-15 S, and the other core benches set rshunt and gmin to
-       1e-15 S. The hold runs at both ends of the output swing. abstol = 1e-16 with
+     - The hold bench sets gmin = 1e-15 S, and the other core benches set gmin = 1e-15 S
+       and rshunt = 1e14 Ohm. The hold runs at both ends of the output swing. abstol = 1e-16 with
        vntol = 1e-9 is no check of this floor, because it changes only how the operating
        point is found (amplifier notes, "Solver floor").
      - hold (row drift, stretch) at every corner at 85 C: -1.86 to -4.76 mV, worst at
@@ -361,5 +361,5 @@ Findings of the review of the drawn core
        that each unit couples 2.66 fF to FG, as Co does (sd_core layout notes). The rest of
        the nominal error at fast_hot is the amplifier's finite loop gain (amplifier notes,
        "Gain error").
-     - gain (row gain_error) with 30 samples at every corner and both ranges: -0.281 to
+     - gain (row gain_error) with 30 samples at every corner and both ranges: -0.282 to
        +0.111 %. core_gain (row core_gain_error) at every corner.

@@ -173,12 +173,17 @@ The earlier deck also gave every node 1e12 Ohm to ground (rshunt) for the operat
 Like the default gmin, that conductance is as large as FG's own leakage (amplifier notes,
 "Solver floor"), and OUT drifted by 66 uV/us at fast_hot in the gain deck. The core benches
 (gain, core_gain, offset, swing, step and core_supply_block) now include
-``benches/lib/core_solver.sp``, which sets rshunt and gmin to 1e-15 S. The whole-circuit
-benches keep rshunt = 1e12 in ``whole_solver.sp``, because power-down leaves nodes that need
-it. That drift is below their resolution (a 4 mV envelope, a 0.1% band).
+``benches/lib/core_solver.sp``, which sets rshunt to 1e14 Ohm and gmin to 1e-15 S. With
+rshunt at 1e15 Ohm, 35 of the 240 gain runs and 9 of the 120 offset runs in the CI run of
+f4426bb reached their operating point only by ngspice's transient fallback, which signoff
+notes. At 1e14 Ohm each of those 44 decks converged by gmin stepping, and its figure moved by
+at most 0.0007 % or 6 uV. The whole-circuit benches keep rshunt = 1e12 in
+``whole_solver.sp``, because power-down leaves nodes that need it. Its drift is below their
+resolution (a 4 mV envelope, a 0.1% band).
 
 The gain decks also set reltol = 1e-5, because the Newton tolerance lets charge onto FG
-through the switching edges. One fast_hot sample at x4, run by hand in ngspice:
+through the switching edges. One fast_hot sample at x4, run by hand in ngspice (the 1e-15
+floor is rshunt = 1e15 Ohm with gmin = 1e-15 S):
 
 ===============================================  ========  =======
 Deck                                             err_pct   CPU

@@ -252,10 +252,10 @@ ratio. On the extracted core with the units' couplings to FG matched (sd_core la
 =========  ===================================  ===================================
 Corner     x1, 30 samples (sigma)               x4, 30 samples (sigma)
 =========  ===================================  ===================================
-tt         -0.166 to +0.096 (0.067)             -0.153 to +0.042 (0.055)
+tt         -0.166 to +0.095 (0.067)             -0.154 to +0.042 (0.055)
 slow_cold  -0.149 to +0.111 (0.067)             -0.136 to +0.060 (0.055)
-slow_hot   -0.190 to +0.076 (0.068)             -0.174 to +0.024 (0.057)
-fast_hot   -0.281 to -0.000 (0.073)             -0.262 to -0.039 (0.064)
+slow_hot   -0.190 to +0.076 (0.068)             -0.175 to +0.024 (0.057)
+fast_hot   -0.282 to -0.000 (0.073)             -0.262 to -0.039 (0.064)
 =========  ===================================  ===================================
 
 The nominal core reads -0.052 % at tt and -0.152 % at fast_hot (x1). Before the couplings

@@ -190,17 +190,17 @@ Single benches of ``signoff/segue.toml`` were run on the extracted core with
 ==========================  ================  ==========================
 Bench                       Corner            Result
 ==========================  ================  ==========================
-gain, 30 samples            all four corners  -0.281 to +0.111 %
+gain, 30 samples            all four corners  -0.282 to +0.111 %
 loop                        all four corners  66.3 to 72.8 deg
 loop_reset                  all four corners  57.7 to 61.8 deg
 noise                       all four corners  0.363 to 0.493 mV
 step                        all four corners  117 to 223 ns
 swing                       all four corners  -0.179 to -0.035 %
-offset, 30 samples          all four corners  -2.26 to +1.78 mV
+offset, 30 samples          all four corners  -2.26 to +1.79 mV
 ==========================  ================  ==========================
 
-These come from the core with the matched couplings and the core benches' solver floor at
-1e-15 S (bench notes). The amplifier notes list the other benches and the gain over its
+These come from the core with the matched couplings and the core benches' solver floor
+(bench notes). The amplifier notes list the other benches and the gain over its
 samples. With the pair's well on the tail and the FG shields, and before the couplings were
 matched, offset read -2.01 to +2.03 mV over 30 samples at all four corners, and -2.48 to
 +1.81 mV before that change.

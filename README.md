@@ -33,30 +33,31 @@ rail is up.
 ## Results
 
 The figures below come from `signoff run signoff/segue.toml` in the CI run of `.ci/run` on a
-clean clone of commit fbcfe66 (8 cores, empty HOME), which ended SIGNOFF OPEN, over the
+clean clone of commit d50b57f (8 cores, empty HOME), which ended SIGNOFF OPEN, over the
 corners tt (3.3 V, 27 C), slow_cold (ss, 3.0 V, -40 C), slow_hot (ss, 3.0 V, 85 C) and
 fast_hot (ff, 3.6 V, 85 C). sd_core is simulated as extracted from its layout, and sd_por,
 sd_pwr, sd_ls and the sequencer's kit cells from their schematics. Worst values are given,
-with the corner that gave them. The same run ended SIGNOFF PASS on `signoff/sd_core.toml`
-(DRC, LVS, the planted layout fault and core_gain) and caught the planted fault
-miller_cap_digit.
+with the corner that gave them. signoff's own table marks these rows as met on the schematic,
+because the shifters, sd_por, sd_pwr and the kit cells are not drawn. The same run ended
+SIGNOFF PASS on `signoff/sd_core.toml` (DRC, LVS, the planted layout fault and core_gain)
+and caught the planted fault miller_cap_digit.
 
 | Row | Limit | Worst | Where | Core | Status |
 |---|---|---|---|---|---|
-| gain error, x1 and x4 | within 0.5% | -0.408% | fast_hot, x4 | extracted | met |
-| offset, 30 samples a corner, with injection | within 4 mV | +2.03 mV | slow_cold, sample 19 | extracted | met |
-| gain error at the swing ends | within 1% | -0.382% | fast_hot, x4 | extracted | met |
+| gain error, x1 and x4, 30 samples a corner | within 0.5% | -0.282% | fast_hot, x1, sample 12 | extracted | met |
+| offset, 30 samples a corner, with injection | within 4 mV | -2.26 mV | slow_hot, sample 29 | extracted | met |
+| gain error at the swing ends | within 1% | -0.179% | fast_hot, x4 | extracted | met |
 | wake to 0.1% | 2 us | 1.359 us | slow_hot, x4 | extracted | met |
 | wake to 0.1% (stretch) | 1 us | 1.359 us | slow_hot, x4 | extracted | missed (stretch) |
-| 1 V step at x4 to 0.1% | 500 ns | 220 ns | slow_hot | extracted | met |
+| 1 V step at x4 to 0.1% | 500 ns | 223 ns | slow_hot | extracted | met |
 | phase margin, x1 and x4 | 55 deg or more | 66.3 deg | fast_hot, x1 | extracted | met |
 | phase margin in reset | 45 deg or more | 57.7 deg | fast_hot | extracted | met |
 | output noise at x4 (.noise estimate) | 0.6 mV | 0.492 mV | fast_hot | extracted | met |
 | quiescent current | 250 uA | 147.8 uA | tt | extracted | met |
 | power-down current at 85 C | 100 nA | 63.2 nA | fast_hot | extracted | met |
-| drift over 1 ms at 85 C (stretch) | 0.5 mV | +65.5 mV | fast_hot | extracted | missed (stretch) |
-| function (envelope) | 1 | 0.436 | fast_hot | extracted | met |
-| function, long sequence (envelope) | 1 | 0.286 | tt | extracted | met |
+| drift over 1 ms at 85 C, both ends of the swing (stretch) | 0.5 mV | -4.76 mV | fast_hot, OUT high | extracted | missed (stretch) |
+| function (envelope) | 1 | 0.251 | fast_hot | extracted | met |
+| function, long sequence (envelope) | 1 | 0.084 | tt | extracted | met |
 | supply detector start-up | 1 | 1 | every corner | schematic | met |
 | model, sequencer bench, reset test, flow | | | | | not built (pending) |
 
@@ -69,11 +70,14 @@ Wake and READY, from EN's rise (wake bench, same run):
 | slow_hot | 1.289 us | 1.359 us | 1.677 us | 1.727 us |
 | fast_hot | 1.182 us | 1.205 us | 1.626 us | 1.676 us |
 
+The gain row runs 30 fixed-seed mismatch samples at every corner and both ranges. Its
+samples read from -0.282% to +0.111%, with a sigma of 0.055 to 0.073% from the MIM mismatch,
+and the nominal core reads -0.05% at tt and -0.15 to -0.16% at fast_hot (amplifier notes).
 Power-down reads 31.8 nA at the ss corners and 40.8 nA at tt (all at 85 C), of which sd_por
-takes 16 to 48 nA, because its bandgap reference runs continuously. Drift over the 1 ms hold
-reads -1.9 to -2.3 mV at the other corners. The +65.5 mV at fast_hot is not explained yet
-(amplifier notes), so the datasheet gives no time in amplify for fast_hot
-(`signoff/pending`, hold-time-limit). The noise row is an
+takes 16 to 48 nA, because its bandgap reference runs continuously. The hold bench runs at
+85 C with OUT near each end of the swing, and reads -1.86 to -4.76 mV over 1 ms, so the
+datasheet limits the time in amplify to 0.21 ms at fast_hot for a drift under 1 mV. The
+noise row is an
 estimate from .noise, because ngspice has no periodic noise analysis: the amplify-phase
 noise at OUT plus the noise of (Ctot/Co) v(FG) - v(FB) with the reset switch and cx closed,
 added in power. The crossings of the specification's ranges and the supply-order cases run
@@ -114,13 +118,14 @@ While designing, one bench runs at one corner with
 
 ## CI time
 
-The CI run above took 3397 s, of which the check of `signoff/segue.toml` took 3352 s. It
-misses the specification's 30 minute aim. The whole-circuit benches (wake, func, func_long,
-iq and ipd) take about 90% of the CPU at 3 to 4 minutes of one core a simulated
+The CI run above took 2926 s, of which the spec check of `signoff/segue.toml` took 2900 s.
+It misses the specification's 30 minute aim. The gain row's 240 mismatch runs take about
+35 minutes of CPU, 8.7 s a run (bench notes). The whole-circuit benches (wake, func,
+func_long, iq and ipd) take most of the CPU, at 3 to 4 minutes of one core a simulated
 microsecond, and the check starts func_long, the longest single run, after most other
-benches. Even packed perfectly on eight cores, the check's 16500 s of run time would take
-34 minutes. The whole circuit runs with chgtol = 1e-16, the only setting that finished
-every whole-circuit run. Most of each timepoint's cost is the 749 transistors of the
+benches. In the CI run of fbcfe66 the check's runs added up to 16500 s, which would take
+34 minutes even packed perfectly on eight cores. The whole circuit runs with
+chgtol = 1e-16, the only setting that finished every whole-circuit run. Most of each timepoint's cost is the 749 transistors of the
 sequencer's kit cells, which the whole-circuit rows run as transistors, and nearly all
 timepoints fall in the CLK edges. The bench notes give the attempts and this analysis
 under 'CI time'.

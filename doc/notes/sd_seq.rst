@@ -150,6 +150,99 @@ the design review came from the slow Liberty view at 125 C (2.2 nA a flop), whic
 below the transistor figure at the fast process corner. The budget, or the way VDDD is
 supplied to the sequencer while EN is low, needs another decision.
 
+Bench around the model
+----------------------
+
+``benches/seq/seq_tb.sv`` runs the RTL with the real-number model of the analog part on its
+outputs. CLK runs at 20 MHz, VCM is VDD/2 of the corner and VIN is a real source with 10 ns
+ramps. VIN sits at 80% of the half range of the selected range, on alternate sides of VCM,
+as in the wake bench, so every final step from VCM is about 1.2 V at 3.3 V. The bench moves
+VIN 1 ns after RANGE, as a host would.
+
+The final output is computed from the model's parameters (reset level, charge kept on FG
+and finite loop gain) rather than read from the run, so a reset or a settling time cut short
+also shows as an error. At the end of every hold the model's output agrees with it within
+0.01 uV.
+
+The cases are:
+
+- wakes at x1 and x4, with EN early and late in the clock cycle
+- range changes both ways at six phases (2.5 to 49.5 ns after a rising edge), and during
+  reset and during settling
+- RANGE pulses of 10, 30 and 45 ns at six phases, and of 75, 130, 510 and 1040 ns at two
+  phases, from each range
+- EN low 21, 24, 27 and 30 cycles into a wake, then a new wake
+- CLK held low and held high for 2 us while READY is high, a range change with CLK held, and
+  CLK held for 1.5 us in reset and in settling
+- VDD_OK falling while READY is high, during reset and with CLK held, and returning
+
+Each of these counts as a failure:
+
+- READY high while OUT is more than 0.1% of the final step from its final value, once for
+  each READY-high interval
+- a VIN and a VCM switch of one group closed together, or a switch closing less than one
+  clock period after its partner opened
+- any output other than 0 after 1 ps with EN or VDD_OK low, or any unknown output
+- READY not rising within 80 cycles of a wake or range change, or falling while nothing
+  changed
+
+``benches/seq/seq_tb.sh`` builds the bench once and runs it for every file of
+``model/params``, whose name is the corner and whose supply comes from the corner table of
+the limits. It prints the sum as ``failures = N``. It exits non-zero when there is no
+parameter file, when Icarus fails, or when a run does not print its own count. The variable
+``SEQ_TB_PARAMS`` points it at another folder of parameter files.
+
+No corner's parameter file is committed yet, so we ran it on a provisional typical set (27 C,
+VDD 3.3 V) kept in ``build/seq_tb/params/tt.txt``, with the RTL and the model:
+``SEQ_TB_PARAMS=build/seq_tb/params signoff sim signoff/segue.toml seq_tb --corner tt``.
+It read 0 failures over 81 READY rises, and OUT was within 0.005% of the band at every rise.
+The run took 11 s. The slow and fast corners were not run.
+
+The delay counts the rising edges from the event up to the one that raised READY.
+
+.. list-table:: READY delay at tt (provisional parameters)
+   :header-rows: 1
+
+   * - Case
+     - Cycles
+   * - wake at x1
+     - 33
+   * - wake at x4, or VDD_OK returning at x4
+     - 34
+   * - range change, at any phase, during reset or settling, or with CLK held 1 us
+     - 34
+   * - RANGE pulse that no edge saw (READY low while it lasts)
+     - 0
+   * - RANGE pulse of 10 to 45 ns that an edge saw
+     - 35
+   * - RANGE pulse of 75, 130, 510 and 1040 ns
+     - 35 to 36, 36 to 37, 44, 54 to 55
+   * - wake after EN low during settling, x1 and x4
+     - 33, 34
+   * - wake with CLK held 1.5 us in reset, and in settling at x4
+     - 33, 34
+
+The planted fault ``tests/faults/ready_pin_term.patch`` drops the RANGE pin term from READY,
+so READY stays high until the next rising edge after RANGE moves, and for as long as CLK is
+held. On a patched copy the same command read 51 failures: 44 READY-high intervals with OUT
+outside the band, 6 falls of READY during a hold and one range change with CLK held that left
+READY high. We checked the catch by hand. The faults check of signoff can't judge it until
+the bench passes on a clean copy, which needs the committed parameter files.
+
+Reset test
+----------
+
+``benches/seq/seq_reset.sv`` runs the synthesised netlist with the PDK's Verilog cell models
+from unknown flops, with EN low from time 0. Its 12 cases are VDD_OK low and high, RANGE low
+and high, and CLK running, held low and held high. After 200 ns it counts the output bits that
+are x or z and prints ``unknown_outputs = N``. ``benches/seq/seq_reset.sh`` exits non-zero when
+the netlist or the cell models are missing, or when Icarus fails.
+
+``signoff sim signoff/segue.toml seq_reset --corner tt`` read 0 unknown outputs, with every
+output at 0, in 0.6 s. ``tests/test_seq_reset.py`` runs it on a copy of the netlist with every
+flop's RESET_B tied high, where 112 of the 120 bits stay unknown, and on a missing and a
+truncated netlist, which must fail.
+
 Lessons
 -------
 

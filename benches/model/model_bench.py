@@ -31,12 +31,12 @@ BETA_FREQUENCY = 1e5    # the feedback factor is read where the DC element on FG
 SLEW_WIDTH = 10e-9      # slope taken over 10 ns, the input's edge
 
 # Loop fit: from a third to three times the crossing, the second pole searched from the crossing
-# up to 30 times it, the delay from 0 to 10 ns
+# up to 100 times it, the delay from 0 to 20 ns in 0.1 ns steps
 FIT_BAND = 3.0
-FIT_SPAN = 30.0
-FIT_POLES = 200
-FIT_DELAY_MAX = 10e-9
-FIT_DELAYS = 100
+FIT_SPAN = 100.0
+FIT_POLES = 300
+FIT_DELAY_MAX = 20e-9
+FIT_DELAYS = 200
 
 
 # FITS

@@ -11,7 +11,7 @@ STDCELL_LIB := $(KIT)/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.l
 LEAVES := sd_capnet sd_fc sd_ab sd_bias sd_ls sd_por sd_pwr
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 
-.PHONY: all deps netlists seq lvs-netlist layout layout-png kit-rules unit signoff pending check demo crossings supply-order clean
+.PHONY: all deps netlists seq flow flow-png lvs-netlist layout layout-png kit-rules unit signoff pending check demo crossings supply-order clean
 .DELETE_ON_ERROR:
 
 all: netlists seq build/blocks/sd_capnet.spice
@@ -76,6 +76,19 @@ build/seq/sd_seq_syn.v: rtl/sd_seq.sv tools/synth_seq.ys build/seq/stdcell.lib
 build/seq/sd_seq.spice: build/seq/sd_seq_syn.v tools/vlog2spice.py $(STDCELL_SPICE) Makefile
 	$(PYTHON) tools/vlog2spice.py $< --kit $(STDCELL_SPICE) --top sd_seq \
 		--ports $(SEQ_PORTS) --power VDDS --ground VSS --out $@
+
+# SEQUENCER THROUGH OPENROAD
+SEQ_GDS := build/flow/results/ihp-sg13g2/sd_seq/base/6_final.gds
+
+flow:
+	$(PYTHON) flow/seq_flow.py
+
+$(SEQ_GDS):
+	$(PYTHON) flow/seq_flow.py
+
+# The committed picture of the routed block.
+flow-png: $(SEQ_GDS)
+	$(PYTHON_EXE) tools/layout_png.py $< doc/sd_seq_routed.png 600 600
 
 # PYTHON PACKAGES
 deps:

@@ -1,0 +1,190 @@
+Sequencer through OpenROAD (seq_flow)
+=====================================
+
+Design
+------
+
+The sequencer goes from ``rtl/sd_seq.sv`` to GDS through the stock OpenROAD-flow-scripts
+flow for ihp-sg13g2 with sg13g2_stdcell. ``flow/seq_flow.py`` runs the flow's ``finish``
+target on ``flow/config.mk`` with one thread, runs the KLayout deck of the platform on the
+final GDS, and then times the routed block once at the slow corner and once at the fast
+corner. It prints three figures, which the rows flow_violations, flow_setup_slack and
+flow_hold_slack judge through the command bench seq_flow. ``make flow`` runs the same
+script, and ``make flow-png`` draws ``doc/sd_seq_routed.png`` from the final GDS.
+
+Everything the flow writes stays under ``build/flow``. The script sets ``WORK_HOME``
+there and runs make from that folder with ``--file``, so that nothing lands in the flow's
+own folder, where the final report's extraction would otherwise leave its scratch file. HOME and XDG_RUNTIME_DIR also point below
+``build/flow``, since KLayout and the flow's image step write into them, so the script runs
+with an empty or missing HOME. The whole folder is removed before each run.
+
+The flow synthesises the RTL itself, with its slang front end and the typical Liberty.
+This gives 56 cells (17 flops) where ``tools/synth_seq.ys`` gives 53, with a slightly
+different choice of gates. The routed netlist is therefore not the netlist that the
+transistor-level benches simulate, and it never could be, because placement adds port
+buffers, the clock tree and hold cells.
+
+.. list-table:: Flow settings
+   :header-rows: 1
+
+   * - Variable
+     - Value
+     - Reason
+   * - CORNERS, SLOW_LIB_FILES, FAST_LIB_FILES
+     - slow, fast: the kit's ``slow_1p08V_125C`` and ``fast_1p32V_m40C``
+     - repair sees both ends of the VDDD range (1.08 to 1.32 V) and not one corner only
+   * - LIB_FILES
+     - the kit's ``typ_1p20V_25C``
+     - synthesis uses the same view as ``tools/synth_seq.ys``
+   * - HOLD_SLACK_MARGIN
+     - 0.1 ns
+     - hold is repaired with some margin over the 0.05 ns hold uncertainty
+   * - CORE_UTILIZATION, PLACE_DENSITY
+     - 35 %, 0.6
+     - a core of 3266 um2 that routes without congestion
+   * - CTS_CLUSTER_SIZE, CTS_BUF_DISTANCE
+     - 8, 100 um
+     - the Liberty fanout limit of 8 holds on the clock tree too
+   * - SKIP_CTS_REPAIR_TIMING, POST_CTS_TCL
+     - 1, ``flow/post_cts.tcl``
+     - timing is repaired once the tree is built, with the SDC read again
+   * - MAKE_TRACKS
+     - ``flow/make_tracks.tcl``
+     - tracks at 0.48 um in x and 0.42 um in y on Metal1 to Metal5, on the cells' grid
+   * - FASTROUTE_TCL
+     - ``flow/fastroute.tcl``
+     - a layer adjustment of 0.3 on Metal2 to Metal5
+   * - FILL_CELLS
+     - sg13g2_fill_1, sg13g2_fill_2
+     - no decap cells (see Lessons)
+   * - NUM_CORES
+     - 1
+     - the flow runs in CI beside the ngspice benches
+
+The core margin of 17.5 um is the platform's own, and it holds the TopMetal1 and TopMetal2
+ring of its power grid. The die comes out at 93.27 x 93.27 um.
+
+Constraints
+-----------
+
+``flow/sd_seq.sdc`` is read by the flow and, unchanged, by the timing script.
+
+.. list-table:: Constraints
+   :header-rows: 1
+
+   * - Item
+     - Value
+   * - CLK
+     - 50 ns (20 MHz), uncertainty 0.2 ns for setup and 0.05 ns for hold, propagated once
+       the tree is built
+   * - Derate
+     - 0.95 early and 1.05 late, on cells and nets, data and clock
+   * - Input drive
+     - sg13g2_buf_4 on every input
+   * - EN, VDD_OK, RANGE
+     - input delay 0, at most 10 ns to any register pin with the clock latency ignored,
+       no hold check
+   * - Outputs
+     - output delay 10 ns (max) and 0 ns (min), load 20 fF
+
+EN and VDD_OK are combined into the asynchronous clear of the reset and RANGE
+synchronisers, and RANGE feeds the first stage of its own synchroniser. They change at
+any time, so a setup, hold, recovery or removal check against CLK has no meaning there.
+Each of these paths is bounded to 10 ns instead, which keeps the wires to the synchroniser
+flops short, and its hold check is removed. This was chosen over a full false path because
+a bound still catches a badly placed synchroniser. Recovery and removal of the release
+that PU drives into every other flop are timed as ordinary checks, because PU is itself a
+flop on CLK.
+
+The nine outputs other than READY drive sd_ls level shifters. The shifter takes up to
+5 ns at the worst crossing (crossings notes), so 10 ns of the cycle is kept for it and the
+transmission gate behind it. READY gets the same budget. The 20 fF load is the one that
+the block testbench puts on every output. The combinational path from RANGE to READY is
+timed as a path from an input at delay 0 to that output.
+
+Results
+-------
+
+``signoff sim signoff/segue.toml seq_flow --corner tt --out build/signoff/flow`` ran the
+script once (the tt corner is only the row's label, the script times its two Liberty
+corners itself). The figures below are from that run, on the routed block with the
+parasitics that the flow's OpenRCX extraction wrote, one corner loaded at a time.
+
+.. list-table:: seq_flow
+   :header-rows: 1
+
+   * - Figure
+     - Slow (1.08 V, 125 C)
+     - Fast (1.32 V, -40 C)
+     - Printed
+   * - Worst setup slack
+     - 9.404 ns
+     - 9.752 ns
+     - setup_slack_ns = 9.4037
+   * - Worst hold slack
+     - 0.311 ns
+     - 0.101 ns
+     - hold_slack_ns = 0.1011
+   * - Violations
+     - 
+     - 
+     - violations = 0
+
+The worst setup slack at both corners is on the 10 ns bound from VDD_OK to the clear of
+PU. Clocked paths have more than 38 ns, the worst being range_q to READY (38.25 ns slow).
+The worst hold slack is range_sync to range_q at the fast corner, a shift path with no
+logic, which the flow padded to its 0.1 ns margin. Removal of the PU release has 0.196 ns
+at the fast corner. check_setup is clean at both corners, and only the outputs of the
+three dummy clock loads have no parasitics.
+
+The detailed router ended with 0 violations (16 after its first pass). The platform's
+minimal KLayout deck (``sg13g2_minimal.lydrc``) found 0 markers on the final GDS.
+
+We run that deck with ``densityRules=false``. With the density rules on it reports 15
+markers, all of them global or windowed density rules (AFil.g/g1, AFil.g2/g3, GFil.g,
+M1.j/k to M5.j/k, M1Fil.h/k to M5Fil.h/k, TM1.c/d, TM2.c/d). These are met by the chip's
+fill over the whole die, and a 93 um block cannot meet a global density on its own. With
+the flow's metal fill (USE_FILL = 1) 13 of them remained, so the fill is not used. The
+platform's maximal deck, run by hand once on the same GDS with the density rules off,
+also found 0 markers and took 47 s of CPU, so CI runs the minimal one.
+
+.. list-table:: Cells of the routed block
+   :header-rows: 1
+
+   * - Kind
+     - Count
+   * - Flops (sg13g2_dfrbpq_1)
+     - 17
+   * - Logic gates, inverters and the tie cell
+     - 37
+   * - Port buffers (3 inputs, 10 outputs)
+     - 13
+   * - Repair buffer on the PU net
+     - 1
+   * - Clock tree buffers (5) and dummy clock loads (3)
+     - 8
+   * - Hold cells (sg13g2_dlygate4sd3_1)
+     - 2
+   * - Total, with 536 fill cells besides
+     - 78
+
+The run took 49 s of wall time and 53 s of CPU, of which the detailed router took about
+7 s, global routing 6 s, the KLayout deck 1 s and each timing run about 1 s.
+
+Lessons
+-------
+
+- The ihp-sg13g2 clock tree obeys the Liberty fanout limit of 8 only with
+  CTS_CLUSTER_SIZE of 8 and a CTS_BUF_DISTANCE. The tree has two levels and five buffers.
+- The platform's tracks miss the cells' grid. Our own MAKE_TRACKS and a layer adjustment
+  of 0.3 in FASTROUTE_TCL replace the platform's files.
+- The platform fills with decap cells by default, and these can break M1.b on IHP when
+  they are inserted after routing. We did not try them, and FILL_CELLS names the plain fill
+  cells only.
+- The flow unsets SDC_FILE before the clock tree step, so ``flow/post_cts.tcl`` reads the
+  SDC from SEQ_SDC, a variable of our own. The SDC sets propagated clocks only when
+  ``clock_tree_built`` is set, because a fresh ``create_clock`` makes the clock ideal again.
+- abc can hang with a long TMPDIR, so the script gives the flow ``/tmp``, as the Makefile
+  does for the project's own synthesis. Its files there are removed when abc ends.
+- OpenSTA's ``check_setup`` returns 1 when the constraints are clean, and the timing script
+  prints that result so that the script can refuse an incomplete SDC.

@@ -1,0 +1,37 @@
+export DESIGN_NAME = sd_seq
+export DESIGN_NICKNAME = sd_seq
+export PLATFORM = ihp-sg13g2
+
+SEQ_FLOW_DIR := $(abspath $(dir $(DESIGN_CONFIG)))
+PDK_ROOT ?= /opt/pdk
+SEQ_LIB_DIR = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib
+
+# SYNTHESIS
+export VERILOG_FILES = $(abspath $(SEQ_FLOW_DIR)/../rtl/sd_seq.sv)
+export SYNTH_HDL_FRONTEND = slang
+export SDC_FILE = $(SEQ_FLOW_DIR)/sd_seq.sdc
+export SEQ_SDC = $(SDC_FILE)
+
+# CORNERS
+export LIB_FILES = $(SEQ_LIB_DIR)/sg13g2_stdcell_typ_1p20V_25C.lib
+export CORNERS = slow fast
+export SLOW_LIB_FILES = $(SEQ_LIB_DIR)/sg13g2_stdcell_slow_1p08V_125C.lib
+export FAST_LIB_FILES = $(SEQ_LIB_DIR)/sg13g2_stdcell_fast_1p32V_m40C.lib
+export HOLD_SLACK_MARGIN = 0.1
+
+# FLOORPLAN AND PLACEMENT
+export CORE_UTILIZATION = 35
+export PLACE_DENSITY = 0.6
+export MAKE_TRACKS = $(SEQ_FLOW_DIR)/make_tracks.tcl
+
+# CLOCK TREE
+# The Liberty fanout limit of 8 holds on the clock too.
+export CTS_CLUSTER_SIZE = 8
+export CTS_BUF_DISTANCE = 100
+export SKIP_CTS_REPAIR_TIMING = 1
+export POST_CTS_TCL = $(SEQ_FLOW_DIR)/post_cts.tcl
+
+# ROUTING
+export FASTROUTE_TCL = $(SEQ_FLOW_DIR)/fastroute.tcl
+# The platform's decap cells are left out of the fill, because inserted after routing they are not clean.
+export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2

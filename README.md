@@ -94,7 +94,7 @@ under `PDK_ROOT`), from the repository's root:
 | `make check` | The tests. Builds everything from source, including the layout of sd_core, runs the project's own unit tests and the kit rule script on the layout, runs `signoff run` whole on `signoff/sd_core.toml` and `signoff/segue.toml` and prints `signoff/pending`. CI runs this command. |
 
 The tools the project needs are `signoff` (the sign-off command), ngspice, xschem, Yosys,
-Icarus Verilog, make and Python 3 with the packages in `requirements.txt`. Only a
+Icarus Verilog, OpenROAD with OpenROAD-flow-scripts under `FLOW_HOME`, KLayout, make and Python 3 with the packages in `requirements.txt`. Only a
 `signoff run` whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every
 failure stands in `signoff/pending` with its reason.
 
@@ -109,9 +109,10 @@ While designing, one bench runs at one corner with
 | `spice/` | sd_amp, sd_core, sd_control and segue_drive, the levels above the leaves |
 | `rtl/` | the sequencer sd_seq |
 | `layout/` | the script that draws sd_core from the kit's PCells |
+| `flow/` | the sequencer's OpenROAD flow: configuration, SDC, the flow script and its timing script |
 | `tools/` | Yosys script, the Verilog-to-SPICE netlister, the plot scripts, the kit rule script (LU.b and wide-metal spacing) |
 | `benches/` | one ngspice deck a row, block benches, the supply-order decks (`make supply-order`, outside CI), and `measure.py`, which turns each deck's vectors into figures |
-| `tests/` | unit tests of the measurements, the netlister, the sequencer and the kit rule script; the planted faults |
+| `tests/` | unit tests of the measurements, the netlister, the sequencer, the flow's report parsing and the kit rule script; the planted faults |
 | `crossings/` | the crossing corners, for `make crossings` (outside CI) |
 | `signoff/` | `segue.toml`, `sd_core.toml`, the locked limits and `pending` |
 | `doc/` | datasheet, design review, design notes, plots |

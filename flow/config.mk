@@ -10,6 +10,7 @@ SEQ_LIB_DIR = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib
 export VERILOG_FILES = $(abspath $(SEQ_FLOW_DIR)/../rtl/sd_seq.sv)
 export SYNTH_HDL_FRONTEND = slang
 export SDC_FILE = $(SEQ_FLOW_DIR)/sd_seq.sdc
+# The flow unsets SDC_FILE before the clock tree step, where POST_CTS_TCL reads the SDC again.
 export SEQ_SDC = $(SDC_FILE)
 
 # CORNERS
@@ -33,5 +34,5 @@ export POST_CTS_TCL = $(SEQ_FLOW_DIR)/post_cts.tcl
 
 # ROUTING
 export FASTROUTE_TCL = $(SEQ_FLOW_DIR)/fastroute.tcl
-# The platform's decap cells are left out of the fill, because inserted after routing they are not clean.
+# Decap cells inserted as fill after routing can break M1.b, so the fill is plain.
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2

@@ -98,8 +98,11 @@ def worst_over_corners(slacks):
 
 # TOOLS
 def run(command, log_path, env):
-    with open(log_path, "w") as log:
-        result = subprocess.run(command, cwd=WORK, env=env, stdout=log, stderr=subprocess.STDOUT)
+    try:
+        with open(log_path, "w") as log:
+            result = subprocess.run(command, cwd=WORK, env=env, stdout=log, stderr=subprocess.STDOUT)
+    except OSError as error:
+        raise FlowError(f"cannot run {command[0]}: {error.strerror}") from None
     if result.returncode != 0:
         tail = "".join(read_report(log_path).splitlines(keepends=True)[-20:])
         raise FlowError(f"{command[0]} exited with {result.returncode}, see {log_path}\n{tail}")
@@ -130,7 +133,8 @@ def run_flow(env):
 
 
 def run_drc(env):
-    # The deck's global density rules are left out: the chip's fill step meets them, not a 90 um block.
+    # The deck's global density rules are left out, because the chip's fill meets them
+    # and a 93 um block alone cannot.
     report = REPORTS / "6_drc.lyrdb"
     run(["klayout", "-zz", "-rd", f"in_gds={RESULTS / '6_final.gds'}", "-rd", f"report_file={report}",
          "-rd", "densityRules=false", "-r", str(DRC_DECK)], LOGS / "6_drc.log", env)

@@ -14,9 +14,10 @@ script, and ``make flow-png`` draws ``doc/sd_seq_routed.png`` from the final GDS
 
 Everything the flow writes stays under ``build/flow``. The script sets ``WORK_HOME``
 there and runs make from that folder with ``--file``, so that nothing lands in the flow's
-own folder, where the final report's extraction would otherwise leave its scratch file. HOME and XDG_RUNTIME_DIR also point below
-``build/flow``, since KLayout and the flow's image step write into them, so the script runs
-with an empty or missing HOME. The whole folder is removed before each run.
+own folder, where the final report's extraction would otherwise leave its scratch file.
+HOME and XDG_RUNTIME_DIR also point below ``build/flow``, since KLayout and the flow's
+image step write into them, so the script runs with an empty or missing HOME. The whole
+folder is removed before each run.
 
 The flow synthesises the RTL itself, with its slang front end and the typical Liberty.
 This gives 56 cells (17 flops) where ``tools/synth_seq.ys`` gives 53, with a slightly
@@ -56,7 +57,7 @@ buffers, the clock tree and hold cells.
      - a layer adjustment of 0.3 on Metal2 to Metal5
    * - FILL_CELLS
      - sg13g2_fill_1, sg13g2_fill_2
-     - no decap cells (see Lessons)
+     - no decap cells (see Traps)
    * - NUM_CORES
      - 1
      - the flow runs in CI beside the ngspice benches
@@ -125,10 +126,6 @@ parasitics that the flow's OpenRCX extraction wrote, one corner loaded at a time
      - 0.311 ns
      - 0.101 ns
      - hold_slack_ns = 0.1011
-   * - Violations
-     - 
-     - 
-     - violations = 0
 
 The worst setup slack at both corners is on the 10 ns bound from VDD_OK to the clear of
 PU. Clocked paths have more than 38 ns, the worst being range_q to READY (38.25 ns slow).
@@ -137,16 +134,19 @@ logic, which the flow padded to its 0.1 ns margin. Removal of the PU release has
 at the fast corner. check_setup is clean at both corners, and only the outputs of the
 three dummy clock loads have no parasitics.
 
-The detailed router ended with 0 violations (16 after its first pass). The platform's
-minimal KLayout deck (``sg13g2_minimal.lydrc``) found 0 markers on the final GDS.
+The script printed ``violations = 0``. The detailed router ended with 0 violations (16
+after its first pass), and the platform's minimal KLayout deck (``sg13g2_minimal.lydrc``)
+found 0 markers on the final GDS.
 
 We run that deck with ``densityRules=false``. With the density rules on it reports 15
 markers, all of them global or windowed density rules (AFil.g/g1, AFil.g2/g3, GFil.g,
 M1.j/k to M5.j/k, M1Fil.h/k to M5Fil.h/k, TM1.c/d, TM2.c/d). These are met by the chip's
 fill over the whole die, and a 93 um block cannot meet a global density on its own. With
-the flow's metal fill (USE_FILL = 1) 13 of them remained, so the fill is not used. The
-platform's maximal deck, run by hand once on the same GDS with the density rules off,
-also found 0 markers and took 47 s of CPU, so CI runs the minimal one.
+the flow's metal fill (USE_FILL = 1) 13 of them remained, so the fill is not used.
+
+The platform's maximal deck (``sg13g2_maximal.lydrc``), run by hand with ``klayout -zz``
+on the same GDS with the density rules off, also found 0 markers. It took 34 to 47 s of
+CPU against 2 s for the minimal one, so the script runs the minimal deck.
 
 .. list-table:: Cells of the routed block
    :header-rows: 1
@@ -168,23 +168,35 @@ also found 0 markers and took 47 s of CPU, so CI runs the minimal one.
    * - Total, with 536 fill cells besides
      - 78
 
-The run took 49 s of wall time and 53 s of CPU, of which the detailed router took about
-7 s, global routing 6 s, the KLayout deck 1 s and each timing run about 1 s.
+The signoff run above took 49 s of wall time and 53 s of CPU (user and system, one
+thread). A run of the script from a fresh clone with HOME unset took 47 s and 50 s and gave
+the same figures and the same routed DEF. The OpenROAD steps account for about 20 s of
+CPU, the detailed router 7 s of it, the KLayout deck 2 s and each timing run 0.2 s. Most of
+the rest is the start-up of the flow's many short processes.
 
-Lessons
--------
+Traps
+-----
 
-- The ihp-sg13g2 clock tree obeys the Liberty fanout limit of 8 only with
-  CTS_CLUSTER_SIZE of 8 and a CTS_BUF_DISTANCE. The tree has two levels and five buffers.
-- The platform's tracks miss the cells' grid. Our own MAKE_TRACKS and a layer adjustment
-  of 0.3 in FASTROUTE_TCL replace the platform's files.
-- The platform fills with decap cells by default, and these can break M1.b on IHP when
-  they are inserted after routing. We did not try them, and FILL_CELLS names the plain fill
-  cells only.
+Met in this work:
+
+- KLayout wrote ``.klayout`` and ``.local`` into HOME, and OpenROAD's image step of the
+  final report made ``/tmp/runtime-root`` when XDG_RUNTIME_DIR was unset. The script now
+  points both below ``build/flow``.
+- The platform's KLayout deck reports the global density rules on the bare block (see
+  Results). They are switched off with the deck's own ``densityRules`` variable.
 - The flow unsets SDC_FILE before the clock tree step, so ``flow/post_cts.tcl`` reads the
   SDC from SEQ_SDC, a variable of our own. The SDC sets propagated clocks only when
   ``clock_tree_built`` is set, because a fresh ``create_clock`` makes the clock ideal again.
-- abc can hang with a long TMPDIR, so the script gives the flow ``/tmp``, as the Makefile
-  does for the project's own synthesis. Its files there are removed when abc ends.
-- OpenSTA's ``check_setup`` returns 1 when the constraints are clean, and the timing script
-  prints that result so that the script can refuse an incomplete SDC.
+- OpenSTA's ``check_setup`` returns 1 when the constraints are clean and prints nothing,
+  so the timing script prints that result, and the script refuses an incomplete SDC.
+
+Known for ihp-sg13g2 and applied from the start, without a run of the stock settings to
+compare:
+
+- CTS_CLUSTER_SIZE of 8 and a CTS_BUF_DISTANCE, so that the clock tree keeps the Liberty
+  fanout limit of 8. The tree has two levels and five buffers.
+- Our own MAKE_TRACKS on the cells' grid and a layer adjustment of 0.3 in FASTROUTE_TCL,
+  in place of the platform's files.
+- Plain fill cells only, because decap cells inserted after routing can break M1.b.
+- TMPDIR is ``/tmp`` for the flow, as the Makefile gives it to the project's own
+  synthesis, because abc can hang with a long TMPDIR. Nothing of abc's stays there.

@@ -11,7 +11,7 @@ STDCELL_LIB := $(KIT)/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.l
 LEAVES := sd_capnet sd_fc sd_ab sd_bias sd_ls sd_por sd_pwr
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 
-.PHONY: all deps netlists seq flow flow-png lvs-netlist layout layout-png kit-rules unit signoff pending check demo crossings supply-order clean
+.PHONY: all deps netlists seq flow flow-png model-params lvs-netlist layout layout-png kit-rules unit signoff pending check demo crossings supply-order clean
 .DELETE_ON_ERROR:
 
 all: netlists seq build/blocks/sd_capnet.spice
@@ -89,6 +89,19 @@ $(SEQ_GDS):
 # The committed picture of the routed block.
 flow-png: $(SEQ_GDS)
 	$(PYTHON_EXE) tools/layout_png.py $< doc/sd_seq_routed.png 600 600
+
+# MODEL PARAMETERS
+# The sequencer's bench reads the model's parameters from these files, one a corner, which the
+# model bench writes from its block simulations of the drawn core.
+MODEL_CORNERS := tt slow_cold slow_hot fast_hot
+
+model-params: all layout
+	@for corner in $(MODEL_CORNERS); do echo $$corner; done | xargs -P 4 -I {} sh -c \
+		'signoff sim signoff/segue.toml model --corner {} -j 1 --out build/model/{} > build/model-{}.log 2>&1; \
+		 tail -n 3 build/model-{}.log'
+	@mkdir -p model/params
+	@for corner in $(MODEL_CORNERS); do \
+		cp build/model/$$corner/spec/model/$$corner/model_params.txt model/params/$$corner.txt || exit 1; done
 
 # PYTHON PACKAGES
 deps:

@@ -261,7 +261,8 @@ def run(command, folder, log, timeout):
 
 
 def write_params(path, found, corner):
-    lines = [f"# segue-drive model parameters at {corner}, written by benches/model/model_bench.py"]
+    lines = [f"# segue-drive model parameters at {corner}, written by benches/model/model_bench.py"
+             " and copied to model/params by make model-params"]
     lines += [f"{name} {found[name]:.6e}" for name in sorted(found)]
     path.write_text("\n".join(lines) + "\n")
 

@@ -11,7 +11,8 @@ STDCELL_LIB := $(KIT)/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.l
 LEAVES := sd_capnet sd_fc sd_ab sd_bias sd_ls sd_por sd_pwr
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 
-.PHONY: all deps netlists seq lvs-netlist layout layout-png kit-rules unit signoff pending check demo crossings supply-order clean
+.PHONY: all deps netlists seq lvs-netlist layout layout-png kit-rules unit signoff pending check demo crossings supply-order \
+	datasheet-plots datasheet-table clean
 .DELETE_ON_ERROR:
 
 all: netlists seq build/blocks/sd_capnet.spice
@@ -139,6 +140,25 @@ supply-order: all
 	@for corner in $(ORDER_CORNERS); do for bench in $(ORDER_BENCHES); do \
 		grep "^$$bench" $(ORDER_OUT)/$$bench-$$corner.log; \
 	done; done | tee $(ORDER_OUT)/summary.txt
+
+# DATASHEET (outside CI)
+# Curves from the benches at tt with the drawn core extracted, two benches at a time.
+PLOT_BENCHES := wake step loop noise hold
+PLOT_OUT ?= build/datasheet
+
+datasheet-plots: deps all layout
+	@mkdir -p $(PLOT_OUT)
+	@for bench in $(PLOT_BENCHES); do echo $$bench; done | \
+	xargs -P 2 -L 1 sh -c 'signoff sim signoff/segue.toml $$0 --corner tt -j 1 --out $(PLOT_OUT)/$$0 \
+		> $(PLOT_OUT)/$$0.log 2>&1; status=$$?; echo "$$0 exit $$status"; exit $$status'
+	@for bench in $(PLOT_BENCHES); do \
+		$(PYTHON) tools/plot_datasheet.py $$bench $(PLOT_OUT)/$$bench/spec/$$bench doc/$${bench}_tt.png || exit 1; \
+		echo "plot: doc/$${bench}_tt.png"; done
+
+# The electrical table from the last whole sign-off run of signoff/segue.toml.
+datasheet-table:
+	$(PYTHON) tools/datasheet_table.py build/signoff/segue build/datasheet/electrical_table.rst
+	@echo "table: build/datasheet/electrical_table.rst"
 
 clean:
 	rm -rf build

@@ -58,6 +58,10 @@ echo "ctot_co $&ctot_co" > params.dat
 
 * AMPLIFY PHASE
 noise v(FB) vref dec 20 100 1g
+setplot noise1
+set wr_singlescale
+set wr_vecnames
+wrdata noise_amplify.dat onoise_spectrum
 setplot noise2
 echo "amplify_v $&onoise_total" >> params.dat
 

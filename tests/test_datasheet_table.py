@@ -1,0 +1,128 @@
+import shutil
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "tools"))
+import datasheet_table  # noqa: E402
+from datasheet_table import TableError  # noqa: E402
+
+CASE = Path(__file__).resolve().parent / "cases" / "datasheet_table"
+
+
+@pytest.fixture
+def case(tmp_path):
+    shutil.copytree(CASE, tmp_path / "case")
+    return tmp_path / "case"
+
+
+def build(case):
+    corners, lines, report = datasheet_table.build(case / "run", case / "limits.toml")
+    return corners, {cells[0]: cells[1:] for cells in lines}, report
+
+
+def edit(path, old, new):
+    text = path.read_text()
+    assert old in text
+    path.write_text(text.replace(old, new))
+
+
+# KNOWN ANSWER
+
+def test_worst_at_each_corner(case):
+    corners, rows, report = build(case)
+    assert corners == ["tt", "slow_cold", "fast_hot"]
+    assert report["verdict"] == "OPEN"
+    assert rows["gain_error"][:4] == ["-0.5 to 0.5 %", "-0.3", "0.4", "-0.45"]
+    assert rows["wake"][:4] == ["at most 2 us", "1.5", "1.7", "1.15"]
+    assert rows["phase_margin"][:4] == ["at least 55 deg", "60", "58", "62"]
+    assert rows["drift (stretch)"][1:4] == ["-2.67", "-1.99", "-4.76"]
+    assert rows["iq"][1:4] == ["147.8", "n/a", "n/a"]
+
+
+def test_sources(case):
+    rows = build(case)[1]
+    assert rows["wake"][-1] == "sd_core extracted, sd_ls, sd_por, sd_pwr and kit cells schematic"
+    assert rows["phase_margin"][-1] == "sd_core extracted, sd_ls schematic"
+    assert rows["startup"][-1] == "schematic (sd_por)"
+    assert rows["model_agreement"][-1] == "model"
+    assert rows["sequencer_bench"][-1] == "logic bench"
+
+
+def test_worst_in_both_orders(case):
+    values = case / "run" / "spec" / "values.csv"
+    edit(values, "wake,tt x4=0,1.2,us,schematic\nwake,tt x4=1,1.5,us,schematic",
+         "wake,tt x4=1,1.5,us,schematic\nwake,tt x4=0,1.2,us,schematic")
+    edit(values, "phase_margin,slow_cold x4=0,58,deg,schematic\nphase_margin,slow_cold x4=1,66,deg,schematic",
+         "phase_margin,slow_cold x4=1,66,deg,schematic\nphase_margin,slow_cold x4=0,58,deg,schematic")
+    rows = build(case)[1]
+    assert rows["wake"][1] == "1.5"
+    assert rows["phase_margin"][2] == "58"
+
+
+def test_rst_output(case, tmp_path):
+    output = tmp_path / "table.rst"
+    assert datasheet_table.main(["datasheet_table.py", str(case / "run"), str(output), "--limits", str(case / "limits.toml")]) == 0
+    text = output.read_text()
+    assert text.startswith(".. list-table:: ")
+    assert "``signoff run signoff/segue.toml`` (SIGNOFF OPEN)" in text
+    assert "   * - gain_error\n     - -0.5 to 0.5 %\n     - -0.3\n     - 0.4\n     - -0.45\n" in text
+
+
+# BROKEN INPUT
+
+@pytest.mark.parametrize("file, old, new, words", [
+    ("spec/values.csv", "iq,tt,147.8,", "iq,tt,14x7.8,", "not a number"),
+    ("spec/values.csv", "iq,tt,147.8,uA,schematic", "iq,tt,147.8,uA", "4 fields"),
+    ("spec/values.csv", "wake,tt x4=0,", "wake,typical x4=0,", "no known corner"),
+    ("spec/values.csv", "iq,tt,", "iq_total,tt,", "not in the limits"),
+    ("spec/values.csv", "iq,tt,147.8,uA", "iq,tt,147.8,mA", "unit"),
+    ("spec/values.csv", "iq,tt,147.8,uA,schematic", "iq,tt,147.8,uA,drawn", "netlist"),
+    ("spec/values.csv", "iq,tt,147.8,uA,schematic\n", "", "iq has no figure"),
+    ("spec/values.csv", "wake,slow_cold x4=0,1.7,us,schematic\nwake,slow_cold x4=1,1.3,us,schematic\n", "",
+     "no figure at slow_cold"),
+    ("spec/values.csv", "sequencer_bench,tt,0,,configured", "sequencer_bench,tt,0,,configured\nsequencer_bench,fast_hot,0,,configured",
+     "does not name"),
+    ("spec/values.csv", "row,where,value", "row,place,value", "header"),
+    ("spec/table.md", "| Quiescent supply current | at most 250 | 147.8 |", "| Quiescent supply current | at most 250 |", "8 cells"),
+    ("spec/table.md", "| 1.7 | us | slow_cold x4=0 | 1.1 | 1.7 | met on the schematic |",
+     "|  | us |  |  |  | not measured |", "no figure"),
+    ("spec/table.md", "| Phase margin at x1 and x4 | at least 55 | 58 |", "| Phase margin at x1 and x4 | at least 55 | 60 |",
+     "worst"),
+    ("spec/table.md", "| Row | Limit | Worst |", "| Name | Limit | Worst |", "not a signoff spec table"),
+    ("report.json", '"verdict": "OPEN",', '"verdict": "OPEN"', "report.json"),
+    ("report.json", '"not_run": []', '"not_run": ["spec"]', "not run"),
+    ("spec/startup/slow_cold/cells.spice", ".subckt sd_por", ".subckt por", "no cell"),
+])
+def test_garbled_input_fails(case, file, old, new, words):
+    edit(case / "run" / file, old, new)
+    with pytest.raises(TableError, match=words):
+        build(case)
+
+
+@pytest.mark.parametrize("file", ["spec/values.csv", "spec/table.md", "report.json"])
+def test_missing_file_fails(case, file):
+    (case / "run" / file).unlink()
+    with pytest.raises(TableError, match="no such file"):
+        build(case)
+
+
+def test_missing_run_folder_fails(case):
+    shutil.rmtree(case / "run" / "spec" / "hold")
+    with pytest.raises(TableError, match="no run folder"):
+        build(case)
+
+
+def test_differing_runs_fail(case):
+    edit(case / "run" / "spec" / "gain" / "tt_x4_0_sample_1" / "cells.spice", "sd_core, extracted by Magic", "sd_core")
+    with pytest.raises(TableError, match="different cells"):
+        build(case)
+
+
+def test_failure_writes_nothing(case, tmp_path, capsys):
+    (case / "run" / "report.json").unlink()
+    output = tmp_path / "table.rst"
+    assert datasheet_table.main(["datasheet_table.py", str(case / "run"), str(output), "--limits", str(case / "limits.toml")]) == 1
+    assert not output.exists()
+    assert "no such file" in capsys.readouterr().err

@@ -327,6 +327,8 @@ ROWS = [
     # input pair ABBAABBA with dummies at both ends, common-centroid along the row, in a well of
     # its own on the tail; the tail takes the outer strips, which leaves less diffusion on f1 and f2
     ('pmos ring', [PD] + split(FC + 'XM1', FC + 'XM2', 4, 'ABBAABBA', flip=True) + [PD]),
+    # the supply compensation sits last, so that its FG plate joins the array's FG track
+    ('cap', [('cap', CAP + 'XCS1')]),
 ]
 
 y = 0.0

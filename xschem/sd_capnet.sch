@@ -373,3 +373,9 @@ C {lab_pin.sym} 1000 2060 0 0 {name=l250 lab=VSS}
 C {lab_pin.sym} 1040 2090 0 1 {name=l251 lab=gp_c_cm}
 C {lab_pin.sym} 1040 2060 0 1 {name=l252 lab=VDD}
 T {same drive as the reset switch} 700 2210 0 0 0.2 0.2 {}
+T {SUPPLY COMPENSATION} 0 2300 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 40 2400 0 0 {name=CS1 model=cap_cmim w=2.86u l=2.86u m=1 spiceprefix=X}
+C {lab_pin.sym} 40 2370 0 1 {name=l253 lab=FG}
+C {lab_pin.sym} 40 2430 0 1 {name=l254 lab=VDD}
+T {12.7 fF to VDD takes back the pull of FG's couplings to VSS and f1, which} 80 2390 0 0 0.2 0.2 {}
+T {stay still while VCM follows VDD/2} 80 2410 0 0 0.2 0.2 {}

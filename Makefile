@@ -181,10 +181,10 @@ datasheet-plots: deps all layout
 		$(PYTHON) tools/plot_datasheet.py $$bench $(PLOT_OUT)/$$bench/spec/$$bench doc/$${bench}_tt.png || exit 1; \
 		echo "plot: doc/$${bench}_tt.png"; done
 
-# The electrical table from the last whole sign-off run of signoff/segue.toml.
+# The datasheet's electrical table from the last whole sign-off run of signoff/segue.toml.
 datasheet-table:
-	$(PYTHON) tools/datasheet_table.py build/signoff/segue build/datasheet/electrical_table.rst
-	@echo "table: build/datasheet/electrical_table.rst"
+	$(PYTHON) tools/datasheet_table.py build/signoff/segue doc/electrical_table.rst --config signoff/segue.toml
+	@echo "table: doc/electrical_table.rst"
 
 clean:
 	rm -rf build

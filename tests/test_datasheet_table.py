@@ -18,7 +18,7 @@ def case(tmp_path):
 
 
 def build(case):
-    corners, lines, report = datasheet_table.build(case / "run", case / "limits.toml")
+    corners, lines, report = datasheet_table.build(case / "run", case / "limits.toml", case / "config.toml")
     return corners, {cells[0]: cells[1:] for cells in lines}, report
 
 
@@ -39,6 +39,13 @@ def test_worst_at_each_corner(case):
     assert rows["phase_margin"][:4] == ["at least 55 deg", "60", "58", "62"]
     assert rows["drift (stretch)"][1:4] == ["-2.67", "-1.99", "-4.76"]
     assert rows["iq"][1:4] == ["147.8", "n/a", "n/a"]
+
+
+def test_project_rows(case):
+    rows = build(case)[1]
+    assert rows["model_step"] == ["at most 500 ns", "163.7", "151.7", "171", "model"]
+    with pytest.raises(TableError, match="model_step"):
+        datasheet_table.build(case / "run", case / "limits.toml")
 
 
 def test_sources(case):
@@ -63,7 +70,8 @@ def test_worst_in_both_orders(case):
 
 def test_rst_output(case, tmp_path):
     output = tmp_path / "table.rst"
-    assert datasheet_table.main(["datasheet_table.py", str(case / "run"), str(output), "--limits", str(case / "limits.toml")]) == 0
+    assert datasheet_table.main(["datasheet_table.py", str(case / "run"), str(output), "--limits", str(case / "limits.toml"),
+                                 "--config", str(case / "config.toml")]) == 0
     text = output.read_text()
     assert text.startswith(".. list-table:: ")
     assert "``signoff run signoff/segue.toml`` (SIGNOFF OPEN)" in text

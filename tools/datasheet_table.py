@@ -71,6 +71,21 @@ def read_limits(path):
     return corners, rows
 
 
+def read_project_rows(path, corners):
+    """The configuration's own [[spec]] rows, which add to the locked ones."""
+    path = Path(path)
+    if not path.is_file():
+        raise TableError(f"{path}: no such file")
+    try:
+        config = tomllib.loads(path.read_text())
+    except tomllib.TOMLDecodeError as error:
+        raise TableError(f"{path}: {error}") from None
+    try:
+        return [Row(entry, corners) for entry in config.get("spec", [])]
+    except KeyError as error:
+        raise TableError(f"{path}: a [[spec]] entry lacks {error}") from None
+
+
 # RUN RESULTS
 
 def read_values(path, rows, corners):
@@ -195,9 +210,11 @@ def figure_text(value):
     return f"{value:.4g}"
 
 
-def build(run_folder, limits_path):
+def build(run_folder, limits_path, config_path=None):
     run_folder = Path(run_folder)
     corners, rows = read_limits(limits_path)
+    if config_path:
+        rows += read_project_rows(config_path, corners)
     report = read_report(run_folder / "report.json")
     values = read_values(run_folder / "spec" / "values.csv", rows, corners)
     summary = read_summary(run_folder / "spec" / "table.md", rows)
@@ -238,9 +255,10 @@ def main(argv):
     parser.add_argument("run", help="a signoff run's folder, such as build/signoff/segue")
     parser.add_argument("output", help="the reStructuredText file to write")
     parser.add_argument("--limits", default="signoff/segue.limits.toml")
+    parser.add_argument("--config", help="a configuration whose own [[spec]] rows are added, such as signoff/segue.toml")
     args = parser.parse_args(argv[1:])
     try:
-        table = rst(*build(args.run, args.limits))
+        table = rst(*build(args.run, args.limits, args.config))
     except TableError as error:
         print(f"datasheet_table.py: error: {error}", file=sys.stderr)
         return 1

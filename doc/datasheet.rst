@@ -1,14 +1,42 @@
 segue-drive datasheet
 =====================
 
-segue-drive drives the input of a 10-bit SAR ADC from a 3.3 V supply in IHP SG13G2. It is
-an inverting amplifier about VCM with a gain of 1 or 4, set by MIM unit capacitors summed on
-the floating gate of a PMOS input pair. The gate is reset to the output on every wake and
-range change, so the amplifier needs no bleed resistor and its offset appears at the output
-unamplified. A sequencer clocked at 20 MHz runs the reset, the input switches and READY.
+segue-drive is a duty-cycled driver for the input of a microcontroller's 10-bit SAR ADC, in
+IHP SG13G2 on 3.3 V sg13_hv devices. It is an inverting amplifier about VCM with a gain of 1
+or 4, selected by a pin. The gain is set by MIM unit capacitors summed on the floating gate
+(FG) of a PMOS input pair, and a class-AB output stage drives 5 pF in parallel with 10 kOhm.
+The gate is reset to the output on every wake and range change, so no bleed resistor sets
+it and the amplifier's offset appears at the output unamplified. A sequencer clocked at
+20 MHz runs the reset and the input switches and raises READY when the output may be
+sampled. From EN the output settles within 0.1% in under 1.4 us.
 
-Every figure here names the run that made it, and whether it comes from the core extracted
-from its layout or from schematics (leaf netlists from xschem with estimated wire loads).
+Every figure names the run that made it and whether it comes from the core extracted from
+its layout, from schematics (xschem leaves with estimated wire loads) or from the
+real-number model.
+
+Block diagram
+-------------
+
+::
+
+              VDD 3.0 to 3.6 V                                 VDDD 1.08 to 1.32 V
+    IREF --> sd_bias --bias--+                   EN -----+
+    (10 uA)   (pu)           |                   RANGE --+--> sd_seq (sg13g2_stdcell) --> READY
+                             v                   CLK ----+      |
+    VIN --+-[A: 1 Cu]--+   +------------ sd_core -----------+   | pu rst cx, six plate switches
+          +-[B: 1 Cu]--+   | FG  sd_fc     --> sd_ab        |   v
+          +-[C: 2 Cu]--+---+->(-) folded       class-AB     |  9 x sd_ls (1.2 V to 3.3 V)
+    VCM --(plates)     |   |  (+)<-VCM cascode  Monticelli  +--> OUT --+-- 5 pF
+                       +---+--[Co: 1 Cu]<---------------------+        +-- 10 kOhm to VCM
+                           |  [reset switch FG to OUT]      |
+                           |  [CS1: 12.7 fF FG to VDD]      |
+                           +--------------------------------+
+    sd_por: VDD good and VDDD lost detectors     sd_pwr: the sequencer's switched rail
+
+Cu is 400 fF. x1 connects group A to VIN and x4 groups A, B and C. The other groups stay on
+the gate with their plates at VCM, so the feedback factor is about 0.17 on both ranges and
+the loop is the same at x1 and x4. CS1 takes back the pull of FG's couplings to nodes that
+stay still while VCM follows the supply.
 
 Pins
 ----
@@ -33,13 +61,19 @@ Pins
      - mid-supply reference, also the return of the load
    * - OUT
      - analog
-     - VCM - G (VIN - VCM), G = 1 or 4, into 5 pF parallel 10 kOhm to VCM
+     - VCM - G (VIN - VCM), G = 1 or 4
    * - IREF
      - analog
-     - 10 uA into a diode-connected NMOS
-   * - EN, RANGE, CLK
+     - 10 uA sunk into a diode-connected NMOS
+   * - EN
      - VDDD logic
-     - enable (asynchronous), range (0 = x1, 1 = x4), 20 MHz clock
+     - enable, asynchronous
+   * - RANGE
+     - VDDD logic
+     - 0 selects x1, 1 selects x4
+   * - CLK
+     - VDDD logic
+     - 20 MHz sequencer clock
    * - READY
      - VDDD logic
      - high while OUT may be sampled
@@ -47,49 +81,247 @@ Pins
 Operation
 ---------
 
-EN rising starts a wake. After two clock edges of synchronisation the bias turns on and the
-gate is held at the output for 16 cycles with every input plate at VCM. The reset switch
-then opens, and one cycle later the extra Miller capacitance is removed and the selected
-plates leave VCM. They join VIN one cycle after that (break before make), and READY rises 12
-cycles later, about 33 cycles after EN. A change of RANGE drops READY at once, with or
-without a clock, and the wake sequence repeats with the new range. EN low, or a supply out
-of range, opens every plate switch, turns the bias off and holds the reset switch closed.
+EN rising starts a wake. Two rising CLK edges synchronise it, and the second turns the bias
+on. From the third edge the gate is held at the output for 16 cycles with every input plate
+at VCM and extra Miller capacitance switched in (cx). The reset switch opens at edge 19. At
+edge 20 cx is removed and the selected plates leave VCM, and at edge 21 they join VIN, so a
+plate is never connected to VIN and VCM at once. READY rises at edge 33 at x1. A wake at x4
+takes one cycle more (edge 34), because the sequencer starts from the x1 range and restarts
+once.
+
+A change of RANGE drops READY at once, with or without a clock. The third edge after the
+change closes the reset switch and returns every plate to VCM, and READY rises again 34
+edges after the change. A RANGE pulse that no edge sees drops READY only while it lasts.
+EN low, VDD below its threshold or VDDD lost force the off state at once: every plate switch
+open, the reset switch closed, the bias and the output stage off, and READY low. The load
+then returns OUT to VCM.
+
+::
+
+    edge     0  1  2  3                 19 20 21                 33
+    CLK     _|‾|_|‾|_|‾|_|‾|_ ... _|‾|_|‾|_|‾|_|‾|_ ... _|‾|_|‾|_
+    EN      __/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾
+    PU      ________/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾
+    RST_N   ________________________________/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾
+    plates  --------- all at VCM ------------| open |-- selected at VIN --
+    READY   ____________________________________________________/‾‾‾‾‾
+            <------ 2 ----><--- 16 reset ---><1><1><-- 12 settling -->
+
+    RANGE   ‾‾‾‾‾‾\_______________________________________________________
+    READY   ‾‾‾‾‾‾\__________________________________________________/‾‾‾‾
+                  <---------------------- 34 edges ----------------->
+
+The cycle counts come from the sequencer's bench around the model (seq_tb), the same at
+every corner. At 20 MHz READY follows EN by 1.60 to 1.65 us at x1 and 1.65 to 1.70 us at x4,
+depending on where EN falls in the cycle.
+
+Electrical characteristics
+--------------------------
+
+The table below is written by ``make datasheet-table`` from the whole sign-off run of CI,
+``signoff run signoff/segue.toml``, at the four corners:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Process
+     - VDD
+     - VDDD
+     - Temperature
+   * - tt
+     - typical
+     - 3.3 V
+     - 1.2 V
+     - 27 C
+   * - slow_cold
+     - ss, passives wcs
+     - 3.0 V
+     - 1.08 V
+     - -40 C
+   * - slow_hot
+     - ss, passives wcs
+     - 3.0 V
+     - 1.08 V
+     - 85 C
+   * - fast_hot
+     - ff, passives bcs
+     - 3.6 V
+     - 1.32 V
+     - 85 C
+
+Each figure is the worst at that corner over the mismatch samples and conditions of its
+row. Gain and offset take 30 fixed-seed mismatch samples at every corner. The noise row is
+an estimate from .noise, because ngspice has no periodic noise analysis: the amplify-phase
+noise at OUT and the noise of the charge on FG with the reset switch and cx closed, added in
+power. The hold row runs at 85 C at every corner.
+
+.. include:: electrical_table.rst
+
+Model
+-----
+
+model/segue_drive.sv is a timed real-number model of the analog part, driven by the
+sequencer's outputs. It covers gain with the finite loop gain, two poles with the second one
+moving with the output level, a delay for the loop's remaining phase, slew, clipping,
+offset, the bias start and the reset's settling (model notes). Its parameters come from
+block simulations of the extracted core at each corner by the model bench, which also
+compares the model's 1 V step at x4 with the transistors'. The parameters below come from
+``make model-params`` on the drawn core with its supply compensation, and the files it
+writes (model/params) are the ones the sequencer's bench reads.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - tt
+     - slow_cold
+     - slow_hot
+     - fast_hot
+   * - a0, amplifier DC gain
+     - 7528
+     - 9980
+     - 5797
+     - 2951
+   * - c_a, group A over Co
+     - 1.00025
+     - 1.00022
+     - 1.00025
+     - 1.00041
+   * - c_b + c_c, groups B and C over Co
+     - 3.00039
+     - 3.00037
+     - 3.00043
+     - 3.00086
+   * - c_par, FG parasitic over Co
+     - 0.577
+     - 0.529
+     - 0.518
+     - 0.639
+   * - gbw_hz, amplify (MHz)
+     - 26.9
+     - 28.3
+     - 20.6
+     - 26.5
+   * - gbw_cx_hz, cx in (MHz)
+     - 4.64
+     - 4.86
+     - 3.56
+     - 4.58
+   * - second pole at OUT = VCM - 0.5 V, VCM, VCM + 0.5 V (MHz)
+     - 21.5, 15.8, 17.1
+     - 26.8, 17.9, 19.0
+     - 20.9, 15.2, 16.4
+     - 17.4, 13.7, 14.6
+   * - delay (ns)
+     - 2.7
+     - 2.6
+     - 2.9
+     - 2.7
+   * - slew, rising and falling (V/us)
+     - 28.2, 28.7
+     - 25.8, 26.3
+     - 24.5, 24.8
+     - 31.0, 31.3
+   * - clipping, low and high (V)
+     - 0.047, 3.265
+     - 0.037, 2.970
+     - 0.059, 2.957
+     - 0.056, 3.560
+   * - vos, output offset after release (mV)
+     - -0.41
+     - -0.28
+     - -0.58
+     - -0.48
+   * - tau_bias, bias start (ns)
+     - 157
+     - 154
+     - 169
+     - 160
+   * - 1 V step at x4, model (ns)
+     - 163.6
+     - 151.8
+     - 204.4
+     - 173.3
+   * - 1 V step at x4, extracted transistors (ns)
+     - 158.3
+     - 162.2
+     - 226.2
+     - 168.7
+   * - model against transistors
+     - +3.4%
+     - -6.4%
+     - -9.6%
+     - +2.8%
+
+The step times are the slower of the two edges. vos is the nominal core's; the offset over
+mismatch is in the electrical table.
 
 Conditions of use
 -----------------
 
 - CLK is stopped and the IREF source is off while EN is low. Both start at the EN edge.
-- The IREF pin, its wiring and the source must not exceed 2 pF, because the bias settles from
-  the reference current itself.
+- CLK runs at 20 MHz at most. The reset and settling counts are sized for the bias start and
+  the settling at 20 MHz. A slower clock lengthens both and delays READY in proportion. Every
+  bench runs CLK at 20 MHz, and no slower clock was simulated.
+- The IREF pin, its wiring and the source must not exceed 2 pF, because the bias settles
+  from the reference current itself.
 - The VCM source impedance must stay at or below 10 Ohm with 100 pF at the pin. The load
   current returns through VCM.
-- The gate holds its charge only between resets, and OUT falls by leakage into FG. A new
-  wake or range change must follow the last one within the time below, at 85 C. It comes
-  from the hold bench at both ends of the output swing on the extracted core (``signoff sim
-  signoff/segue.toml hold``, every corner at 85 C), at the worse end:
+- The gate holds its charge only between resets, and OUT drifts by leakage into FG. A new
+  wake or range change must follow the last one within the time below. It comes from the
+  hold bench at 85 C with OUT near each end of its swing (``signoff sim signoff/segue.toml
+  hold`` at every corner, extracted core), taking the worse end. The slow corners differ
+  only in temperature, so at 85 C they give one figure.
 
-  =========  ===============  ====================  =======================
-  Corner     Drift in 1 ms    OUT within 1 mV       OUT within VDD/2048
-  =========  ===============  ====================  =======================
-  tt         -2.67 mV         0.38 ms               0.60 ms
-  slow       -1.99 mV         0.51 ms               0.74 ms
-  fast_hot   -4.76 mV         0.21 ms               0.37 ms
-  =========  ===============  ====================  =======================
+  =========================  ===============  ====================  =======================
+  Corner                     Drift in 1 ms    OUT within 1 mV       OUT within VDD/2048
+  =========================  ===============  ====================  =======================
+  tt                         -2.67 mV         0.38 ms               0.60 ms
+  slow_cold, slow_hot        -1.99 mV         0.51 ms               0.74 ms
+  fast_hot                   -4.76 mV         0.21 ms               0.37 ms
+  =========================  ===============  ====================  =======================
 
-  The hold bench runs at 85 C at every corner, so slow_cold and slow_hot give one figure.
   Below 85 C the leakage, and so the drift, is smaller.
 - EN is ignored while VDD is low or VDDD is absent. VDD is read good above 2.66 to 2.86 V
   and bad below 2.41 to 2.55 V, and VDDD is read lost below 0.85 to 0.94 V and good again
   above 0.95 to 1.03 V, over the four corners on slow ramps (por_block). While VDDD is lost,
-  READY is held low from the VDD domain, also while VDDD ramps back through the levels at
-  which its own gates cannot switch, and it rises again only after a full reset. After a
+  READY is held low from the VDD domain, and it rises again only after a full reset. After a
   power-up with VDDD absent, the detector holds LOST for a few hundred us once VDDD arrives.
+- A change of VDD within 3.0 to 3.6 V while READY is high moves OUT by at most 2.2 mV
+  (core_supply_block, fast_hot, extracted core). A wake or range change after the supply
+  has settled removes it.
 
-Characteristics
----------------
+Curves
+------
 
-The table of results with the runs that made them is in the README, and the sign-off
-tables are written to build/signoff/segue/spec/table.md by ``make check``. The main curve
-is OUT and READY through a wake at x1 and a range change to x4 (func_tt.png).
+All curves are made by ``make datasheet-plots`` at tt on the extracted core with its supply
+compensation, with sd_ls, sd_por, sd_pwr and the sequencer's kit cells from their
+schematics.
 
-.. image:: func_tt.png
+Wake from EN at x1 and x4, with the 0.1% band and READY (wake bench):
+
+.. image:: wake_tt.png
+
+The 1 V output step at x4, both edges, with the 1 mV band (step bench):
+
+.. image:: step_tt.png
+
+Loop gain and phase in amplify at x1 and x4, with the phase margin (loop bench):
+
+.. image:: loop_tt.png
+
+Output noise density at x4 in amplify (noise bench, .noise):
+
+.. image:: noise_tt.png
+
+The held output over 1 ms at 85 C, with OUT near each end of the swing (hold bench):
+
+.. image:: hold_tt.png
+
+The drawn core, sd_core (``make layout-png``), with the capacitor array and its dummy ring
+at the top, and the routed sequencer through OpenROAD (``make flow-png``):
+
+.. image:: sd_core_layout.png
+
+.. image:: sd_seq_routed.png

@@ -44,21 +44,24 @@ Findings of the first review
      - Power-down current counted VDD only, while the sequencer leaks in VDDD.
      - serious
      - ipd sums VDD and VDDD, with CLK stopped and IREF off. At most 20 flops.
-     - ipd at 85 C at every corner. The kit's flops leak far more at fast_hot than the
-       plan assumed, so the row is open.
+     - ipd at 85 C at every corner, met since the sequencer's supply is gated (R15).
    * - R5
      - With VDDD absent the shifter latches power up at random. VDDD first with EN high lets
        READY rise over a gate reset while VDD was ramping.
      - serious
      - sd_por forces the off pattern into every sd_ls while VDDD is absent, and VDD_OK
        gates EN in sd_seq.
-     - por_block and ls_block (block benches). The supply-order bench is not built yet.
+     - por_block and ls_block (block benches), and vdd_first, vddd_first and vddd_lost of the
+       supply-order bench (``make supply-order``, outside CI; vdd_first has no figure at
+       slow_cold, see O2).
    * - R6
      - READY fell 2 to 3 clock edges after RANGE moved, and never with CLK stopped.
      - serious
      - READY = ready_q AND (RANGE equals the latched range).
-     - The Icarus unit test of sd_seq (CLK running and stopped), and func_long, which
-       strobes OUT right after each range change.
+     - The Icarus unit test of sd_seq (CLK running and stopped), func_long, which strobes OUT
+       right after each range change, and seq_tb (row sequencer_bench), which sweeps RANGE
+       pulses across the clock phase with CLK running and stopped. The planted fault
+       ready_pin_term drops the pin term and seq_tb catches it.
    * - R7
      - 165 uA of load current through the 10 Ohm VCM source moves VCM, which appears at OUT
        times 6.
@@ -75,8 +78,9 @@ Findings of the first review
      - An asynchronous disable cleared every flop at once, so pa_in fell as pa_cm rose.
      - minor
      - The off state opens every plate switch.
-     - The Icarus unit test checks break before make at every time step, and func_long
-       disables during settling.
+     - The Icarus unit test checks break before make at every time step, func_long disables
+       during settling, and seq_tb checks every switch pair and the off pattern after each
+       disable around the model.
    * - R10
      - Charge cancellation of the reset switch depended on two shifter edges.
      - minor
@@ -124,8 +128,10 @@ Cases of the second reading
      - VDD_OK is low while VDDD is coming up and while VDD is below its threshold (rising at
        2.66 to 2.85 V, falling at 2.41 to 2.55 V over the corners), and it holds sd_seq in
        reset.
-     - por_block reads the thresholds. The supply-order bench with slow ramps and a preset
-       amplify state is not built yet.
+     - por_block reads the thresholds. The dropout, vddd_lost, ramp and preset_amplify decks
+       of the supply-order bench (``make supply-order``, outside CI) read one READY rise after
+       a full reset at tt, slow_cold and fast_hot (supply-order notes). seq_tb drops VDD_OK
+       around the model.
    * - S3
      - READY stays high while FG drifts by leakage, with no maximum enabled time.
      - minor
@@ -136,13 +142,15 @@ Cases of the second reading
      - A short RANGE pulse gives READY for about 100 ns just before a new reset.
      - serious
      - READY also requires both RANGE synchroniser stages to equal the latched range.
-     - The Icarus unit test sweeps such a pulse across the clock phase.
+     - The Icarus unit test sweeps such a pulse across the clock phase, and so does seq_tb
+       around the model.
    * - S5
      - One section ties the FG shield to VCM and another to ground. A grounded shield moves
        OUT by 25 mV when VDD moves by 200 mV.
      - minor
      - The shield is on VCM, drawn as the FG load from FG to VCM in sd_capnet.
-     - No bench moves VDD yet. The layout is not drawn, so LVS does not check it yet.
+     - core_supply_block moves VDD after a reset at every corner, and LVS of the drawn core
+       checks the shield's net.
 
 Findings of the review of the first cut
 ---------------------------------------
@@ -262,8 +270,8 @@ full.
      - por_block: VDD_OK falls at 2.41 to 2.55 V and rises at 2.66 to 2.85 V, so the rising
        threshold is below the 2.85 V aimed at for this case. core_supply_block prints the
        shift of the held output for 3.0 to 3.6 V, 3.6 to 3.0 V and 2.7 to 3.0 V at x1 and x4.
-       From 3.0 to 3.6 V it reads +9.9 mV at tt (-55.5 mV before) and +11.0 mV at fast_hot,
-       still over 4 mV, so the item stays in signoff/pending.
+       From 3.0 to 3.6 V it read +9.9 mV at tt (-55.5 mV before) and +11.0 mV at fast_hot.
+       With the supply compensation (M2 below) it reads at most 2.2 mV at every corner.
    * - P4
      - VDDS decays on leakage for 30 us to ms, through the detector's crowbar region.
      - minor
@@ -363,3 +371,48 @@ Findings of the review of the drawn core
        "Gain error").
      - gain (row gain_error) with 30 samples at every corner and both ranges: -0.282 to
        +0.111 %. core_gain (row core_gain_error) at every corner.
+
+Findings of the model, sequencer and flow work
+----------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M1
+     - The model with two poles, the second set from the phase margin, overshot by 1.5%
+       and settled 27% (tt) to 41.5% (slow_cold) slower than the transistors on one edge.
+       With a delay for the excess phase it read 31% fast at slow_hot, where the step's
+       tail is slower than the loop at OUT = VCM predicts.
+     - serious
+     - The loop is fitted with two poles and a delay over a third to three times the
+       crossing, and the second pole again with OUT held 0.5 V either side of VCM, where
+       the class-AB stage carries the load current; the model interpolates it on OUT
+       (model notes).
+     - model (row model_agreement) at every corner: -9.6 to +3.4% on the slower edge, and
+       model_step. The planted fault miller_cap_copied moves the model's figures and fails
+       model_step.
+   * - M2
+     - After a reset, OUT moved by up to +11.0 mV (fast_hot) when VDD went from 3.0 to
+       3.6 V, against the 4 mV aim. FG couples to the substrate through the MIM top
+       plates' perimeter and to f1 through the pair's gate-drain capacitance, and neither
+       follows VCM.
+     - serious
+     - CS1, 12.7 fF of cap_cmim from FG to VDD, pulls the other way (amplifier notes,
+       "Held output against VDD").
+     - core_supply_block at every corner (block bench, printed): at most 2.2 mV at
+       fast_hot, 0.02 to 1.0 mV elsewhere.
+   * - M3
+     - The KLayout deck that the flow runs reports 15 density markers on the routed
+       sequencer (13 with the flow's metal fill), all global or windowed density rules.
+     - minor
+     - The flow's DRC runs with the density rules off, because density is met by the
+       chip's fill around the block, as signoff's own block DRC does by default (flow
+       notes).
+     - seq_flow (row flow_violations): 0 routing and 0 DRC violations at both Liberty
+       corners.

@@ -194,7 +194,7 @@ well on tail, slow_hot      +8.9     -8.3     +4.5
 well on tail, fast_hot      +11.0    -10.3    +5.6
 ==========================  =======  =======  ========
 
-The shift reaches 11.0 mV (fast_hot) against the 4 mV of the offset row, so the aim is not met. A
+With the bulk and the shields alone the shift reached 11.0 mV (fast_hot) against the 4 mV aim. A
 scratch AC deck at tt, with FG held for the operating point by 1 TH to FB, gives the slope of
 the held output as +15.9 mV per volt of VDD, made up as follows:
 
@@ -214,8 +214,31 @@ reset switch it gives +15.9 mV/V, and 13.6 fF to f1 alone accounts for about +16
 
 The pair's own gate-drain term is therefore worth 5 to 10 mV over 3.0 to 3.6 V, depending on
 which estimate of its capacitance holds, and the aim needs a change beyond the bulk and the
-shields, for example a node on the pair's drain side that follows VCM. The row
-input-pair-bulk stays in signoff/pending with the best figure.
+shields.
+
+Both terms tie FG to nodes that stay still while VCM follows VDD/2, so a capacitor from FG to
+VDD of the same size pulls the other way, and it does so at every frequency where the terms
+are capacitive. With +15.9 mV/V the equivalent capacitance is 2 x 0.0159 x 400 fF = 12.7 fF.
+An ideal 12.7 fF added to the bench (scratch deck, x4, 3.0 to 3.6 V) brought the shift to
++0.17 mV at tt and +0.24 mV at fast_hot. sd_capnet now has CS1, a 2.86 um square cap_cmim
+from FG to VDD (12.7 fF), drawn as the last row of sd_core, where its top plate joins the
+array's FG track. DRC and LVS pass. Shifts in mV on the extracted core with CS1, each from
+`signoff sim signoff/segue.toml core_supply_block --corner C`:
+
+==========  =======  =======  ========
+Corner      3.0 to   3.6 to   2.7 to
+            3.6 V    3.0 V    3.0 V
+==========  =======  =======  ========
+tt          +0.99    -0.98    +0.43
+slow_cold   +0.02    -0.02    -0.06
+slow_hot    -0.07    +0.05    -0.13
+fast_hot    +2.17    -2.20    +1.01
+==========  =======  =======  ========
+
+x1 is within 0.01 mV of x4. The worst, 2.2 mV at fast_hot, is within the 4 mV aim, and the
+rest at fast_hot comes from the MIM's own spread (cap corner bcs) and the new FG wiring. The
+gain at fast_hot, x1, reads -0.150% as before (`signoff sim signoff/segue.toml gain --corner
+fast_hot --samples 0 --at x4=0`).
 
 With the bulk tie and the shields the other rows still hold on the extracted core (each with
 `signoff sim signoff/segue.toml BENCH --corner C`):

@@ -99,7 +99,15 @@ Icarus Verilog, OpenROAD with OpenROAD-flow-scripts under `FLOW_HOME`, KLayout, 
 failure stands in `signoff/pending` with its reason.
 
 While designing, one bench runs at one corner with
-`signoff sim signoff/segue.toml BENCH --corner tt`.
+`signoff sim signoff/segue.toml BENCH --corner tt`. Other targets, outside CI:
+
+| Command | What it does |
+|---|---|
+| `make model-params` | runs the model bench at the four corners and writes `model/params/CORNER.txt` |
+| `make flow` | takes the sequencer through OpenROAD (`make flow-png` draws the routed block) |
+| `make datasheet-plots` | runs the wake, step, loop, noise and hold benches at tt and plots the datasheet's curves |
+| `make datasheet-table` | writes the datasheet's electrical table from the last `make check` |
+| `make crossings`, `make supply-order` | the crossing corners and the supply-order cases |
 
 ## Files
 
@@ -108,11 +116,12 @@ While designing, one bench runs at one corner with
 | `xschem/` | leaf schematics: sd_capnet, sd_fc, sd_ab, sd_bias, sd_ls, sd_por, sd_pwr |
 | `spice/` | sd_amp, sd_core, sd_control and segue_drive, the levels above the leaves |
 | `rtl/` | the sequencer sd_seq |
+| `model/` | the real-number model of the analog part, and its parameters at each corner (`params/`, written by `make model-params`) |
 | `layout/` | the script that draws sd_core from the kit's PCells |
 | `flow/` | the sequencer's OpenROAD flow: configuration, SDC, the flow script and its timing script |
 | `tools/` | Yosys script, the Verilog-to-SPICE netlister, the plot scripts, the kit rule script (LU.b and wide-metal spacing) |
-| `benches/` | one ngspice deck a row, block benches, the supply-order decks (`make supply-order`, outside CI), and `measure.py`, which turns each deck's vectors into figures |
-| `tests/` | unit tests of the measurements, the netlister, the sequencer, the flow's report parsing and the kit rule script; the planted faults |
+| `benches/` | one ngspice deck a row, block benches, the supply-order decks (`make supply-order`, outside CI), `measure.py`, which turns each deck's vectors into figures, the model bench (`model/`) and the sequencer's bench and reset test (`seq/`) |
+| `tests/` | unit tests of the measurements, the model bench's fits and the model, the netlister, the sequencer, the flow's report parsing, the datasheet table and the kit rule script; the planted faults |
 | `crossings/` | the crossing corners, for `make crossings` (outside CI) |
 | `signoff/` | `segue.toml`, `sd_core.toml`, the locked limits and `pending` |
 | `doc/` | datasheet, design review, design notes, plots |

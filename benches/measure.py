@@ -128,18 +128,24 @@ def loop_gain(tv, ti):
     return (tv * ti - 1) / denominator
 
 
-def phase_margin(frequencies, gains):
-    """Phase margin in degrees at the first unity crossing of a loop gain that is positive at low frequency."""
-    if len(frequencies) != len(gains) or len(gains) < 2:
-        raise MeasureError("the loop gain needs two or more points")
-    if abs(gains[0]) <= 1:
-        raise MeasureError("the loop gain is not above one at the lowest frequency")
+def unwrapped_phases(gains):
+    """Phases in degrees, each within 180 degrees of the one before."""
     phases, previous = [], 0.0
     for gain in gains:
         phase = math.degrees(cmath.phase(gain))
         phase += 360.0 * round((previous - phase) / 360.0)
         phases.append(phase)
         previous = phase
+    return phases
+
+
+def phase_margin(frequencies, gains):
+    """Phase margin in degrees at the first unity crossing of a loop gain that is positive at low frequency."""
+    if len(frequencies) != len(gains) or len(gains) < 2:
+        raise MeasureError("the loop gain needs two or more points")
+    if abs(gains[0]) <= 1:
+        raise MeasureError("the loop gain is not above one at the lowest frequency")
+    phases = unwrapped_phases(gains)
     if abs(phases[0]) > 90:
         raise MeasureError(f"the loop gain starts at {phases[0]:.0f} degrees, so the feedback is not negative")
     for index in range(1, len(gains)):
@@ -236,8 +242,8 @@ def bench_wake(folder):
     return found
 
 
-def bench_step(folder):
-    table, params = read_table(Path(folder, "step.dat")), _params(folder)
+def step_settling_ns(table, params):
+    """Settling time of each edge of the step bench's input, rising then falling, in ns."""
     band = _need(params, "band")[0]
     time, out = column(table, "time"), column(table, "out")
     found = []
@@ -245,7 +251,11 @@ def bench_step(folder):
         start, final_0, final_1 = _need(params, f"t_{edge}", f"{edge}_final_0", f"{edge}_final_1")
         final = mean(time, out, final_0, final_1)
         found.append(1e9 * settling_time(time, out, start, final, band, final_0))
-    return {"t_ns": found}
+    return found
+
+
+def bench_step(folder):
+    return {"t_ns": step_settling_ns(read_table(Path(folder, "step.dat")), _params(folder))}
 
 
 def bench_loop(folder):

@@ -1,4 +1,3 @@
-import cmath
 import math
 import sys
 from pathlib import Path
@@ -10,7 +9,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 from measure import (MeasureError, _need, _params, bench_hold, bench_loop, bench_step,  # noqa: E402
-                     bench_wake, column, loop_gain, mean, read_table)
+                     bench_wake, column, loop_gain, mean, read_table, unwrapped_phases)
 
 RANGES = ((0, "x1", "tab:blue"), (1, "x4", "tab:red"))
 
@@ -104,13 +103,7 @@ def loop_curve(folder):
     frequency = column(table, "frequency")
     gains = [loop_gain(complex(tv_re, tv_im), complex(ti_re, ti_im)) for tv_re, tv_im, ti_re, ti_im
              in zip(*(column(table, name) for name in ("tv_re", "tv_im", "ti_re", "ti_im")))]
-    phases, previous = [], 0.0
-    for gain in gains:
-        phase = math.degrees(cmath.phase(gain))
-        phase += 360.0 * round((previous - phase) / 360.0)
-        phases.append(phase)
-        previous = phase
-    return frequency, [20 * math.log10(abs(gain)) for gain in gains], phases
+    return frequency, [20 * math.log10(abs(gain)) for gain in gains], unwrapped_phases(gains)
 
 
 def unity_crossing(frequency, magnitude_db):

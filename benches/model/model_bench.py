@@ -9,7 +9,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT / "benches"))
 from measure import (MeasureError, _need, _params, bench_gain, column, loop_gain, mean,  # noqa: E402
-                     phase_margin, read_table, settling_time, value_at)
+                     phase_margin, read_table, settling_time, step_settling_ns, value_at)
 
 MODEL = ROOT / "model" / "segue_drive.sv"
 STEP_BENCH = ROOT / "benches" / "model" / "step_tb.sv"
@@ -52,16 +52,31 @@ def unity_crossing(frequencies, gains):
     raise MeasureError("the loop gain never falls to one")
 
 
+def fit_points(frequencies, gains, crossing_hz):
+    points = [(frequency, gain) for frequency, gain in zip(frequencies, gains)
+              if crossing_hz / FIT_BAND <= frequency <= crossing_hz * FIT_BAND]
+    if len(points) < 8:
+        raise MeasureError("too few points of the loop gain about its crossing")
+    return points
+
+
+def fit_error(points, loop_dc, first, second, delay):
+    """Squared log error, magnitude and phase, of a two-pole loop with a delay against the points."""
+    error = 0.0
+    for frequency, gain in points:
+        model = loop_dc / ((1 + 1j * frequency / first) * (1 + 1j * frequency / second))
+        model *= cmath.exp(-2j * math.pi * frequency * delay)
+        error += abs(cmath.log(model / gain)) ** 2
+    return error
+
+
 def loop_fit(frequencies, gains, beta, crossing_hz):
     """Amplifier GBW, second pole and delay of the loop beta a0 / ((1 + s/w1)(1 + s/w2)) exp(-s td)
     that best fits the measured loop gain over FIT_BAND about its crossing, in log magnitude and phase."""
     if not 0 < beta < 1:
         raise MeasureError(f"the feedback factor {beta:g} is not between 0 and 1")
     loop_dc = abs(gains[0])
-    points = [(frequency, gain) for frequency, gain in zip(frequencies, gains)
-              if crossing_hz / FIT_BAND <= frequency <= crossing_hz * FIT_BAND]
-    if len(points) < 8:
-        raise MeasureError("too few points of the loop gain about its crossing")
+    points = fit_points(frequencies, gains, crossing_hz)
     best = None
     for step in range(FIT_POLES + 1):
         second = crossing_hz * (FIT_SPAN ** (step / FIT_POLES))
@@ -69,11 +84,7 @@ def loop_fit(frequencies, gains, beta, crossing_hz):
         first = beta * gbw / loop_dc
         for tenth in range(FIT_DELAYS + 1):
             delay = FIT_DELAY_MAX * tenth / FIT_DELAYS
-            error = 0.0
-            for frequency, gain in points:
-                model = loop_dc / ((1 + 1j * frequency / first) * (1 + 1j * frequency / second))
-                model *= cmath.exp(-2j * math.pi * frequency * delay)
-                error += abs(cmath.log(model / gain)) ** 2
+            error = fit_error(points, loop_dc, first, second, delay)
             if best is None or error < best[0]:
                 best = (error, gbw, second, delay)
     _, gbw, second, delay = best
@@ -86,19 +97,12 @@ def pole_fit(frequencies, gains, beta, gbw, delay):
     """Second pole that best fits the loop gain with the amplifier's GBW and delay held."""
     loop_dc = abs(gains[0])
     crossing = unity_crossing(frequencies, gains)
-    points = [(frequency, gain) for frequency, gain in zip(frequencies, gains)
-              if crossing / FIT_BAND <= frequency <= crossing * FIT_BAND]
-    if len(points) < 8:
-        raise MeasureError("too few points of the loop gain about its crossing")
+    points = fit_points(frequencies, gains, crossing)
     first = beta * gbw / loop_dc
     best = None
     for step in range(FIT_POLES + 1):
         second = crossing * (FIT_SPAN ** (step / FIT_POLES))
-        error = 0.0
-        for frequency, gain in points:
-            model = loop_dc / ((1 + 1j * frequency / first) * (1 + 1j * frequency / second))
-            model *= cmath.exp(-2j * math.pi * frequency * delay)
-            error += abs(cmath.log(model / gain)) ** 2
+        error = fit_error(points, loop_dc, first, second, delay)
         if best is None or error < best[0]:
             best = (error, second)
     if best[1] >= crossing * FIT_SPAN:
@@ -208,18 +212,6 @@ def fit(folders):
     return found
 
 
-def step_times(table, params):
-    """Settling time of each edge of the step bench, in ns."""
-    band = _need(params, "band")[0]
-    time, out = column(table, "time"), column(table, "out")
-    found = []
-    for edge in ("rise", "fall"):
-        start, final_0, final_1 = _need(params, f"t_{edge}", f"{edge}_final_0", f"{edge}_final_1")
-        final = mean(time, out, final_0, final_1)
-        found.append(1e9 * settling_time(time, out, start, final, band, final_0))
-    return found
-
-
 def agreement_pct(model_ns, transistor_ns):
     """The model's settling time against the transistors', each the slower of its two edges."""
     if len(model_ns) != 2 or len(transistor_ns) != 2 or min(transistor_ns) <= 0:
@@ -281,7 +273,7 @@ def simulate(work, header, netlist):
 
 def compare(work, folders, corner, vdd):
     found = fit(folders)
-    params = work / "model_params.txt"
+    params = work.resolve() / "model_params.txt"
     write_params(params, found, corner)
 
     model = work / "model_step"
@@ -290,8 +282,8 @@ def compare(work, folders, corner, vdd):
     run(["vvp", "-n", "step.vvp", f"+model_params={params}", f"+vdd={vdd}", "+out=step.dat"], model, "run.log", 300)
 
     step_params = _params(folders["step"])
-    transistor_ns = step_times(read_table(folders["step"] / "step.dat"), step_params)
-    model_ns = step_times(read_table(model / "step.dat"), step_params)
+    transistor_ns = step_settling_ns(read_table(folders["step"] / "step.dat"), step_params)
+    model_ns = step_settling_ns(read_table(model / "step.dat"), step_params)
     return found, transistor_ns, model_ns, agreement_pct(model_ns, transistor_ns)
 
 

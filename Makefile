@@ -47,9 +47,11 @@ build/lvs/sd_core.spice: $(LVS_LEAVES:%=build/xschem/%.spice) spice/sd_amp.spice
 
 layout: build/layout/sd_core.gds
 
+# The kit's PCell library writes and removes a fixed file name in the temporary folder, so
+# two layouts built at once, as in two planted faults, need folders of their own.
 build/layout/sd_core.gds: layout/sd_core.py build/lvs/sd_core.spice
-	@mkdir -p $(@D)
-	$(PYTHON_EXE) layout/sd_core.py build/lvs/sd_core.spice $@
+	@mkdir -p $(@D)/tmp
+	TMPDIR=$(CURDIR)/$(@D)/tmp $(PYTHON_EXE) layout/sd_core.py build/lvs/sd_core.spice $@
 
 # The committed picture of the drawn core.
 layout-png: build/layout/sd_core.gds

@@ -210,9 +210,9 @@ writes (model/params) are the ones the sequencer's bench reads.
      - 4.58
    * - second pole at OUT = VCM - 0.5 V, VCM, VCM + 0.5 V (MHz)
      - 21.5, 15.8, 17.1
-     - 26.8, 17.9, 19.0
+     - 27.1, 17.9, 19.0
      - 20.9, 15.2, 16.4
-     - 17.4, 13.7, 14.6
+     - 17.5, 13.7, 14.8
    * - delay (ns)
      - 2.7
      - 2.6
@@ -239,20 +239,20 @@ writes (model/params) are the ones the sequencer's bench reads.
      - 169
      - 160
    * - 1 V step at x4, model (ns)
-     - 163.6
-     - 151.8
-     - 204.4
-     - 173.3
+     - 164.1
+     - 152.4
+     - 203.6
+     - 173.1
    * - 1 V step at x4, extracted transistors (ns)
      - 158.3
      - 162.2
      - 226.2
      - 168.7
    * - model against transistors
-     - +3.4%
-     - -6.4%
-     - -9.6%
-     - +2.8%
+     - +3.7%
+     - -6.0%
+     - -10.0%
+     - +2.6%
 
 The step times are the slower of the two edges. vos is the nominal core's; the offset over
 mismatch is in the electrical table.

@@ -394,7 +394,7 @@ Findings of the model, sequencer and flow work
        crossing, and the second pole again with OUT held 0.5 V either side of VCM, where
        the class-AB stage carries the load current; the model interpolates it on OUT
        (model notes).
-     - model (row model_agreement) at every corner: -9.6 to +3.4% on the slower edge, and
+     - model (row model_agreement) at every corner: -10.0 to +3.7% on the slower edge, and
        model_step. The planted fault miller_cap_copied moves the model's figures and fails
        model_step.
    * - M2

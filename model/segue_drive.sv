@@ -17,7 +17,9 @@ module segue_drive_analog (
 );
 
   // Every state moves once a step, by forward Euler, so the step must stay well inside the
-  // shortest time constant. read_params stops where it doesn't.
+  // time constants of the bias and the first stage. read_params stops where it doesn't. The
+  // second pole can lie far above the crossing, so the output stage moves by its exact
+  // exponential.
   localparam real STEP_NS = 0.1;
   localparam real STEP = STEP_NS * 1e-9;
   localparam real TWO_PI = 6.283185307179586;
@@ -91,7 +93,7 @@ module segue_drive_analog (
     if (seen != 17)
       $fatal(1, "segue_drive_analog: %s gives %0d of the 17 parameters", path, seen);
     c_tot = 1.0 + c_a + c_b + c_c + c_par;
-    if (TWO_PI * f2_hz * STEP > 0.05 || TWO_PI * f2_low_hz * STEP > 0.05 || TWO_PI * f2_high_hz * STEP > 0.05 || TWO_PI * gbw_hz * STEP > 0.05 || STEP / tau_bias > 0.05)
+    if (TWO_PI * gbw_hz * STEP > 0.05 || STEP / tau_bias > 0.05)
       $fatal(1, "segue_drive_analog: a time constant of %s is too short for the step", path);
     // The line holds the delay and the present value.
     delay_steps = $rtoi(delay / STEP + 0.5) + 1;
@@ -167,7 +169,8 @@ module segue_drive_analog (
     f2 = level > 0.0 ? f2_hz + level * (f2_high_hz - f2_hz) : f2_hz - level * (f2_low_hz - f2_hz);
 
     // The stage drives in proportion to its bias, and the load returns OUT to VCM.
-    out = out + (bias * TWO_PI * f2 * (vcm + v1 - out) + (1.0 - bias) * (vcm - out) / TAU_LOAD) * STEP;
+    out = out + (1.0 - $exp(-bias * TWO_PI * f2 * STEP)) * (vcm + v1 - out)
+              + (1.0 - bias) * (vcm - out) * STEP / TAU_LOAD;
     if (!pu) v1 = out - vcm;
   endtask
 

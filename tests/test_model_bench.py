@@ -46,7 +46,20 @@ def test_loop_fit_recovers_its_loop(gbw, second, delay):
 
 def test_pole_fit_with_gbw_and_delay_held():
     gains = loop(0.18, 25e6, 21e6, 2.5e-9)
-    assert model_bench.pole_fit(FREQUENCIES, gains, 0.18, 25e6, 2.5e-9) == pytest.approx(21e6, rel=0.03)
+    assert model_bench.pole_fit(FREQUENCIES, gains, 0.18, 25e6, 2.5e-9, 15e6) == pytest.approx(21e6, rel=0.03)
+    gains = loop(0.18, 25e6, 10e6, 2.5e-9)
+    assert model_bench.pole_fit(FREQUENCIES, gains, 0.18, 25e6, 2.5e-9, 15e6) == pytest.approx(10e6, rel=0.03)
+
+
+def test_pole_fit_holds_a_far_pole_at_the_top():
+    gains = loop(0.18, 5e6, 1e10, 10e-9)
+    assert model_bench.pole_fit(FREQUENCIES, gains, 0.18, 5e6, 10e-9, 40e6) == pytest.approx(400e6, rel=0.01)
+
+
+def test_pole_fit_fails_at_the_low_edge():
+    gains = loop(0.18, 25e6, 1e6, 2.5e-9)
+    with pytest.raises(MeasureError):
+        model_bench.pole_fit(FREQUENCIES, gains, 0.18, 25e6, 2.5e-9, 40e6)
 
 
 def test_loop_fit_rejects_a_bad_feedback_factor():

@@ -93,20 +93,21 @@ def loop_fit(frequencies, gains, beta, crossing_hz):
     return gbw, second, delay
 
 
-def pole_fit(frequencies, gains, beta, gbw, delay):
-    """Second pole that best fits the loop gain with the amplifier's GBW and delay held."""
+def pole_fit(frequencies, gains, beta, gbw, delay, centre_hz):
+    """Second pole that best fits the loop gain with the amplifier's GBW and delay held, searched
+    from a tenth to ten times centre_hz. A pole above that range no longer shapes the loop at
+    its crossing, so it is held at the top of the range."""
     loop_dc = abs(gains[0])
-    crossing = unity_crossing(frequencies, gains)
-    points = fit_points(frequencies, gains, crossing)
+    points = fit_points(frequencies, gains, unity_crossing(frequencies, gains))
     first = beta * gbw / loop_dc
     best = None
     for step in range(FIT_POLES + 1):
-        second = crossing * (FIT_SPAN ** (step / FIT_POLES))
+        second = centre_hz * 10.0 ** (2.0 * step / FIT_POLES - 1.0)
         error = fit_error(points, loop_dc, first, second, delay)
         if best is None or error < best[0]:
             best = (error, second)
-    if best[1] >= crossing * FIT_SPAN:
-        raise MeasureError("the pole fit ends at the edge of its search")
+    if best[1] <= centre_hz / 10.0:
+        raise MeasureError("the pole fit ends at the low edge of its search")
     return best[1]
 
 
@@ -172,7 +173,8 @@ def fit(folders):
     found["gbw_hz"], found["f2_hz"], found["delay"] = loop_fit(frequency, gains, beta, crossing)
     for side in ("low", "high"):
         frequency_side, gains_side, _ = loop_table(Path(folders["loop"], f"loop_{side}.dat"), False)
-        found[f"f2_{side}_hz"] = pole_fit(frequency_side, gains_side, beta, found["gbw_hz"], found["delay"])
+        found[f"f2_{side}_hz"] = pole_fit(frequency_side, gains_side, beta, found["gbw_hz"], found["delay"],
+                                          found["f2_hz"])
     frequency_cx, gains_cx, _ = loop_table(Path(folders["loop"], "loop_cx.dat"), False)
     found["gbw_cx_hz"] = gbw_at(unity_crossing(frequency_cx, gains_cx), found["f2_hz"], beta)
 

@@ -25,7 +25,9 @@ reals. One short block a step covers each effect:
 - Clipping at out_low and out_high.
 - Output stage. The second pole follows OUT, at f2_hz with OUT at VCM and at f2_low_hz and
   f2_high_hz 0.5 V below and above it, interpolated between and held beyond. The class-AB
-  stage's current grows with the load current, and its pole with it.
+  stage's current grows with the load current, and its pole with it. This stage moves by
+  its exact exponential, because a pole far above the crossing would make a forward Euler
+  step unstable.
 
 After a reset and release OUT settles to VCM + vos - G (VIN - VCM) with G = c_a at x1 and
 c_a + c_b + c_c at x4, reduced by the loop gain a0 / (1 + c_a + c_b + c_c + c_par). The
@@ -49,8 +51,9 @@ cells and simulates, at the corner it is run at, with signoff's models and netli
      - a0 from the loop gain at 10 Hz over the feedback factor at 100 kHz; gbw_hz, f2_hz and
        delay by a least-squares fit of log magnitude and phase from a third to three times
        the crossing; f2_low_hz and f2_high_hz by the same fit with OUT held 0.5 V below and
-       above VCM (a DC source in series with the 1 TH DC element); gbw_cx_hz from the crossing
-       with cx in
+       above VCM (a DC source in series with the 1 TH DC element), searched from a tenth to
+       ten times f2_hz and held at the top where the pole lies beyond it; gbw_cx_hz from the
+       crossing with cx in
    * - gain.sp at x1 and x4
      - c_a and c_a + c_b + c_c, from the closed-loop gains with the loop gain taken off; B and C
        are split 1 to 2 as drawn, since they always switch together
@@ -77,13 +80,13 @@ come from that target on the drawn core with its supply compensation (extracted 
 sd_ls from its schematic), and the datasheet's Model section gives their values and the
 settling figures. The transistors' edges from that run, OUT falling and then rising, are
 141.1 and 158.3 ns (tt), 162.2 and 119.7 ns (slow_cold), 226.2 and 201.5 ns (slow_hot) and
-158.0 and 168.7 ns (fast_hot). The model's are 131.4 and 163.6, 130.4 and 151.8, 204.4 and
-175.9, and 165.3 and 173.3 ns.
+158.0 and 168.7 ns (fast_hot). The model's are 134.9 and 164.1, 130.1 and 152.4, 203.6 and
+174.3, and 165.5 and 173.1 ns.
 
 The rows compare the slower edges, as the step row's worst and the datasheet's settling time
-do. Edge by edge the model agrees within 13% except at slow_cold. There the transistors'
+do. Edge by edge the model agrees within 13.5% except at slow_cold. There the transistors'
 rising edge settles in 119.7 ns, because its overshoot peaks just inside the 1 mV band, and
-their falling edge in 162.2 ns, while the model reads +26.8% and -19.6% on the two edges. A settling time to 0.1% jumps
+their falling edge in 162.2 ns, while the model reads +27.3% and -19.8% on the two edges. A settling time to 0.1% jumps
 when an overshoot of about 1 mV crosses the band, so edge by edge agreement would ask the
 model for the transistors' overshoot to within a few tenths of a millivolt.
 
@@ -113,10 +116,13 @@ at the four corners on the drawn core before the supply compensation:
    of the slow tail. The model interpolates the pole on OUT, and all four corners agree
    within 10.3% on the slower edge. This is the fit in use.
 
-The search range was then widened to 100 times the crossing and 20 ns of delay, because the
-planted fault miller_cap_copied (Miller capacitors five times too large) put the second pole
-25 times above its crossing and the delay at 10.4 ns, and the bench stopped at the edge of
-its search instead of printing a figure.
+The planted fault miller_cap_copied (Miller capacitors five times too large) put the second
+pole 27 to 43 times above its crossing and the delay at 10.8 to 14.1 ns. The search was
+widened to 100 times the crossing and 20 ns of delay for it. In the first CI run with the
+fault, the pole with OUT 0.5 V below VCM left every range at slow_cold and slow_hot, so the
+bench stopped there with an error, which signoff counts as no catch. The side poles are now
+searched about f2_hz and held at ten times it, and the output stage moves by its exact
+exponential, since such a pole (407 MHz) is too fast for a forward Euler step of 0.1 ns.
 
 Planted fault
 -------------
@@ -124,6 +130,7 @@ Planted fault
 tests/faults/miller_cap_copied.patch draws the two Miller capacitors of sd_ab at the size of
 the cx capacitors beside them (3 pF in place of 0.6 pF). With ``signoff sim`` at tt on the
 patched and rebuilt copy the loop stays stable (84 degrees), gbw_hz falls to 5.6 MHz and the
-slew to 5.7 V/us, the transistors settle in 1010 and 1006 ns, and the model, fitted to the
-slower loop, settles in 1003 ns (-0.6%). model_agreement still holds and model_step fails,
-so the model carries the fault.
+slew to 5.7 V/us. Fitted again on the fault's runs from the first CI run, the model settles
+in 1016, 971, 1303 and 1029 ns at tt, slow_cold, slow_hot and fast_hot, within 0.75% of the
+transistors (1022, 979, 1307 and 1036 ns). model_agreement still holds and model_step fails
+at every corner, so the model carries the fault.

@@ -23,6 +23,8 @@ From the bottom up the core holds:
   cascodes and tail source (PMOS),
 - the input pair in an n-well of its own on the tail, inside a guard ring of
   well ties on the same net,
+- CS1, the 12.7 fF supply compensation from FG to VDD (amplifier notes), so that its
+  top plate joins the array's FG track,
 - the 5 x 5 array of sd_capnet's unit capacitors.
 
 Every device row has a channel of Metal3 tracks below it for sources and
@@ -260,3 +262,7 @@ Failures met
 - The p+ ring's sides, one PCell each, got contacts closer than Cnt.b allows
   once they passed about 200 um. They are now drawn in pieces of at most
   40 um.
+- In the first CI run with two planted faults that rebuild the layout, one build stopped
+  in the kit's PCell library with a missing /tmp/pnpMPA_code_pre.py. The library writes
+  and removes that fixed name in the temporary folder, so two layouts built at once race
+  on it. ``make layout`` now gives the script a temporary folder under build/layout.

@@ -8,7 +8,8 @@ or 4, selected by a pin. The gain is set by MIM unit capacitors summed on the fl
 The gate is reset to the output on every wake and range change, so no bleed resistor sets
 it and the amplifier's offset appears at the output unamplified. A sequencer clocked at
 20 MHz runs the reset and the input switches and raises READY when the output may be
-sampled. From EN the output settles within 0.1% in under 1.4 us.
+sampled. From EN the output settles within 0.1% in 1.16 to 1.37 us over the corners, and
+READY follows 1.63 to 1.73 us after EN.
 
 Every figure names the run that made it and whether it comes from the core extracted from
 its layout, from schematics (xschem leaves with estimated wire loads) or from the
@@ -118,8 +119,10 @@ depending on where EN falls in the cycle.
 Electrical characteristics
 --------------------------
 
-The table below is written by ``make datasheet-table`` from the whole sign-off run of CI,
-``signoff run signoff/segue.toml``, at the four corners:
+The electrical table is written by ``make datasheet-table`` (tools/datasheet_table.py) from
+the whole sign-off run of ``.ci/run`` on a clean clone of commit 0a86f47 (8 cores, empty
+HOME), which ended SIGNOFF PASS on ``signoff/segue.toml`` and on ``signoff/sd_core.toml``. The
+corners are:
 
 .. list-table::
    :header-rows: 1
@@ -270,16 +273,17 @@ Conditions of use
   current returns through VCM.
 - The gate holds its charge only between resets, and OUT drifts by leakage into FG. A new
   wake or range change must follow the last one within the time below. It comes from the
-  hold bench at 85 C with OUT near each end of its swing (``signoff sim signoff/segue.toml
-  hold`` at every corner, extracted core), taking the worse end. The slow corners differ
+  hold bench at 85 C with OUT near each end of its swing (the CI run named under Electrical
+  characteristics, every corner, extracted core), taking the worse end and a drift linear in
+  time. The slow corners differ
   only in temperature, so at 85 C they give one figure.
 
   =========================  ===============  ====================  =======================
   Corner                     Drift in 1 ms    OUT within 1 mV       OUT within VDD/2048
   =========================  ===============  ====================  =======================
-  tt                         -2.67 mV         0.38 ms               0.60 ms
-  slow_cold, slow_hot        -1.99 mV         0.51 ms               0.74 ms
-  fast_hot                   -4.76 mV         0.21 ms               0.37 ms
+  tt                         -2.62 mV         0.38 ms               0.61 ms
+  slow_cold, slow_hot        -1.96 mV         0.51 ms               0.75 ms
+  fast_hot                   -4.68 mV         0.21 ms               0.38 ms
   =========================  ===============  ====================  =======================
 
   Below 85 C the leakage, and so the drift, is smaller.

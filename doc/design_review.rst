@@ -341,8 +341,8 @@ Findings of the review of the drawn core
        and rshunt = 1e14 Ohm. The hold runs at both ends of the output swing. abstol = 1e-16 with
        vntol = 1e-9 is no check of this floor, because it changes only how the operating
        point is found (amplifier notes, "Solver floor").
-     - hold (row drift, stretch) at every corner at 85 C: -1.86 to -4.76 mV, worst at
-       fast_hot with OUT near VDD. The datasheet's time in amplify comes from it.
+     - hold (row drift, stretch) at every corner at 85 C: -1.87 to -4.68 mV in the CI run
+       of 0a86f47, worst at fast_hot with OUT near VDD. The datasheet's time in amplify comes from it.
    * - R20
      - With R19 fixed the extracted core still drifts -1.9 to -4.8 mV over 1 ms at 85 C, 4 to
        10 times the stretch row. The p+ junctions on FG in the VDD wells (the reset PMOS and
@@ -369,8 +369,8 @@ Findings of the review of the drawn core
        that each unit couples 2.66 fF to FG, as Co does (sd_core layout notes). The rest of
        the nominal error at fast_hot is the amplifier's finite loop gain (amplifier notes,
        "Gain error").
-     - gain (row gain_error) with 30 samples at every corner and both ranges: -0.282 to
-       +0.111 %. core_gain (row core_gain_error) at every corner.
+     - gain (row gain_error) with 30 samples at every corner and both ranges: -0.315 to
+       +0.253 % in the CI run of 0a86f47. core_gain (row core_gain_error) at every corner.
 
 Findings of the model, sequencer and flow work
 ----------------------------------------------

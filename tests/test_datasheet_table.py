@@ -73,7 +73,8 @@ def test_rst_output(case, tmp_path):
     assert datasheet_table.main(["datasheet_table.py", str(case / "run"), str(output), "--limits", str(case / "limits.toml"),
                                  "--config", str(case / "config.toml")]) == 0
     text = output.read_text()
-    assert text.startswith(".. list-table:: ")
+    assert text.startswith(".. Written by tools/datasheet_table.py")
+    assert "\n.. list-table:: " in text
     assert "``signoff run signoff/segue.toml`` (SIGNOFF OPEN)" in text
     assert "   * - gain_error\n     - -0.5 to 0.5 %\n     - -0.3\n     - 0.4\n     - -0.45\n" in text
 

@@ -243,7 +243,8 @@ def rst(corners, lines, report):
     name = report.get("name", "")
     caption = (f"Worst figure at each corner over samples and conditions, from ``signoff run signoff/{name}.toml``"
                f" (SIGNOFF {report['verdict']})")
-    text = [f".. list-table:: {caption}", "   :header-rows: 1", ""]
+    text = [".. Written by tools/datasheet_table.py (make datasheet-table) from a signoff run.", "",
+            f".. list-table:: {caption}", "   :header-rows: 1", ""]
     for cells in [["Row", "Limit", *corners, "Source"], *lines]:
         text.append(f"   * - {cells[0]}")
         text.extend(f"     - {cell}" for cell in cells[1:])

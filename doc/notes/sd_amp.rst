@@ -285,6 +285,13 @@ The nominal core reads -0.052 % at tt and -0.152 % at fast_hot (x1). Before the 
 were matched the worst samples were -0.532 % (x1) and -0.509 % (x4) at fast_hot. The spread
 is the MIM mismatch of the kit, about 0.06 % a unit, and does not change with the layout.
 
+With the supply compensation CS1 in the core, the CI run of 0a86f47 reads -0.315 to +0.253 %
+over the same 30 samples a corner, with a sigma of 0.097 % at x1 and 0.073 % at x4 at every
+corner, and nominal means of -0.036 % (tt) and -0.138 % (fast_hot) at x1. The new device
+changes which random draws go to which unit, so the samples are a new set. The kit's 0.061 %
+a unit gives 0.086 % for the x1 ratio of two units and 0.068 % at x4, so the first set's
+0.067 % and 0.055 % were the low ones.
+
 We split the nominal error at x1 by editing the extracted netlist of the layout before the
 match, in the same gain deck:
 

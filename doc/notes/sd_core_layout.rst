@@ -187,7 +187,8 @@ moved to the tail and FG got its shields the row read -0.242 % at tt and
 -0.349 % at fast_hot (x4).
 
 Single benches of ``signoff/segue.toml`` were run on the extracted core with
-``signoff sim``:
+``signoff sim``, before the supply compensation CS1 was added (the datasheet gives the
+figures of the core with it):
 
 ==========================  ================  ==========================
 Bench                       Corner            Result

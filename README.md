@@ -32,56 +32,44 @@ rail is up.
 
 ## Results
 
-The figures below come from `signoff run signoff/segue.toml` in the CI run of `.ci/run` on a
-clean clone of commit d50b57f (8 cores, empty HOME), which ended SIGNOFF OPEN, over the
-corners tt (3.3 V, 27 C), slow_cold (ss, 3.0 V, -40 C), slow_hot (ss, 3.0 V, 85 C) and
-fast_hot (ff, 3.6 V, 85 C). sd_core is simulated as extracted from its layout, and sd_por,
-sd_pwr, sd_ls and the sequencer's kit cells from their schematics. Worst values are given,
-with the corner that gave them. signoff's own table marks these rows as met on the schematic,
-because the shifters, sd_por, sd_pwr and the kit cells are not drawn. The same run ended
-SIGNOFF PASS on `signoff/sd_core.toml` (DRC, LVS, the planted layout fault and core_gain)
-and caught the planted fault miller_cap_digit.
+The datasheet (`doc/datasheet.rst`) gives every row at every corner, the model's parameters,
+the conditions of use and the main curves. Its electrical table comes from
+`signoff run signoff/segue.toml` in the CI run of `.ci/run` on a clean clone of commit
+0a86f47 (8 cores, empty HOME), which ended SIGNOFF PASS on `signoff/segue.toml` and on
+`signoff/sd_core.toml` and caught all four planted faults (miller_cap_digit,
+miller_cap_copied, ready_pin_term, missing_fg_via). sd_core is simulated as extracted from its
+layout, and sd_por, sd_pwr, sd_ls and the sequencer's kit cells from their schematics, so
+signoff's own table marks the transistor rows as met on the schematic. The worst of each row
+in that run:
 
-| Row | Limit | Worst | Where | Core | Status |
+| Row | Limit | Worst | Where | Source | Status |
 |---|---|---|---|---|---|
-| gain error, x1 and x4, 30 samples a corner | within 0.5% | -0.282% | fast_hot, x1, sample 12 | extracted | met |
-| offset, 30 samples a corner, with injection | within 4 mV | -2.26 mV | slow_hot, sample 29 | extracted | met |
-| gain error at the swing ends | within 1% | -0.179% | fast_hot, x4 | extracted | met |
-| wake to 0.1% | 2 us | 1.359 us | slow_hot, x4 | extracted | met |
-| wake to 0.1% (stretch) | 1 us | 1.359 us | slow_hot, x4 | extracted | missed (stretch) |
-| 1 V step at x4 to 0.1% | 500 ns | 223 ns | slow_hot | extracted | met |
-| phase margin, x1 and x4 | 55 deg or more | 66.3 deg | fast_hot, x1 | extracted | met |
-| phase margin in reset | 45 deg or more | 57.7 deg | fast_hot | extracted | met |
-| output noise at x4 (.noise estimate) | 0.6 mV | 0.492 mV | fast_hot | extracted | met |
-| quiescent current | 250 uA | 147.8 uA | tt | extracted | met |
-| power-down current at 85 C | 100 nA | 63.2 nA | fast_hot | extracted | met |
-| drift over 1 ms at 85 C, both ends of the swing (stretch) | 0.5 mV | -4.76 mV | fast_hot, OUT high | extracted | missed (stretch) |
-| function (envelope) | 1 | 0.251 | fast_hot | extracted | met |
-| function, long sequence (envelope) | 1 | 0.084 | tt | extracted | met |
+| gain error, x1 and x4, 30 samples a corner | within 0.5% | -0.315% | fast_hot, x1, sample 22 | extracted core | met |
+| offset, 30 samples a corner, with injection | within 4 mV | -2.82 mV | slow_hot, sample 21 | extracted core | met |
+| gain error at the swing ends | within 1% | -0.177% | fast_hot, x4 | extracted core | met |
+| wake to 0.1% | 2 us | 1.363 us | slow_hot, x4 | extracted core | met |
+| wake to 0.1% (stretch) | 1 us | 1.363 us | slow_hot, x4 | extracted core | missed (stretch) |
+| 1 V step at x4 to 0.1% | 500 ns | 226 ns | slow_hot | extracted core | met |
+| phase margin, x1 and x4 | 55 deg or more | 66.6 deg | fast_hot, x1 | extracted core | met |
+| phase margin in reset | 45 deg or more | 57.6 deg | fast_hot | extracted core | met |
+| output noise at x4 (.noise estimate) | 0.6 mV | 0.496 mV | fast_hot | extracted core | met |
+| quiescent current | 250 uA | 147.8 uA | tt | extracted core | met |
+| power-down current at 85 C | 100 nA | 63.2 nA | fast_hot | extracted core | met |
+| drift over 1 ms at 85 C (stretch) | 0.5 mV | -4.68 mV | fast_hot, OUT high | extracted core | missed (stretch) |
+| function (envelope) | 1 | 0.256 | fast_hot | extracted core | met |
+| function, long sequence (envelope) | 1 | 0.085 | tt | extracted core | met |
 | supply detector start-up | 1 | 1 | every corner | schematic | met |
-| model, sequencer bench, reset test, flow | | | | | not built (pending) |
+| model against transistors, 1 V step at x4 | within 15% | -10.0% | slow_hot | model | met |
+| model's own 1 V step (project row) | 500 ns | 204 ns | slow_hot | model | met |
+| sequencer bench around the model | 0 failures | 0 | four corners' parameters | logic | met |
+| reset test, unknown outputs | 0 | 0 | | logic | met |
+| flow violations, routing and DRC | 0 | 0 | | OpenROAD | met |
+| flow setup slack, slow and fast Liberty, 5% derate | 0 ns or more | 9.40 ns | slow | OpenROAD | met |
+| flow hold slack, slow and fast Liberty, 5% derate | 0 ns or more | 0.101 ns | fast | OpenROAD | met |
 
-Wake and READY, from EN's rise (wake bench, same run):
-
-| Corner | Wake x1 | Wake x4 | READY x1 | READY x4 |
-|---|---|---|---|---|
-| tt | 1.155 us | 1.232 us | 1.626 us | 1.676 us |
-| slow_cold | 1.220 us | 1.297 us | 1.677 us | 1.727 us |
-| slow_hot | 1.289 us | 1.359 us | 1.677 us | 1.727 us |
-| fast_hot | 1.182 us | 1.205 us | 1.626 us | 1.676 us |
-
-The gain row runs 30 fixed-seed mismatch samples at every corner and both ranges. Its
-samples read from -0.282% to +0.111%, with a sigma of 0.055 to 0.073% from the MIM mismatch,
-and the nominal core reads -0.05% at tt and -0.15 to -0.16% at fast_hot (amplifier notes).
-Power-down reads 31.8 nA at the ss corners and 40.8 nA at tt (all at 85 C), of which sd_por
-takes 16 to 48 nA, because its bandgap reference runs continuously. The hold bench runs at
-85 C with OUT near each end of the swing, and reads -1.86 to -4.76 mV over 1 ms, so the
-datasheet limits the time in amplify to 0.21 ms at fast_hot for a drift under 1 mV. The
-noise row is an
-estimate from .noise, because ngspice has no periodic noise analysis: the amplify-phase
-noise at OUT plus the noise of (Ctot/Co) v(FG) - v(FB) with the reset switch and cx closed,
-added in power. The crossings of the specification's ranges and the supply-order cases run
-outside CI; their results are in `doc/notes/crossings.rst` and `doc/notes/supply_order.rst`.
+The crossings of the specification's ranges and the supply-order cases run outside CI; their
+results are in `doc/notes/crossings.rst` and `doc/notes/supply_order.rst`. The items that
+stay open, with their reasons and best figures, are in `signoff/pending`.
 
 ## Set-up and use
 
@@ -128,14 +116,18 @@ While designing, one bench runs at one corner with
 
 ## CI time
 
-The CI run above took 2926 s, of which the spec check of `signoff/segue.toml` took 2900 s.
-It misses the specification's 30 minute aim. The gain row's 240 mismatch runs take about
-35 minutes of CPU, 8.7 s a run (bench notes). The whole-circuit benches (wake, func,
-func_long, iq and ipd) take most of the CPU, at 3 to 4 minutes of one core a simulated
-microsecond, and the check starts func_long, the longest single run, after most other
-benches. In the CI run of fbcfe66 the check's runs added up to 16500 s, which would take
-34 minutes even packed perfectly on eight cores. The whole circuit runs with
-chgtol = 1e-16, the only setting that finished every whole-circuit run. Most of each timepoint's cost is the 749 transistors of the
-sequencer's kit cells, which the whole-circuit rows run as transistors, and nearly all
-timepoints fall in the CLK edges. The bench notes give the attempts and this analysis
-under 'CI time'.
+The CI run above took 3175 s, of which the spec check of `signoff/segue.toml` took 2928 s
+and its three planted faults 223 s. It misses the specification's 30 minute aim. The run of
+d50b57f took 2926 s with 2900 s in the spec check, so the model bench, the sequencer's bench,
+the reset test and the flow, which run beside the whole-circuit benches, added 28 s to the
+spec check, and the whole run grew by 249 s, mostly in the two new planted faults (the model
+fault rebuilds the layout and runs the model bench again at four corners). The gain row's 240
+mismatch runs take about 35 minutes of CPU, 8.7 s a run (bench notes). The whole-circuit
+benches (wake, func, func_long, iq and ipd) take most of the CPU, at 3 to 4 minutes of one
+core a simulated microsecond, and the check starts func_long, the longest single run, after
+most other benches. In the CI run of fbcfe66 the check's runs added up to 16500 s, which
+would take 34 minutes even packed perfectly on eight cores. The whole circuit runs with
+chgtol = 1e-16, the only setting that finished every whole-circuit run. Most of each
+timepoint's cost is the 749 transistors of the sequencer's kit cells, which the
+whole-circuit rows run as transistors, and nearly all timepoints fall in the CLK edges. The
+bench notes give the attempts and this analysis under 'CI time'.

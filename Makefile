@@ -99,9 +99,10 @@ flow-png: $(SEQ_GDS)
 MODEL_CORNERS := tt slow_cold slow_hot fast_hot
 
 model-params: all layout
+	@rm -rf build/model
 	@for corner in $(MODEL_CORNERS); do echo $$corner; done | xargs -P 4 -I {} sh -c \
 		'signoff sim signoff/segue.toml model --corner {} -j 1 --out build/model/{} > build/model-{}.log 2>&1; \
-		 tail -n 3 build/model-{}.log'
+		 status=$$?; tail -n 3 build/model-{}.log; exit $$status'
 	@mkdir -p model/params
 	@for corner in $(MODEL_CORNERS); do \
 		cp build/model/$$corner/spec/model/$$corner/model_params.txt model/params/$$corner.txt || exit 1; done

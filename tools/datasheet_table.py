@@ -51,14 +51,18 @@ class Row:
         return f"at least {self.minimum:g}{unit}"
 
 
-def read_limits(path):
+def read_toml(path):
     path = Path(path)
     if not path.is_file():
         raise TableError(f"{path}: no such file")
     try:
-        limits = tomllib.loads(path.read_text())
+        return path, tomllib.loads(path.read_text())
     except tomllib.TOMLDecodeError as error:
         raise TableError(f"{path}: {error}") from None
+
+
+def read_limits(path):
+    path, limits = read_toml(path)
     corners = [corner["name"] for corner in limits.get("corner", [])]
     if not corners:
         raise TableError(f"{path}: no [[corner]] entries")
@@ -73,13 +77,7 @@ def read_limits(path):
 
 def read_project_rows(path, corners):
     """The configuration's own [[spec]] rows, which add to the locked ones."""
-    path = Path(path)
-    if not path.is_file():
-        raise TableError(f"{path}: no such file")
-    try:
-        config = tomllib.loads(path.read_text())
-    except tomllib.TOMLDecodeError as error:
-        raise TableError(f"{path}: {error}") from None
+    path, config = read_toml(path)
     try:
         return [Row(entry, corners) for entry in config.get("spec", [])]
     except KeyError as error:

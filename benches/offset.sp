@@ -25,13 +25,14 @@ xctl 0 pu rstn cxn pain pacm pbin pbcm pcin pccm ctl_seq x4={x4}
 
 .control
 save v(OUT) v(VIN) v(VCM)
-tran 1n 3u
+* the step grows to 20 ns once the output has settled after each edge
+tran 1n 2u 0 20n
 let out = v(OUT)
 let vin = v(VIN)
 let vcm = v(VCM)
 set wr_singlescale
 set wr_vecnames
 wrdata offset.dat out vcm
-echo "win_0 2.5e-6" > params.dat
-echo "win_1 3.0e-6" >> params.dat
+echo "win_0 1.6e-6" > params.dat
+echo "win_1 2.0e-6" >> params.dat
 .endc

@@ -15,13 +15,15 @@ xcore VDD VSS VIN VCM IREF AO FB FG PU PU_B CX CX_B RST PA_IN PA_CM PB_IN PB_CM 
 
 * Wake pattern of the sequencer: bias and plates to VCM at ton, release at trel, cx out and
 * selected plates off VCM one cycle later, selected plates onto VIN one more cycle later.
-.subckt ctl_seq VSS pu rstn cxn pain pacm pbin pbcm pcin pccm params: ton=10n trel=1u x4=0
-vpu spu VSS pwl(0 0 {ton} 0 {ton+2n} {vddd})
+* With awake = 1 the bias and the VCM plates are on from the operating point, for benches
+* whose figure does not depend on the bias start.
+.subckt ctl_seq VSS pu rstn cxn pain pacm pbin pbcm pcin pccm params: ton=10n trel=1u x4=0 awake=0
+vpu spu VSS pwl(0 {vddd*awake} {ton} {vddd*awake} {ton+2n} {vddd})
 vrst srst VSS pwl(0 0 {trel} 0 {trel+2n} {vddd})
 vcx scx VSS pwl(0 0 {trel+50n} 0 {trel+52n} {vddd})
-vpacm spacm VSS pwl(0 0 {ton} 0 {ton+2n} {vddd} {trel+50n} {vddd} {trel+52n} 0)
+vpacm spacm VSS pwl(0 {vddd*awake} {ton} {vddd*awake} {ton+2n} {vddd} {trel+50n} {vddd} {trel+52n} 0)
 vpain spain VSS pwl(0 0 {trel+100n} 0 {trel+102n} {vddd})
-vpbcm spbcm VSS pwl(0 0 {ton} 0 {ton+2n} {vddd} {trel+50n} {vddd} {trel+52n} {vddd*(1-x4)})
+vpbcm spbcm VSS pwl(0 {vddd*awake} {ton} {vddd*awake} {ton+2n} {vddd} {trel+50n} {vddd} {trel+52n} {vddd*(1-x4)})
 vpbin spbin VSS pwl(0 0 {trel+100n} 0 {trel+102n} {vddd*x4})
 rpu spu pu 50
 rrst srst rstn 50

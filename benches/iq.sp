@@ -39,12 +39,13 @@ cready READY 0 10f
 .include lib/whole_solver.sp
 
 .control
-save v(OUT) v(VCM) i(vdd)
+save v(OUT) v(VCM) i(vdd) i(vddd)
 tran 0.2n 2.3u 0 10n
 let isupply = -i(vdd)
+let idigital = -i(vddd)
 set wr_singlescale
 set wr_vecnames
-wrdata iq.dat isupply
+wrdata iq.dat isupply idigital
 echo "win_0 2.0e-6" > params.dat
 echo "win_1 2.3e-6" >> params.dat
 .endc

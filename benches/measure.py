@@ -277,6 +277,8 @@ def bench_supply(folder, name, figure, scale):
     start, stop = _need(params, "win_0", "win_1")
     time, current = column(table, "time"), column(table, "isupply")
     found = {figure: [scale * mean(time, current, start, stop)]}
+    if "idigital" in table:
+        found["iddd_ua"] = [1e6 * mean(time, column(table, "idigital"), start, stop)]
     if "out" in table:
         found["out_minus_vcm_mv"] = [1000.0 * (mean(time, column(table, "out"), start, stop)
                                                - mean(time, column(table, "vcm"), start, stop))]

@@ -238,6 +238,16 @@ def test_supply_current_sign_and_scale(tmp_path):
     assert measure.bench_supply(tmp_path, "ipd", "idd_na", 1e9)["idd_na"] == [pytest.approx(45.0)]
 
 
+def test_digital_supply_current_is_its_own_column(tmp_path):
+    # 148 uA on VDD, and VDDD stepping from 4 to 20 uA between 0.4 and 0.5 us: 12.8 uA on average
+    rows = [(step * 1e-7, 148e-6, 4e-6 if step < 5 else 20e-6) for step in range(11)]
+    write_table(tmp_path, "iq.dat", ["time", "isupply", "idigital"], rows)
+    write_params(tmp_path, {"win_0": 0.0, "win_1": 1.0e-6})
+    found = measure.bench_supply(tmp_path, "iq", "idd_ua", 1e6)
+    assert found["idd_ua"] == [pytest.approx(148.0)]
+    assert found["iddd_ua"] == [pytest.approx(12.8)]
+
+
 def test_missing_params_fail(tmp_path):
     write_table(tmp_path, "offset.dat", ["time", "out", "vcm"], [(0, 1.65, 1.65), (1e-6, 1.65, 1.65)])
     with pytest.raises(MeasureError, match="params.dat"):

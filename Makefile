@@ -113,7 +113,7 @@ deps:
 
 # MAIN JOB
 # The whole circuit wakes at x1, changes to x4 and settles, at the typical corner.
-demo: deps all
+demo: deps all layout
 	signoff sim signoff/segue.toml func --corner tt --out build/signoff/demo
 	$(PYTHON) tools/plot_func.py build/signoff/demo/spec/func/tt/func.dat build/func_tt.png
 	@echo "plot: build/func_tt.png"
@@ -142,7 +142,7 @@ CROSS_CORNERS := slow_cold_high fast_hot_low slow_fast_passives fast_slow_passiv
 CROSS_BENCHES := gain step loop loop_reset capnet_block ls_block por_block seq_block
 CROSS_JOBS ?= 4
 
-crossings: all
+crossings: all layout
 	@mkdir -p build/crossings
 	@for corner in $(CROSS_CORNERS); do for bench in $(CROSS_BENCHES); do echo "$$bench $$corner"; done; done | \
 	xargs -P $(CROSS_JOBS) -L 1 sh -c 'signoff sim crossings/crossings.toml $$0 --corner $$1 \
@@ -161,7 +161,7 @@ ORDER_BENCHES := order_vdd_first order_vddd_first order_vddd_lost \
 ORDER_CORNERS ?= tt slow_cold fast_hot
 ORDER_OUT ?= build/supply_order
 
-supply-order: all
+supply-order: all layout
 	@mkdir -p $(ORDER_OUT)
 	@for corner in $(ORDER_CORNERS); do for bench in $(ORDER_BENCHES); do echo "$$bench $$corner"; done; done | \
 	xargs -P 2 -L 1 sh -c 'signoff sim benches/supply_order/supply_order.toml $$0 --corner $$1 -j 1 \

@@ -411,8 +411,37 @@ Findings of the model, sequencer and flow work
      - The KLayout deck that the flow runs reports 15 density markers on the routed
        sequencer (13 with the flow's metal fill), all global or windowed density rules.
      - minor
-     - The flow's DRC runs with the density rules off, because density is met by the
-       chip's fill around the block, as signoff's own block DRC does by default (flow
-       notes).
-     - seq_flow (row flow_violations): 0 routing and 0 DRC violations at both Liberty
-       corners.
+     - The flow's DRC leaves the density rules out of violations, because density is met
+       by the chip's fill around the block, as signoff's own block DRC does by default. The
+       deck runs a second time with them, and their markers are printed as density_markers
+       (flow notes).
+     - seq_flow (row flow_violations): 0 routing and 0 DRC violations, and 15 density
+       markers, printed with no row.
+
+Findings of the review of the model and the sequencer
+-----------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R31
+     - The flow timed both Liberty corners on one SPEF from the nominal rules. An
+       unannotated net was printed but not parsed, the setup figure was the slack of the
+       max-delay bound from VDD_OK and not of a clocked path, and the hold slack sat on the
+       0.1 ns repair margin (0.1011 ns).
+     - minor
+     - The slow corner reads the flow's SPEF scaled to maximum RC and the fast corner to
+       minimum RC, by the spread of the kit's min, nom and max OpenRCX rules (C x 1.119
+       and 0.868, R x 1.170 and 0.830). A driven net without parasitics fails the run. The
+       clocked paths' setup slack and the bound's are printed apart. Density markers are
+       printed on their own, and violations counts the other rules (flow notes).
+     - seq_flow (rows flow_violations, flow_setup_slack, flow_hold_slack) and its unit tests.
+       On 2026-12-25: clocked 38.23 ns, bound 9.40 ns, hold 0.1001 ns at the fast corner
+       with minimum RC, still on the repair margin. The row's own text about density is in
+       the locked limits and was not changed.

@@ -6,11 +6,41 @@ Design
 
 The sequencer goes from ``rtl/sd_seq.sv`` to GDS through the stock OpenROAD-flow-scripts
 flow for ihp-sg13g2 with sg13g2_stdcell. ``flow/seq_flow.py`` runs the flow's ``finish``
-target on ``flow/config.mk`` with one thread, runs the KLayout deck of the platform on the
-final GDS, and then times the routed block once at the slow corner and once at the fast
-corner. It prints three figures, which the rows flow_violations, flow_setup_slack and
-flow_hold_slack judge through the command bench seq_flow. ``make flow`` runs the same
-script, and ``make flow-png`` draws ``doc/sd_seq_routed.png`` from the final GDS.
+target on ``flow/config.mk`` with one thread, runs the KLayout deck of the platform twice on
+the final GDS (with and without its density rules), times the routed block once at the slow
+corner with maximum RC and once at the fast corner with minimum RC, and runs the
+sequencer's reset test on the routed netlist. ``make flow`` runs the same script, and
+``make flow-png`` draws ``doc/sd_seq_routed.png`` from the final GDS.
+
+The command bench seq_flow prints these figures:
+
+.. list-table:: Figures of seq_flow
+   :header-rows: 1
+
+   * - Figure
+     - Meaning
+     - Row
+   * - violations
+     - detailed router's violations plus the KLayout markers of every rule except density
+     - flow_violations
+   * - density_markers
+     - KLayout markers of the density rules, which the chip's fill meets
+     - none
+   * - setup_slack_ns
+     - worst setup, recovery and bound slack over both corners
+     - flow_setup_slack
+   * - setup_slack_clocked_ns
+     - worst slack of the paths launched and captured by CLK (setup, recovery, outputs)
+     - none
+   * - setup_slack_bound_ns
+     - worst slack of the 10 ns bound from EN, VDD_OK and RANGE
+     - none
+   * - hold_slack_ns
+     - worst hold and removal slack over both corners
+     - flow_hold_slack
+   * - reset_unknown_outputs
+     - unknown outputs after reset in ``benches/seq/seq_reset.sh`` on ``6_final.v``
+     - sequencer_reset_routed
 
 Everything the flow writes stays under ``build/flow``. The script sets ``WORK_HOME``
 there and runs make from that folder with ``--file``, so that nothing lands in the flow's
@@ -103,46 +133,111 @@ transmission gate behind it. READY gets the same budget. The 20 fF load is the o
 the block testbench puts on every output. The combinational path from RANGE to READY is
 timed as a path from an input at delay 0 to that output.
 
+Parasitics
+----------
+
+The flow's final report extracts ``6_final.spef`` with OpenRCX and the platform's rules
+(``IHP_rcx_patterns.rules``), which are nominal only. The kit also ships OpenRCX rule sets
+for the minimum, nominal and maximum corners (``ihp-sg13g2.{min,nom,max}.magic.rules`` in
+``libs.tech/librelane/openrcx``). The script reads the ratio of each corner's set to the
+nominal one, entry by entry, and takes the median separately for capacitance (coupling and
+ground pooled) and for resistance. It then writes one SPEF for each corner, the flow's
+SPEF with its ``*C_UNIT`` and ``*R_UNIT`` lines scaled, so that every value is scaled.
+
+.. list-table:: What each timing run reads
+   :header-rows: 1
+
+   * - Corner
+     - Liberty
+     - SPEF
+     - Capacitance
+     - Resistance
+   * - slow
+     - ``slow_1p08V_125C``
+     - ``build/flow/6_final_max.spef``
+     - x 1.1193
+     - x 1.1705
+   * - fast
+     - ``fast_1p32V_m40C``
+     - ``build/flow/6_final_min.spef``
+     - x 0.8679
+     - x 0.8295
+
+We scale the flow's nominal extraction rather than extract with the kit's magic sets,
+because those sets differ from the platform's rules at the nominal corner too, and the
+flow repairs timing against the platform's. The resistance spread is applied as well, so
+the corners are maximum and minimum RC, not capacitance alone.
+
+Every driver with a net must be annotated. ``report_parasitic_annotation
+-report_unannotated`` lists the unannotated and the partly annotated drivers, and the
+timing script lists every output pin that has no net at all. A listed driver that is not
+such an unconnected output fails the run, as does a report that cannot be parsed. Today
+only the outputs of the three dummy clock loads (clkload0 to clkload2) are unannotated,
+and they have no net.
+
 Results
 -------
 
-``signoff sim signoff/segue.toml seq_flow --corner tt --out build/signoff/flow`` ran the
-script once (the tt corner is only the row's label, the script times its two Liberty
-corners itself). The figures below are from that run, on the routed block with the
-parasitics that the flow's OpenRCX extraction wrote, one corner loaded at a time.
+``signoff sim signoff/segue.toml seq_flow --corner tt -j 1 --out build/flowrun`` ran the
+script once on 2026-12-25 (the tt corner is only the row's label, the script times its two
+corners itself). The figures below are from that run.
 
 .. list-table:: seq_flow
    :header-rows: 1
 
    * - Figure
-     - Slow (1.08 V, 125 C)
-     - Fast (1.32 V, -40 C)
+     - Slow (1.08 V, 125 C, max RC)
+     - Fast (1.32 V, -40 C, min RC)
      - Printed
+   * - Setup slack, clocked paths
+     - 38.230 ns
+     - 39.165 ns
+     - setup_slack_clocked_ns = 38.2295
+   * - Setup slack, bound on EN, VDD_OK and RANGE
+     - 9.400 ns
+     - 9.754 ns
+     - setup_slack_bound_ns = 9.4002
    * - Worst setup slack
-     - 9.404 ns
-     - 9.752 ns
-     - setup_slack_ns = 9.4037
+     - 9.400 ns
+     - 9.754 ns
+     - setup_slack_ns = 9.4002
    * - Worst hold slack
-     - 0.311 ns
-     - 0.101 ns
-     - hold_slack_ns = 0.1011
+     - 0.313 ns
+     - 0.100 ns
+     - hold_slack_ns = 0.1001
+   * - Unknown outputs after reset, routed netlist
+     -
+     -
+     - reset_unknown_outputs = 0
 
 The worst setup slack at both corners is on the 10 ns bound from VDD_OK to the clear of
-PU. Clocked paths have more than 38 ns, the worst being range_q to READY (38.25 ns slow).
-The worst hold slack is range_sync to range_q at the fast corner, a shift path with no
-logic, which the flow padded to its 0.1 ns margin. Removal of the PU release has 0.196 ns
-at the fast corner. check_setup is clean at both corners, and only the outputs of the
-three dummy clock loads have no parasitics.
+PU. The worst clocked path is range_q to READY at the slow corner. The worst hold slack
+is range_sync to range_q at the fast corner, a shift path with no logic, which the flow
+padded to its 0.1 ns margin with nominal parasitics. With minimum RC it keeps 0.1001 ns, so
+it sits on the repair margin and not below it. Removal of the PU release has 0.194 ns at
+the fast corner. check_setup is clean at both corners.
 
-The script printed ``violations = 0``. The detailed router ended with 0 violations (16
-after its first pass), and the platform's minimal KLayout deck (``sg13g2_minimal.lydrc``)
-found 0 markers on the final GDS.
+With nominal parasitics at both corners the same routed block read 9.4037 ns on the bound
+and 38.2484 ns on the clocked paths at the slow corner, and 0.1011 ns of hold at the fast
+corner. The RC corners took 3.5 ps, 19 ps and 1 ps off these.
 
-We run that deck with ``densityRules=false``. With the density rules on it reports 15
-markers, all of them global or windowed density rules (AFil.g/g1, AFil.g2/g3, GFil.g,
-M1.j/k to M5.j/k, M1Fil.h/k to M5Fil.h/k, TM1.c/d, TM2.c/d). These are met by the chip's
-fill over the whole die, and a 93 um block cannot meet a global density on its own. With
-the flow's metal fill (USE_FILL = 1) 13 of them remained, so the fill is not used.
+The script printed ``violations = 0`` and ``density_markers = 15``. The detailed router
+ended with 0 violations (16 after its first pass), and the platform's minimal KLayout deck
+(``sg13g2_minimal.lydrc``) found 0 markers other than density on the final GDS.
+
+Density is met by the chip's fill over the whole die, and a 93 um block cannot meet a
+global density on its own, so violations leaves it out. The deck runs twice, with
+``densityRules`` true and false. The density rules are the 16 rules that only the first
+run names, and their markers are counted as density_markers. The other rules must report
+the same markers in both runs, or the script fails. The 15 markers are all global or
+windowed density rules (AFil.g/g1, AFil.g2/g3, GFil.g, M1.j/k to M5.j/k, M1Fil.h/k to
+M5Fil.h/k, TM1.c/d, TM2.c/d). With the flow's metal fill (USE_FILL = 1) 13 of them
+remained, so the fill is not used.
+
+The reset test (``benches/seq/seq_reset.sh``) runs on ``6_final.v`` unchanged. The flow
+writes that netlist without its physical-only cells, so it holds no fill, tap, antenna or
+decap cell, and nothing is stripped. The kit's Verilog models would accept the fill cells
+anyway, since they have no ports.
 
 The platform's maximal deck (``sg13g2_maximal.lydrc``), run by hand with ``klayout -zz``
 on the same GDS with the density rules off, also found 0 markers. It took 34 to 47 s of
@@ -168,11 +263,10 @@ CPU against 2 s for the minimal one, so the script runs the minimal deck.
    * - Total, with 536 fill cells besides
      - 78
 
-The signoff run above took 49 s of wall time and 53 s of CPU (user and system, one
-thread). A run of the script from a fresh clone with HOME unset took 47 s and 50 s and gave
-the same figures and the same routed DEF. The OpenROAD steps account for about 20 s of
-CPU, the detailed router 7 s of it, the KLayout deck 2 s and each timing run 0.2 s. Most of
-the rest is the start-up of the flow's many short processes.
+The signoff run above took 55 s of wall time and 59 s of CPU (user and system, one
+thread). The OpenROAD steps account for about 20 s of CPU, the detailed router 7 s of it,
+each KLayout run 2 s, each timing run 0.2 s and the reset test 0.2 s. Most of the rest is
+the start-up of the flow's many short processes.
 
 Traps
 -----
@@ -189,6 +283,12 @@ Met in this work:
   ``clock_tree_built`` is set, because a fresh ``create_clock`` makes the clock ideal again.
 - OpenSTA's ``check_setup`` returns 1 when the constraints are clean and prints nothing,
   so the timing script prints that result, and the script refuses an incomplete SDC.
+- The dummy clock loads' outputs have no net, and report_parasitic_annotation lists them
+  as unannotated drivers. The timing script lists the outputs without a net, and only those
+  are excused.
+- In the timing script, ``get_nets -of_objects`` on an unconnected pin returns the string
+  NULL, and ``get_ports -filter`` on direction crashed OpenROAD (signal 11), so the script
+  tests pins only.
 
 Known for ihp-sg13g2 and applied from the start, without a run of the stock settings to
 compare:

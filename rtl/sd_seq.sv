@@ -84,7 +84,7 @@ module sd_seq #(
         count <= count + 1'b1;
       rst_n   <= !restart && count >= N_RST;
       cx_n    <= amplify_next;
-      ready_q <= !restart && count >= LAST - 1;
+      ready_q <= !restart && range_meta == range_q && count >= LAST - 1;
 
       // A switch closes only once its partner was open for a whole cycle.
       pa_in  <= sel_a && !pa_cm;
@@ -99,8 +99,9 @@ module sd_seq #(
   assign pc_cm = pbc_cm;
 
   // READY
-  // The first term drops READY with CLK stopped. The synchroniser terms hold it low
-  // after a RANGE pulse too short to be seen again at the pin.
-  assign ready = ready_q && range == range_q && range_meta == range_q && range_sync == range_q;
+  // ready_q falls on the edge after range_meta moves, one edge before range_q, so READY
+  // never depends on which of two flops switches first. The pin term can only pull READY
+  // low, which covers a range change with CLK stopped.
+  assign ready = ready_q && range == range_q;
 
 endmodule

@@ -18,7 +18,7 @@ done
 mkdir -p "$work" || die "can't make $work"
 
 # The bench goes first so that its timescale covers the netlist.
-iverilog -g2012 -o "$work/seq_reset.vvp" "$root/benches/seq/seq_reset.sv" "$netlist" \
+iverilog -g2012 -s seq_reset -o "$work/seq_reset.vvp" "$root/benches/seq/seq_reset.sv" "$netlist" \
   "$cells/sg13g2_stdcell.v" "$cells/sg13g2_udp.v" > "$work/seq_reset_build.log" 2>&1 \
   || { cat "$work/seq_reset_build.log" >&2; die "build failed"; }
 

@@ -5,6 +5,19 @@ module seq_tb;
 
   localparam real PERIOD = 50.0;
   localparam int READY_LIMIT = 80;   // rising edges from a wake or range change to READY
+
+  // READY EDGES
+  // The counts are the design's intended ones, held here so that a changed default in the
+  // RTL shows up. A wake takes two synchroniser edges and LAST counting edges. pu clears the
+  // latched range to x1, so a wake at x4 restarts once. A range change takes two
+  // synchroniser edges and the restart edge, and a RANGE pulse one more for each edge
+  // that saw it.
+  localparam int N_RST = 16;
+  localparam int N_SET = 12;
+  localparam int LAST = N_RST + N_SET + 3;   // reset, release, idle cycle, settling
+  localparam int WAKE_X1 = LAST + 2;
+  localparam int WAKE_X4 = WAKE_X1 + 1;
+  localparam int CHANGE = LAST + 3;
   localparam real BAND = 1e-3;       // of the final output step from VCM
 
   logic clk = 1'b0;
@@ -189,7 +202,7 @@ module seq_tb;
     event_time = $realtime;
   endtask
 
-  task automatic wait_ready(input string label);
+  task automatic wait_ready(input string label, input int expected);
     while (ready !== 1'b1 && cycle - event_cycle < READY_LIMIT)
       @(posedge clk or posedge ready);
     if (ready !== 1'b1)
@@ -197,8 +210,14 @@ module seq_tb;
     else begin
       rises++;
       $display("READY %s %s: %0d cycles, %0.1f ns", corner, label, cycle - event_cycle, $realtime - event_time);
+      if (cycle - event_cycle != expected)
+        fail($sformatf("READY rose %0d edges after %s, not %0d", cycle - event_cycle, label, expected));
     end
   endtask
+
+  function automatic int wake_edges();
+    return range ? WAKE_X4 : WAKE_X1;
+  endfunction
 
   // READY must stay high with nothing changed, and OUT must end close to its computed final.
   real settled_worst = 0.0;
@@ -223,7 +242,7 @@ module seq_tb;
     after_edge(offset);
     en = 1'b1;
     mark_event();
-    wait_ready(label);
+    wait_ready(label, wake_edges());
   endtask
 
   task automatic shut_down(input real offset);
@@ -239,15 +258,25 @@ module seq_tb;
     mark_event();
     polarity = !polarity;
     #1 ramp_input(input_for(range, polarity));
-    if (wait_for) wait_ready(label);
+    if (wait_for) wait_ready(label, CHANGE);
   endtask
 
+  // A pulse that one edge saw may leave READY high from its end to the next edge, where
+  // ready_q falls ahead of the restart.
   task automatic pulse_range(input real offset, input real width, input string label);
+    int seen;
     after_edge(offset);
     range = !range;
     mark_event();
     #(width) range = !range;
-    wait_ready(label);
+    seen = cycle - event_cycle;
+    #0.001;
+    if (seen == 1 && ready === 1'b1) begin
+      @(posedge clk);
+      #0.001;
+      if (ready !== 1'b0) fail($sformatf("READY still high after the edge that follows %s", label));
+    end
+    wait_ready(label, seen == 0 ? 0 : CHANGE + seen);
   endtask
 
   real short_widths[3] = '{10.0, 30.0, 45.0};
@@ -333,7 +362,7 @@ module seq_tb;
       after_edge(20.0);
       en = 1'b1;
       mark_event();
-      wait_ready($sformatf("wake after a disable %0d cycles into the sequence", cycles));
+      wait_ready($sformatf("wake after a disable %0d cycles into the sequence", cycles), wake_edges());
       hold_ready(300);
     end
 
@@ -356,7 +385,7 @@ module seq_tb;
     polarity = !polarity;
     #1 ramp_input(input_for(range, polarity));
     #1000 clk_run = 1'b1;
-    wait_ready("range change with CLK stopped");
+    wait_ready("range change with CLK stopped", CHANGE);
     hold_ready(500);
 
     // CLK stopped during reset and during settling, then restarted
@@ -367,7 +396,7 @@ module seq_tb;
     repeat (10) @(posedge clk);
     stop_clock(1'b0);
     #1500 clk_run = 1'b1;
-    wait_ready("wake with CLK stopped 1.5 us in reset");
+    wait_ready("wake with CLK stopped 1.5 us in reset", wake_edges());
     hold_ready(300);
     change_range(20.0, "range change");
     shut_down(11.0);
@@ -377,7 +406,7 @@ module seq_tb;
     repeat (26) @(posedge clk);
     stop_clock(1'b1);
     #1500 clk_run = 1'b1;
-    wait_ready("wake with CLK stopped 1.5 us in settling");
+    wait_ready("wake with CLK stopped 1.5 us in settling", wake_edges());
     hold_ready(300);
 
     // VDD_OK falling while READY, in reset and with CLK stopped
@@ -387,7 +416,7 @@ module seq_tb;
     after_edge(20.0);
     vdd_ok = 1'b1;
     mark_event();
-    wait_ready("VDD_OK return");
+    wait_ready("VDD_OK return", wake_edges());
     hold_ready(300);
     after_edge(31.0);
     vdd_ok = 1'b0;
@@ -400,14 +429,14 @@ module seq_tb;
     after_edge(20.0);
     vdd_ok = 1'b1;
     mark_event();
-    wait_ready("VDD_OK return after a loss in reset");
+    wait_ready("VDD_OK return after a loss in reset", wake_edges());
     hold_ready(300);
     stop_clock(1'b0);
     #200 vdd_ok = 1'b0;
     #500 vdd_ok = 1'b1;
     #300 clk_run = 1'b1;
     mark_event();
-    wait_ready("VDD_OK return with CLK stopped");
+    wait_ready("VDD_OK return with CLK stopped", wake_edges());
     hold_ready(300);
 
     $display("INFO %s: %0d READY rises, worst OUT error %0.2f%% of the band at a rise and %0.2f uV at the end of a hold",

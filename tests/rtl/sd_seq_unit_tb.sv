@@ -3,6 +3,7 @@
 
 module sd_seq_unit_tb;
 
+  // The intended counts, held here so that a changed default in the RTL shows as an error
   localparam int N_RST = 16;
   localparam int N_SET = 12;
   localparam real PERIOD = 50.0;
@@ -19,12 +20,7 @@ module sd_seq_unit_tb;
   int errors = 0;
   int cycle = 0;
 
-  // The synthesised netlist has its parameters built in.
-`ifdef GATE_LEVEL
   sd_seq dut (
-`else
-  sd_seq #(.N_RST(N_RST), .N_SET(N_SET)) dut (
-`endif
     .clk, .en, .range, .vdd_ok, .pu, .rst_n, .cx_n,
     .pa_in, .pa_cm, .pb_in, .pb_cm, .pc_in, .pc_cm, .ready
   );
@@ -119,6 +115,23 @@ module sd_seq_unit_tb;
   always @(posedge pb_in) bc_in_rise = cycle;
   always @(negedge pb_cm) bc_cm_fall = cycle;
 
+  // READY FROM ITS FLOP
+  // READY may rise only on a rising edge, through ready_q, or when RANGE returns to the
+  // latched range. ready_q must be low before the edge that moves range_q.
+  realtime range_time = -1.0e6;
+
+  always @(range) range_time = $realtime;
+
+  always @(posedge ready)
+    if ($realtime - edge_time >= 1.0 && $realtime - range_time >= 1.0)
+      fail("READY rose with neither a CLK edge nor a RANGE change");
+
+  always @(negedge clk) begin
+    #0.001;
+    if (dut.range_sync !== dut.range_q && dut.ready_q !== 1'b0)
+      fail("ready_q still high on the cycle before range_q moves");
+  end
+
   // A rise between edges is READY returning after a RANGE pulse that no edge saw.
   always @(posedge ready) begin
     #0.001;
@@ -187,17 +200,18 @@ module sd_seq_unit_tb;
   endtask
 
   // SHORT RANGE PULSES
+  // A pulse that an edge sees restarts the sequence, and READY returns RESTART cycles plus
+  // one for each edge that saw it. READY may be high only between the end of a pulse and
+  // the edge after the first one that saw it, where ready_q falls.
   real pulse_widths[3] = '{10.0, 30.0, 70.0};
   logic hold_low = 1'b0;
   always @(posedge ready) if (hold_low) fail("READY rose before a new reset and settling");
 
   task automatic range_pulse(input real offset, input real width);
-    real start;
     int first, captured, edge_at, falls_before;
     logic seen;
     @(posedge clk);
     #(offset);
-    start = $realtime;
     captured = 0;
     first = -1;
     range = 1'b1;
@@ -229,16 +243,24 @@ module sd_seq_unit_tb;
       if (rst_fall != falls_before || !ready)
         fail("a RANGE pulse no edge saw restarted the sequence");
     end else begin
+      if (cycle == first) begin
+        hold_low = 1'b0;
+        @(posedge clk);
+        hold_low = 1'b1;
+        #0.001;
+        if (ready) fail("READY still high after the edge that follows a seen RANGE pulse");
+      end
       for (int polled = 0; polled < 80 && !ready; polled++) begin
         @(posedge clk);
-        if (cycle - first + 1 >= RESTART) hold_low = 1'b0;
+        // released one edge ahead, so the rise on the next edge does not race it
+        if (cycle - first + 1 >= RESTART + captured) hold_low = 1'b0;
         #1;
       end
       hold_low = 1'b0;
       if (!ready) fail("READY did not return after a RANGE pulse");
-      else if (cycle - first < RESTART)
-        fail($sformatf("READY returned %0d cycles after a RANGE pulse at %0.1f ns, width %0.0f ns",
-                       cycle - first, offset, width));
+      else if (cycle - first != RESTART + captured)
+        fail($sformatf("READY returned %0d cycles after a RANGE pulse at %0.1f ns, width %0.0f ns, not %0d",
+                       cycle - first, offset, width, RESTART + captured));
     end
   endtask
 

@@ -9,7 +9,7 @@ The gate is reset to the output on every wake and range change, so no bleed resi
 it and the amplifier's offset appears at the output unamplified. A sequencer clocked at
 20 MHz runs the reset and the input switches and raises READY when the output may be
 sampled. From EN the output settles within 0.1% in 1.16 to 1.37 us over the corners, and
-READY follows 1.63 to 1.73 us after EN.
+READY follows after a fixed count of clock edges (Pin timing).
 
 Every figure names the run that made it and whether it comes from the core extracted from
 its layout, from schematics (xschem leaves with estimated wire loads) or from the
@@ -90,9 +90,11 @@ plate is never connected to VIN and VCM at once. READY rises at edge 33 at x1. A
 takes one cycle more (edge 34), because the sequencer starts from the x1 range and restarts
 once.
 
-A change of RANGE drops READY at once, with or without a clock. The third edge after the
-change closes the reset switch and returns every plate to VCM, and READY rises again 34
-edges after the change. A RANGE pulse that no edge sees drops READY only while it lasts.
+A change of RANGE drops READY at once, with or without a clock. At the third edge after the
+change the selected plates leave VIN, the reset switch closes and cx is switched in, and at
+the fourth edge every plate joins VCM. From there the wake's sequence repeats, and READY
+rises again 34 edges after the change. A RANGE pulse that no edge sees drops READY only while
+it lasts.
 EN low, VDD below its threshold or VDDD lost force the off state at once: every plate switch
 open, the reset switch closed, the bias and the output stage off, and READY low. The load
 then returns OUT to VCM.
@@ -112,9 +114,50 @@ then returns OUT to VCM.
     READY   ‾‾‾‾‾‾\__________________________________________________/‾‾‾‾
                   <---------------------- 34 edges ----------------->
 
-The cycle counts come from the sequencer's bench around the model (seq_tb), the same at
-every corner. At 20 MHz READY follows EN by 1.60 to 1.65 us at x1 and 1.65 to 1.70 us at x4,
-depending on where EN falls in the cycle.
+Pin timing
+~~~~~~~~~~
+
+Edges are rising CLK edges, counted from the first one that sees the event as edge 1. The
+counts follow from the RTL and are checked exactly by the sequencer's bench around the model
+(seq_tb) at every corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 35 40
+
+   * - Parameter
+     - Value
+     - Rests on
+   * - EN high to READY
+     - 33 edges at x1, 34 at x4. The time from EN is given once, in the electrical table.
+     - two synchroniser edges, 16 of reset, one of release, one with the plates open and 12
+       of settling. A wake at x4 restarts once from x1.
+   * - RANGE change to READY
+     - READY low at once, high again after 34 edges
+     - two synchroniser edges and the restart edge, then the wake's sequence
+   * - RANGE pulse that no edge sees
+     - READY low while the pulse lasts, no restart
+     - READY's term from the RANGE pin, which can only pull READY low
+   * - RANGE pulse that k edges see
+     - a full restart, READY high again after 34 + k edges
+     - READY is low while the pulse lasts and from the second edge on. When one edge sees
+       the pulse, READY is high from its end to the next edge, with OUT still valid.
+   * - VIN valid
+     - from the edge where the selected plates join VIN: edge 21 at x1 and edge 22 at x4
+       (19 and 20 edges after PU rises), edge 22 after a range change
+     - the 12 edges of settling before READY start there
+   * - EN low time
+     - at least 100 ns
+     - The RTL needs only its asynchronous clear, which takes no clock. The 100 ns lets the
+       sequencer's rail clamp to 0 V and RAIL_OK fall (tens of ns, sd_pwr notes), so that the
+       next wake waits for the rail detector. No run has swept the EN low time.
+   * - CLK after READY
+     - may stop at either level, READY and OUT hold
+     - no flop changes once the count has reached its end
+   * - CLK for a wake or a range change
+     - must run
+     - the sequence moves only on CLK edges. With CLK stopped, a RANGE change drops READY
+       at once and the restart waits for CLK.
 
 Electrical characteristics
 --------------------------

@@ -416,3 +416,65 @@ Findings of the model, sequencer and flow work
        notes).
      - seq_flow (row flow_violations): 0 routing and 0 DRC violations at both Liberty
        corners.
+
+Findings of the review of the model and the sequencer
+-----------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R28
+     - seq_tb only asked for READY within 80 edges. READY one edge early (the ready flop's
+       count compared with LAST - 2) and N_SET = 8 both read 0 failures at every corner
+       (runner's sum on copies of adf5f07). The unit bench overrode N_RST and N_SET, so a
+       changed default passed it.
+     - serious
+     - seq_tb checks the exact number of edges from each event to READY against N_RST =
+       16 and N_SET = 12 held in the bench: 33 for a wake at x1, 34 at x4 and for a range
+       change, 34 + k for a RANGE pulse seen by k edges. The unit bench instantiates sd_seq
+       with its defaults.
+     - seq_tb (row sequencer_bench), 0 failures at every corner (``signoff sim
+       signoff/segue.toml seq_tb --corner tt -j 1``, 2026f78). The planted faults
+       ready_early and n_set_default read 260 failures each, ready_pin_term 96 (runner's
+       sum on patched copies). tests/test_seq_tb.py runs each on a copy at tt, and
+       tests/test_sd_seq_rtl.py runs the unit bench on each.
+   * - R29
+     - Every case of the reset test held EN low, so the clear was active whatever VDD_OK or
+       CLK did. A netlist with the count flops' reset tied off, or with VDD_OK cut from the
+       clear, read unknown_outputs = 0.
+     - serious
+     - 38 cases: the former 12, six with EN high and VDD_OK low, and 20 releases (VDD_OK or
+       EN rising, both ranges, five phases of CLK down to 10 ps from an edge), each sampled
+       after every CLK edge for 12 cycles. The runner keeps its interface, so the flow's
+       routed netlist can use it. The kit models the flow's fill, decap and antenna cells.
+     - seq_reset (row sequencer_reset), 0 unknown outputs (``signoff sim
+       signoff/segue.toml seq_reset --corner tt -j 1``, 2026f78). tests/test_seq_reset.py
+       reads 980 with the count resets tied off and 3102 with VDD_OK cut. The routed
+       netlist has not been run here.
+   * - R30
+     - READY ANDed ready_q with the pin, range_meta and range_sync. A pulse ending in
+       range_meta's setup window could pass a metastable range_meta to READY, and on the
+       edge where range_q moved READY stayed low only if ready_q fell first.
+     - serious
+     - READY = ready_q AND (RANGE XNOR range_q). ready_q's next state is low while
+       range_meta differs from range_q, so it falls one edge before range_q moves. The pin
+       term can only pull READY low (sd_seq notes, "READY").
+     - The unit bench on the RTL and the Yosys netlist checks that ready_q is low on every
+       cycle before range_q moves (22 errors on the former RTL) and that READY rises only on
+       an edge or when RANGE returns. seq_tb at every corner. The flow's timing of the new
+       path has not been run here.
+   * - R32
+     - The datasheet gave no minimum EN low time, no RANGE glitch behaviour, no time for VIN
+       to be valid and nothing on stopping CLK. It said a range change returns every plate
+       to VCM, where the plates first leave VIN, and gave EN to READY three ways.
+     - minor
+     - A pin timing table in the datasheet's Operation section, the range-change sentence
+       corrected, and EN to READY given once, in the electrical table. The clock gate and
+       I(VDDD) in iq are not part of this change.
+     - The edge counts by seq_tb. The minimum EN low time of 100 ns is derived, not run.

@@ -21,7 +21,9 @@ export FAST_LIB_FILES = $(SEQ_LIB_DIR)/sg13g2_stdcell_fast_1p32V_m40C.lib
 export HOLD_SLACK_MARGIN = 0.1
 
 # FLOORPLAN AND PLACEMENT
-export CORE_UTILIZATION = 35
+# The kit's power grid puts two TopMetal2 straps across the core, which needs a core about
+# 54 um wide, so a 52-cell block is placed at 30% utilisation.
+export CORE_UTILIZATION = 30
 export PLACE_DENSITY = 0.6
 export MAKE_TRACKS = $(SEQ_FLOW_DIR)/make_tracks.tcl
 

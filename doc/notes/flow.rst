@@ -50,7 +50,7 @@ image step write into them, so the script runs with an empty or missing HOME. Th
 folder is removed before each run.
 
 The flow synthesises the RTL itself, with its slang front end and the typical Liberty.
-This gives 56 cells (17 flops) where ``tools/synth_seq.ys`` gives 53, with a slightly
+This gives 53 cells (17 flops) where ``tools/synth_seq.ys`` gives 52, with a slightly
 different choice of gates. The routed netlist is therefore not the netlist that the
 transistor-level benches simulate, and it never could be, because placement adds port
 buffers, the clock tree and hold cells.
@@ -71,8 +71,9 @@ buffers, the clock tree and hold cells.
      - 0.1 ns
      - hold is repaired with some margin over the 0.05 ns hold uncertainty
    * - CORE_UTILIZATION, PLACE_DENSITY
-     - 35 %, 0.6
-     - a core of 3266 um2 that routes without congestion
+     - 30 %, 0.6
+     - a core wide enough for the power grid's TopMetal2 straps (see Traps), which routes
+       without congestion
    * - CTS_CLUSTER_SIZE, CTS_BUF_DISTANCE
      - 8, 100 um
      - the Liberty fanout limit of 8 holds on the clock tree too
@@ -93,7 +94,7 @@ buffers, the clock tree and hold cells.
      - the flow runs in CI beside the ngspice benches
 
 The core margin of 17.5 um is the platform's own, and it holds the TopMetal1 and TopMetal2
-ring of its power grid. The die comes out at 93.27 x 93.27 um.
+ring of its power grid. The die comes out at 97.56 x 97.56 um.
 
 Constraints
 -----------
@@ -178,9 +179,9 @@ and they have no net.
 Results
 -------
 
-``signoff sim signoff/segue.toml seq_flow --corner tt -j 1 --out build/flowrun`` ran the
-script once on 2026-12-25 (the tt corner is only the row's label, the script times its two
-corners itself). The figures below are from that run.
+``signoff sim signoff/segue.toml seq_flow --corner tt -j 1`` ran the script on 2026-12-25,
+on the RTL with READY from a flop and the core at 30% utilisation (the tt corner is only the
+row's label, the script times its two corners itself). The figures below are from that run.
 
 .. list-table:: seq_flow
    :header-rows: 1
@@ -190,21 +191,21 @@ corners itself). The figures below are from that run.
      - Fast (1.32 V, -40 C, min RC)
      - Printed
    * - Setup slack, clocked paths
-     - 38.230 ns
-     - 39.165 ns
-     - setup_slack_clocked_ns = 38.2295
+     - 38.395 ns
+     - 39.233 ns
+     - setup_slack_clocked_ns = 38.3951
    * - Setup slack, bound on EN, VDD_OK and RANGE
-     - 9.400 ns
-     - 9.754 ns
-     - setup_slack_bound_ns = 9.4002
+     - 9.399 ns
+     - 9.753 ns
+     - setup_slack_bound_ns = 9.3987
    * - Worst setup slack
-     - 9.400 ns
-     - 9.754 ns
-     - setup_slack_ns = 9.4002
+     - 9.399 ns
+     - 9.753 ns
+     - setup_slack_ns = 9.3987
    * - Worst hold slack
      - 0.313 ns
-     - 0.100 ns
-     - hold_slack_ns = 0.1001
+     - 0.101 ns
+     - hold_slack_ns = 0.1010
    * - Unknown outputs after reset, routed netlist
      -
      -
@@ -213,19 +214,20 @@ corners itself). The figures below are from that run.
 The worst setup slack at both corners is on the 10 ns bound from VDD_OK to the clear of
 PU. The worst clocked path is range_q to READY at the slow corner. The worst hold slack
 is range_sync to range_q at the fast corner, a shift path with no logic, which the flow
-padded to its 0.1 ns margin with nominal parasitics. With minimum RC it keeps 0.1001 ns, so
+padded to its 0.1 ns margin with nominal parasitics. With minimum RC it keeps 0.1010 ns, so
 it sits on the repair margin and not below it. Removal of the PU release has 0.194 ns at
 the fast corner. check_setup is clean at both corners.
 
-With nominal parasitics at both corners the same routed block read 9.4037 ns on the bound
-and 38.2484 ns on the clocked paths at the slow corner, and 0.1011 ns of hold at the fast
-corner. The RC corners took 3.5 ps, 19 ps and 1 ps off these.
+In an earlier run on the former RTL (READY from a gate, 35% utilisation), nominal
+parasitics at both corners read 9.4037 ns on the bound and 38.2484 ns on the clocked paths
+at the slow corner, and 0.1011 ns of hold at the fast corner. The RC corners took 3.5 ps,
+19 ps and 1 ps off these.
 
 The script printed ``violations = 0`` and ``density_markers = 15``. The detailed router
 ended with 0 violations (16 after its first pass), and the platform's minimal KLayout deck
 (``sg13g2_minimal.lydrc``) found 0 markers other than density on the final GDS.
 
-Density is met by the chip's fill over the whole die, and a 93 um block cannot meet a
+Density is met by the chip's fill over the whole die, and a 98 um block cannot meet a
 global density on its own, so violations leaves it out. The deck runs twice, with
 ``densityRules`` true and false. The density rules are the 16 rules that only the first
 run names, and their markers are counted as density_markers. The other rules must report
@@ -272,6 +274,11 @@ Traps
 -----
 
 Met in this work:
+
+- With READY from a flop the flow's synthesis gave 53 cells in place of 56, and at 35%
+  utilisation the core came out 52.9 um wide. The power grid's two TopMetal2 straps of
+  20 um at a 13.6 um offset need about 54 um, so the floorplan stopped with PDN-0185. The
+  block is now placed at 30% utilisation.
 
 - KLayout wrote ``.klayout`` and ``.local`` into HOME, and OpenROAD's image step of the
   final report made ``/tmp/runtime-root`` when XDG_RUNTIME_DIR was unset. The script now

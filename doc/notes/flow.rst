@@ -265,7 +265,7 @@ CPU against 2 s for the minimal one, so the script runs the minimal deck.
    * - Total, with 536 fill cells besides
      - 78
 
-The signoff run above took 55 s of wall time and 59 s of CPU (user and system, one
+The signoff run above took 69 s of wall time and 73 s of CPU (user and system, one
 thread). The OpenROAD steps account for about 20 s of CPU, the detailed router 7 s of it,
 each KLayout run 2 s, each timing run 0.2 s and the reset test 0.2 s. Most of the rest is
 the start-up of the flow's many short processes.

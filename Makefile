@@ -7,6 +7,7 @@ KIT := $(PDK_ROOT)/ihp-sg13g2
 XSCHEMRC := $(KIT)/libs.tech/xschem/xschemrc
 STDCELL_SPICE := $(KIT)/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 STDCELL_LIB := $(KIT)/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
+STDCELL_VERILOG := $(addprefix $(KIT)/libs.ref/sg13g2_stdcell/verilog/,sg13g2_stdcell.v sg13g2_udp.v)
 
 LEAVES := sd_capnet sd_fc sd_ab sd_bias sd_ls sd_por sd_pwr
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
@@ -64,7 +65,7 @@ kit-rules: build/layout/sd_core.gds
 # SEQUENCER
 SEQ_PORTS := CLK,EN,RANGE,VDD_OK,PU,RST_N,CX_N,PA_IN,PA_CM,PB_IN,PB_CM,PC_IN,PC_CM,READY
 
-seq: build/seq/sd_seq.spice
+seq: build/seq/sd_seq.spice build/seq/sd_seq_cosim.vvp
 
 build/seq/stdcell.lib: $(STDCELL_LIB)
 	@mkdir -p $(@D)
@@ -79,6 +80,11 @@ build/seq/sd_seq_syn.v: rtl/sd_seq.sv tools/synth_seq.ys build/seq/stdcell.lib
 build/seq/sd_seq.spice: build/seq/sd_seq_syn.v tools/vlog2spice.py $(STDCELL_SPICE) Makefile
 	$(PYTHON) tools/vlog2spice.py $< --kit $(STDCELL_SPICE) --top sd_seq \
 		--ports $(SEQ_PORTS) --power VDDS --ground VSS --out $@
+
+# The event-driven form for d_cosim. The wrapper goes first, so that its timescale covers the
+# netlist, and -s names the top because the cell library leaves every unused cell as a root.
+build/seq/sd_seq_cosim.vvp: spice/sd_seq_cosim.sv build/seq/sd_seq_syn.v $(STDCELL_VERILOG)
+	iverilog -g2012 -s sd_seq_cosim -o $@ $^ > build/seq/sd_seq_cosim.log 2>&1 || { cat build/seq/sd_seq_cosim.log; exit 1; }
 
 # SEQUENCER THROUGH OPENROAD
 SEQ_GDS := build/flow/results/ihp-sg13g2/sd_seq/base/6_final.gds

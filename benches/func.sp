@@ -31,7 +31,8 @@ rrange srange RANGE 50
 crange RANGE 0 0.5p
 
 * DEVICE AND LOAD
-xdut VDD VDDD 0 VIN VCM OUT IREF EN RANGE CLK READY segue_drive
+* The sequencer runs event-driven, as in the wake deck.
+xdut VDD VDDD 0 VIN VCM OUT IREF EN RANGE CLK READY segue_drive_cosim
 cl OUT VCM 5p
 rl OUT VCM 10k
 cready READY 0 10f
@@ -40,6 +41,8 @@ cready READY 0 10f
 .include lib/whole_solver.sp
 
 .control
+* ngspice lowers trtol to 1 in a deck with XSPICE devices, so xtrtol keeps the kit-cell decks' 7.
+set xtrtol=7
 save v(OUT) v(VIN) v(VCM) v(READY) v(RANGE)
 tran 0.2n 4.25u 0 10n
 let out = v(OUT)

@@ -1,6 +1,7 @@
 import cmath
 import math
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -224,21 +225,90 @@ def bench_swing(folder):
     return {"end_err_pct": errors}
 
 
-def bench_wake(folder):
-    table, params = read_table(Path(folder, "wake.dat")), _params(folder)
-    t_enable, final_0, final_1 = _need(params, "t_enable", "final_0", "final_1")
-    time, out, vcm = (column(table, name) for name in ("time", "out", "vcm"))
+# SEQUENCER COUNTS
+
+RTL = Path(__file__).resolve().parents[1] / "rtl" / "sd_seq.sv"
+
+
+def rtl_counts(path=None):
+    """N_RST and N_SET as the sequencer's RTL declares them, each exactly once."""
+    path = Path(path or RTL)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such file")
+    text = re.sub(r"//[^\n]*|/\*.*?\*/", "", path.read_text(), flags=re.S)
+    counts = {}
+    for name in ("N_RST", "N_SET"):
+        found = re.findall(rf"\b{name}\s*=\s*([^,;)\s]+)", text)
+        declared = re.findall(rf"\bparameter\s+int\s+{name}\s*=\s*(\d+)\s*[,)]", text)
+        if len(found) != 1 or len(declared) != 1:
+            raise MeasureError(f"{path}: {name} is not declared exactly once as a plain integer parameter")
+        counts[name] = int(declared[0])
+    return counts["N_RST"], counts["N_SET"]
+
+
+def ready_edges(n_rst, n_set, x4):
+    """Rising CLK edges from EN to READY: two synchroniser edges bring up pu, and the count then
+    runs to N_RST + N_SET + 3. pu clears the latched range to x1, so a wake at x4 restarts once."""
+    if x4 not in (0, 1):
+        raise MeasureError(f"x4 is {x4:g}, not 0 or 1")
+    return n_rst + n_set + 5 + int(x4)
+
+
+# WAKE
+
+def wake_figures(table, params, suffix=""):
+    """Settling, READY time and edge count of one wake, and its final value against the ideal."""
+    t_enable, final_0, final_1, threshold, x4 = _need(
+        params, "t_enable", "final_0", "final_1", "ready_threshold", "x4")
+    time = column(table, "time")
+    out, vcm, vin, ready, clk = (column(table, name + suffix) for name in ("out", "vcm", "vin", "ready", "clk"))
+
     final = mean(time, out, final_0, final_1)
     step = final - value_at(time, vcm, t_enable)
     if abs(step) < 0.1:
         raise MeasureError(f"the output moved only {step * 1000:.1f} mV from VCM")
     t_settle = settling_time(time, out, t_enable, final, 1e-3 * abs(step), final_0)
-    found = {"t_us": [1e6 * t_settle]}
-    threshold = _need(params, "ready_threshold")[0]
-    edges = [when for when in rising_edges(time, column(table, "ready"), threshold) if when > t_enable]
-    if not edges:
+
+    rises = [when for when in rising_edges(time, ready, threshold) if when > t_enable]
+    if not rises:
         raise MeasureError("READY never rises after EN")
-    found["t_ready_us"] = [1e6 * (edges[0] - t_enable)]
+    edges = [when for when in rising_edges(time, clk, threshold) if t_enable < when < rises[0]]
+    expected = ready_edges(*rtl_counts(), x4)
+
+    gain = 4.0 if x4 else 1.0
+    final_vin, final_vcm = mean(time, vin, final_0, final_1), mean(time, vcm, final_0, final_1)
+    return {"t_us": [1e6 * t_settle], "t_ready_us": [1e6 * (rises[0] - t_enable)],
+            "final_envelope": [envelope(final, final_vin, final_vcm, gain)],
+            "ready_edges": [float(len(edges))], "edge_error": [float(len(edges) - expected)]}
+
+
+def bench_wake(folder):
+    return wake_figures(read_table(Path(folder, "wake.dat")), _params(folder))
+
+
+def rail_rise(times, values, start, final_0, final_1, share=0.9):
+    """Time from start until the rail first reaches the given share of its final level."""
+    final = mean(times, values, final_0, final_1)
+    if final <= 0:
+        raise MeasureError("the rail does not come up")
+    edges = [when for when in rising_edges(times, values, share * final) if when > start]
+    if not edges:
+        raise MeasureError(f"the rail never reaches {share:.0%} of its final level after EN")
+    return edges[0] - start
+
+
+def bench_wake_pair(folder):
+    """The same wake with the sequencer as kit cells and event-driven: each one's figures and their differences."""
+    table, params = read_table(Path(folder, "wake_pair.dat")), _params(folder)
+    kit, cosim = (wake_figures(table, params, suffix) for suffix in ("_kit", "_cosim"))
+    t_enable, final_0, final_1 = _need(params, "t_enable", "final_0", "final_1")
+    rails = [rail_rise(column(table, "time"), column(table, f"rail_{form}"), t_enable, final_0, final_1)
+             for form in ("kit", "cosim")]
+    found = {f"{name}_{form}": figures[name] for form, figures in (("kit", kit), ("cosim", cosim))
+             for name in ("t_us", "t_ready_us", "edge_error")}
+    found["settle_diff_ns"] = [1000.0 * (cosim["t_us"][0] - kit["t_us"][0])]
+    found["ready_diff_ns"] = [1000.0 * (cosim["t_ready_us"][0] - kit["t_ready_us"][0])]
+    found["rail_diff_ns"] = [1e9 * (rails[1] - rails[0])]
     return found
 
 
@@ -462,7 +532,8 @@ def bench_function(folder, name):
 
 
 BENCHES = {
-    "gain": bench_gain, "offset": bench_offset, "swing": bench_swing, "wake": bench_wake, "step": bench_step,
+    "gain": bench_gain, "offset": bench_offset, "swing": bench_swing, "wake": bench_wake,
+    "wake_pair": bench_wake_pair, "step": bench_step,
     "loop": bench_loop, "loop_reset": bench_loop, "noise": bench_noise, "hold": bench_hold,
     "iq": lambda folder: bench_supply(folder, "iq", "idd_ua", 1e6),
     "ipd": lambda folder: bench_supply(folder, "ipd", "idd_na", 1e9),

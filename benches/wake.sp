@@ -5,6 +5,7 @@ segue-drive wake from power-down to an output within 0.1% of its final value
 .param ten=200n
 .param vstep={0.8*(vdd-0.3)/2/gain}
 .csparam vddd_cs={vddd}
+.csparam x4_cs={x4}
 
 * SUPPLIES AND PINS
 vdd VDD 0 {vdd}
@@ -34,7 +35,8 @@ rrange srange RANGE 50
 crange RANGE 0 0.5p
 
 * DEVICE AND LOAD
-xdut VDD VDDD 0 VIN VCM OUT IREF EN RANGE CLK READY segue_drive
+* The sequencer runs event-driven. Bench wake_pair runs this wake with both forms at tt.
+xdut VDD VDDD 0 VIN VCM OUT IREF EN RANGE CLK READY segue_drive_cosim
 cl OUT VCM 5p
 rl OUT VCM 10k
 cready READY 0 10f
@@ -43,16 +45,21 @@ cready READY 0 10f
 .include lib/whole_solver.sp
 
 .control
-save v(OUT) v(VCM) v(READY)
+* ngspice lowers trtol to 1 in a deck with XSPICE devices, so xtrtol keeps the kit-cell decks' 7.
+set xtrtol=7
+save v(OUT) v(VCM) v(VIN) v(READY) v(CLK)
 tran 0.2n 2.3u 0 10n
 let out = v(OUT)
 let vcm = v(VCM)
+let vin = v(VIN)
 let ready = v(READY)
+let clk = v(CLK)
 set wr_singlescale
 set wr_vecnames
-wrdata wake.dat out vcm ready
+wrdata wake.dat out vcm vin ready clk
 let threshold = vddd_cs/2
 echo "t_enable 201e-9" > params.dat
+echo "x4 $&x4_cs" >> params.dat
 echo "ready_threshold $&threshold" >> params.dat
 echo "final_0 2.0e-6" >> params.dat
 echo "final_1 2.3e-6" >> params.dat

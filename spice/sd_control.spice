@@ -1,14 +1,14 @@
-* sd_control: supply detectors, sequencer supply, sequencer and level shifters
-.include ../build/seq/sd_seq.spice
+* sd_control: supply detectors, sequencer supply and level shifters, around either form of sd_seq
 
-.subckt sd_control VDD VDDD VSS EN RANGE CLK READY PU PU_B CX CX_B RST PA_IN PA_CM PB_IN PB_CM PC_IN PC_CM
-* SUPPLY DETECTORS AND SEQUENCER
-* The sequencer runs on VDDS, which sd_pwr switches off while EN is low.
+.subckt sd_control VDD VDDD VSS EN READY vdd_ok en_seq vdds ready_seq
++ pu_l rstn_l cxn_l pain_l pacm_l pbin_l pbcm_l pcin_l pccm_l
++ PU PU_B CX CX_B RST PA_IN PA_CM PB_IN PB_CM PC_IN PC_CM
+* SUPPLY DETECTORS AND SEQUENCER SUPPLY
+* The sequencer runs on vdds, which sd_pwr switches off while EN is low.
 xpor VDD VDDD VSS lost vdd_ok sd_por
 xlen VDD VDDD VSS EN lost en_h en_hb sd_ls
 xlrail VDD VDDD VSS rail_ok lost rail_h rail_hb sd_ls
 xpwr VDD VDDD VSS EN en_h en_hb rail_h ready_seq lost vdds en_seq rail_ok force READY sd_pwr
-xseq CLK en_seq RANGE vdd_ok pu_l rstn_l cxn_l pain_l pacm_l pbin_l pbcm_l pcin_l pccm_l ready_seq vdds VSS sd_seq
 
 * LEVEL SHIFTERS
 * rst and cx are carried inverted, so the forced state (Y low) leaves the reset switch and cx closed.

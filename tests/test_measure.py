@@ -200,35 +200,215 @@ def test_function_without_ready_fails(tmp_path):
         measure.bench_function(tmp_path, "func")
 
 
-def write_wake(folder, ready_at, tau=100e-9):
-    vcm = 1.65
-    times, values = exponential(tau, -1.2, start=0.2e-6, stop=4e-6)
-    ready = [1.2 if sum(start < t for start in ready_at) % 2 else 0.0 for t in times]
-    write_table(folder, "wake.dat", ["time", "out", "vcm", "ready"],
-                [(t, vcm + v, vcm, r) for t, v, r in zip(times, values, ready)])
-    write_params(folder, {"t_enable": 0.2e-6, "ready_threshold": 0.6, "final_0": 3.2e-6, "final_1": 3.8e-6})
+COUNTS_CASE = Path(__file__).resolve().parent / "cases" / "sd_seq_counts" / "sd_seq.sv"
 
 
-def test_wake_of_a_known_exponential(tmp_path):
+@pytest.fixture
+def short_counts(monkeypatch):
+    """The wake figures count edges against the case RTL (N_RST = 10, N_SET = 4)."""
+    monkeypatch.setattr(measure, "RTL", COUNTS_CASE)
+
+
+def clock_level(time, first=0.226e-6, period=50e-9):
+    return 1.2 if time >= first - 12.5e-9 and (time - first + 12.5e-9) % period < period / 2 else 0.0
+
+
+def wake_rows(ready_at, tau=100e-9, step=-1.2, vin_offset=0.3, vcm=1.65, suffix=""):
+    times, values = exponential(tau, step, start=0.2e-6, stop=4e-6)
+    ready = [1.2 if sum(start < time for start in ready_at) % 2 else 0.0 for time in times]
+    columns = {f"out{suffix}": [vcm + value for value in values], f"vcm{suffix}": [vcm] * len(times),
+               f"vin{suffix}": [vcm + vin_offset] * len(times), f"ready{suffix}": ready,
+               f"clk{suffix}": [clock_level(time) for time in times]}
+    return times, columns
+
+
+def write_wake(folder, ready_at, tau=100e-9, step=-1.2, vin_offset=1.2, x4=0):
+    times, columns = wake_rows(ready_at, tau, step, vin_offset)
+    write_table(folder, "wake.dat", ["time", *columns], zip(times, *columns.values()))
+    write_params(folder, {"t_enable": 0.2e-6, "ready_threshold": 0.6, "final_0": 3.2e-6, "final_1": 3.8e-6,
+                          "x4": x4})
+
+
+def ready_after(edges, delay=5e-9):
+    """READY's rise a little after the given rising CLK edge (the first is at 226 ns)."""
+    return 0.226e-6 + (edges - 1) * 50e-9 + delay
+
+
+def test_wake_of_a_known_exponential(tmp_path, short_counts):
     tau = 100e-9
     write_wake(tmp_path, [1.8e-6], tau)
     assert measure.bench_wake(tmp_path)["t_us"][0] == pytest.approx(tau * math.log(1000) * 1e6, rel=0.01)
 
 
-def test_wake_ready_time_from_enable(tmp_path):
+def test_wake_ready_time_from_enable(tmp_path, short_counts):
     write_wake(tmp_path, [1.8e-6])
     assert measure.bench_wake(tmp_path)["t_ready_us"][0] == pytest.approx(1.6, abs=0.01)
 
 
-def test_wake_ready_time_ignores_a_pulse_before_enable(tmp_path):
+def test_wake_ready_time_ignores_a_pulse_before_enable(tmp_path, short_counts):
     write_wake(tmp_path, [0.05e-6, 0.1e-6, 1.5e-6])
     assert measure.bench_wake(tmp_path)["t_ready_us"][0] == pytest.approx(1.3, abs=0.01)
 
 
-def test_wake_without_ready_fails(tmp_path):
+def test_wake_without_ready_fails(tmp_path, short_counts):
     write_wake(tmp_path, [])
     with pytest.raises(MeasureError, match="READY never rises"):
         measure.bench_wake(tmp_path)
+
+
+# SEQUENCER COUNTS
+
+def test_counts_read_from_the_rtl_case():
+    assert measure.rtl_counts(COUNTS_CASE) == (10, 4)
+
+
+def test_counts_of_the_project_rtl_are_integers():
+    n_rst, n_set = measure.rtl_counts()
+    assert n_rst > 0 and n_set > 0
+
+
+@pytest.mark.parametrize("x4, edges", [(0, 33), (1, 34)])
+def test_ready_edges_of_the_architecture(x4, edges):
+    assert measure.ready_edges(16, 12, x4) == edges
+
+
+def test_ready_edges_need_a_range_of_zero_or_one():
+    with pytest.raises(MeasureError, match="not 0 or 1"):
+        measure.ready_edges(16, 12, 4)
+
+
+@pytest.mark.parametrize("edit, words", [
+    (("N_SET = 4", "N_SET = 2 * 2"), "N_SET is not declared"),
+    (("parameter int N_RST = 10,", ""), "N_RST is not declared"),
+    (("localparam int LAST", "localparam int N_RST = 3, LAST"), "N_RST is not declared"),
+])
+def test_garbled_counts_fail(tmp_path, edit, words):
+    case = tmp_path / "sd_seq.sv"
+    case.write_text(COUNTS_CASE.read_text().replace(*edit))
+    assert case.read_text() != COUNTS_CASE.read_text()
+    with pytest.raises(MeasureError, match=words):
+        measure.rtl_counts(case)
+
+
+def test_missing_rtl_fails(tmp_path):
+    with pytest.raises(MeasureError, match="no such file"):
+        measure.rtl_counts(tmp_path / "sd_seq.sv")
+
+
+# Case RTL: 19 edges at x1 and 20 at x4.
+@pytest.mark.parametrize("x4, edges, error", [(0, 19, 0), (0, 20, 1), (0, 18, -1), (1, 20, 0), (1, 19, -1)])
+def test_wake_edge_count_against_the_rtl(tmp_path, short_counts, x4, edges, error):
+    write_wake(tmp_path, [ready_after(edges)], vin_offset=1.2 / (1 + 3 * x4), x4=x4)
+    figures = measure.bench_wake(tmp_path)
+    assert figures["ready_edges"] == [float(edges)]
+    assert figures["edge_error"] == [float(error)]
+
+
+def test_wake_edges_before_enable_are_not_counted(tmp_path, short_counts):
+    write_wake(tmp_path, [ready_after(19)])
+    table = measure.read_table(tmp_path / "wake.dat")
+    params = measure._params(tmp_path)
+    params["t_enable"] = 0.3e-6
+    assert measure.wake_figures(table, params)["ready_edges"] == [17.0]
+
+
+# FINAL VALUE
+# The output steps by -1.2 V from VCM, so the ideal input is VCM + 1.2 V at x1 and VCM + 0.3 V at x4.
+
+@pytest.mark.parametrize("vin_offset, x4, expected", [(1.2, 0, 0.0), (0.3, 1, 0.0), (0.3, 0, 0.9 / 0.0055),
+                                                       (1.2, 1, 3.6 / 0.028)])
+def test_wake_final_value_against_the_ideal(tmp_path, short_counts, vin_offset, x4, expected):
+    write_wake(tmp_path, [ready_after(19 + x4)], vin_offset=vin_offset, x4=x4)
+    assert measure.bench_wake(tmp_path)["final_envelope"][0] == pytest.approx(expected, abs=0.05)
+
+
+def test_wake_final_value_with_a_small_error(tmp_path, short_counts):
+    write_wake(tmp_path, [ready_after(19)], vin_offset=1.2 - 0.003)
+    assert measure.bench_wake(tmp_path)["final_envelope"][0] == pytest.approx(0.003 / (0.005 * 1.197 + 0.004), rel=0.01)
+
+
+def test_wake_settling_on_the_wrong_side_fails_the_envelope(tmp_path, short_counts):
+    write_wake(tmp_path, [ready_after(19)], step=+1.2)
+    assert measure.bench_wake(tmp_path)["final_envelope"][0] > 100
+
+
+def test_wake_without_range_fails(tmp_path, short_counts):
+    write_wake(tmp_path, [ready_after(19)])
+    write_params(tmp_path, {"t_enable": 0.2e-6, "ready_threshold": 0.6, "final_0": 3.2e-6, "final_1": 3.8e-6})
+    with pytest.raises(MeasureError, match="lacks x4"):
+        measure.bench_wake(tmp_path)
+
+
+def test_wake_without_clock_fails(tmp_path, short_counts):
+    times, columns = wake_rows([ready_after(19)], vin_offset=1.2)
+    del columns["clk"]
+    write_table(tmp_path, "wake.dat", ["time", *columns], zip(times, *columns.values()))
+    write_params(tmp_path, {"t_enable": 0.2e-6, "ready_threshold": 0.6, "final_0": 3.2e-6, "final_1": 3.8e-6, "x4": 0})
+    with pytest.raises(MeasureError, match="no column clk"):
+        measure.bench_wake(tmp_path)
+
+
+# BOTH SEQUENCER FORMS
+
+def rail_level(time, start, rise=20e-9):
+    """A rail that ramps from 0 to 1.2 V over rise from start."""
+    return 1.2 * min(max((time - start) / rise, 0.0), 1.0)
+
+
+def write_pair(folder, kit, cosim, rails=(0.2e-6, 0.2e-6)):
+    """Each form as (tau, READY's edge count), with a 1.2 V step at x1, and each rail's start."""
+    columns = {}
+    for suffix, (tau, edges), start in (("_kit", kit, rails[0]), ("_cosim", cosim, rails[1])):
+        times, more = wake_rows([ready_after(edges)], tau=tau, vin_offset=1.2, suffix=suffix)
+        columns.update(more)
+        columns[f"rail{suffix}"] = [rail_level(time, start) for time in times]
+    write_table(folder, "wake_pair.dat", ["time", *columns], zip(times, *columns.values()))
+    write_params(folder, {"t_enable": 0.2e-6, "ready_threshold": 0.6, "final_0": 3.2e-6, "final_1": 3.8e-6, "x4": 0})
+
+
+@pytest.mark.parametrize("kit, cosim, sign", [((100e-9, 19), (110e-9, 20), 1), ((110e-9, 20), (100e-9, 19), -1)])
+def test_pair_differences_in_both_orders(tmp_path, short_counts, kit, cosim, sign):
+    write_pair(tmp_path, kit, cosim)
+    figures = measure.bench_wake_pair(tmp_path)
+    assert figures["settle_diff_ns"][0] == pytest.approx(sign * 10e-9 * math.log(1000) * 1e9, rel=0.02)
+    assert figures["ready_diff_ns"][0] == pytest.approx(sign * 50.0, abs=0.5)
+    assert figures["edge_error_kit"] == [0.0 if sign > 0 else 1.0]
+    assert figures["edge_error_cosim"] == [1.0 if sign > 0 else 0.0]
+
+
+def test_pair_of_equal_forms_differs_by_nothing(tmp_path, short_counts):
+    write_pair(tmp_path, (100e-9, 19), (100e-9, 19))
+    figures = measure.bench_wake_pair(tmp_path)
+    assert figures["settle_diff_ns"] == [0.0]
+    assert figures["ready_diff_ns"] == [0.0]
+    assert figures["rail_diff_ns"] == [pytest.approx(0.0, abs=1e-6)]
+
+
+# The rails ramp over 20 ns, so each reaches 90% 18 ns after its start.
+@pytest.mark.parametrize("rails, difference", [((0.2e-6, 0.21e-6), 10.0), ((0.21e-6, 0.2e-6), -10.0)])
+def test_pair_rail_difference_in_both_orders(tmp_path, short_counts, rails, difference):
+    write_pair(tmp_path, (100e-9, 19), (100e-9, 19), rails)
+    assert measure.bench_wake_pair(tmp_path)["rail_diff_ns"][0] == pytest.approx(difference, abs=0.3)
+
+
+def test_rail_rise_of_a_ramp():
+    times = [index * 1e-9 for index in range(401)]
+    values = [rail_level(time, 0.1e-6) for time in times]
+    assert measure.rail_rise(times, values, 0.1e-6, 0.3e-6, 0.4e-6) == pytest.approx(18e-9, abs=0.1e-9)
+
+
+def test_rail_that_stays_down_fails():
+    times = [index * 1e-9 for index in range(401)]
+    with pytest.raises(MeasureError, match="does not come up"):
+        measure.rail_rise(times, [0.0] * len(times), 0.1e-6, 0.3e-6, 0.4e-6)
+
+
+def test_pair_without_one_form_fails(tmp_path, short_counts):
+    times, columns = wake_rows([ready_after(19)], vin_offset=1.2, suffix="_kit")
+    write_table(tmp_path, "wake_pair.dat", ["time", *columns], zip(times, *columns.values()))
+    write_params(tmp_path, {"t_enable": 0.2e-6, "ready_threshold": 0.6, "final_0": 3.2e-6, "final_1": 3.8e-6, "x4": 0})
+    with pytest.raises(MeasureError, match="no column out_cosim"):
+        measure.bench_wake_pair(tmp_path)
 
 
 def test_supply_current_sign_and_scale(tmp_path):

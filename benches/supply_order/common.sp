@@ -1,7 +1,10 @@
 * Shared part of the supply-order decks: the controls alone, loaded as in segue_drive
 .include ../../spice/sd_control.spice
+.include ../../build/seq/sd_seq.spice
 
-xdut VDD VDDD 0 EN RANGE CLK READY PU PU_B CX CX_B RST PA_IN PA_CM PB_IN PB_CM PC_IN PC_CM sd_control
+xdut VDD VDDD 0 EN READY vdd_ok en_seq vdds ready_seq pu_l rstn_l cxn_l pain_l pacm_l pbin_l pbcm_l pcin_l pccm_l
++ PU PU_B CX CX_B RST PA_IN PA_CM PB_IN PB_CM PC_IN PC_CM sd_control
+xseq CLK en_seq RANGE vdd_ok pu_l rstn_l cxn_l pain_l pacm_l pbin_l pbcm_l pcin_l pccm_l ready_seq vdds 0 sd_seq
 
 * LOADS
 * Each shifter output drives local inverters in sd_capnet or a clamp in sd_ab.

@@ -1,7 +1,7 @@
 * Supplies, pins and core controls to supply_order.dat, run to tstop with at most tmax a step
 .control
 save v(VDD) v(VDDD) v(EN) v(READY) v(PU) v(RST) v(PA_IN) v(PA_CM) v(PB_IN) v(PB_CM) v(PC_IN) v(PC_CM)
-+ v(xdut.en_seq) v(xdut.force)
++ v(en_seq) v(xdut.force)
 tran 0.2n $&tstop 0 $&tmax
 let vdd = v(VDD)
 let vddd = v(VDDD)
@@ -15,7 +15,7 @@ let pb_in = v(PB_IN)
 let pb_cm = v(PB_CM)
 let pc_in = v(PC_IN)
 let pc_cm = v(PC_CM)
-let en_seq = v(xdut.en_seq)
+let en_seq = v(en_seq)
 let force = v(xdut.force)
 set wr_singlescale
 set wr_vecnames

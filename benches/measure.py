@@ -257,11 +257,14 @@ def ready_edges(n_rst, n_set, x4):
 # WAKE
 
 def wake_figures(table, params, suffix=""):
-    """Settling, READY time and edge count of one wake, and its final value against the ideal."""
+    """Settling, READY time and edge count of one wake, and its final value against the ideal. The
+    edges are counted from the sequencer's own enable (en_seq), because sd_pwr's start from the EN
+    pin can take the first CLK edge or the next one."""
     t_enable, final_0, final_1, threshold, x4 = _need(
         params, "t_enable", "final_0", "final_1", "ready_threshold", "x4")
     time = column(table, "time")
-    out, vcm, vin, ready, clk = (column(table, name + suffix) for name in ("out", "vcm", "vin", "ready", "clk"))
+    out, vcm, vin, ready, clk, enable = (column(table, name + suffix)
+                                         for name in ("out", "vcm", "vin", "ready", "clk", "en_seq"))
 
     final = mean(time, out, final_0, final_1)
     step = final - value_at(time, vcm, t_enable)
@@ -272,14 +275,20 @@ def wake_figures(table, params, suffix=""):
     rises = [when for when in rising_edges(time, ready, threshold) if when > t_enable]
     if not rises:
         raise MeasureError("READY never rises after EN")
-    edges = [when for when in rising_edges(time, clk, threshold) if t_enable < when < rises[0]]
+    starts = [when for when in rising_edges(time, enable, threshold) if when > t_enable]
+    if not starts or starts[0] > rises[0]:
+        raise MeasureError("the sequencer's enable does not rise between EN and READY")
+    clock = rising_edges(time, clk, threshold)
+    edges = [when for when in clock if starts[0] < when < rises[0]]
     expected = ready_edges(*rtl_counts(), x4)
 
     gain = 4.0 if x4 else 1.0
     final_vin, final_vcm = mean(time, vin, final_0, final_1), mean(time, vcm, final_0, final_1)
     return {"t_us": [1e6 * t_settle], "t_ready_us": [1e6 * (rises[0] - t_enable)],
             "final_envelope": [envelope(final, final_vin, final_vcm, gain)],
-            "ready_edges": [float(len(edges))], "edge_error": [float(len(edges) - expected)]}
+            "ready_edges": [float(len(edges))], "edge_error": [float(len(edges) - expected)],
+            "pin_edges": [float(sum(t_enable < when < rises[0] for when in clock))],
+            "enable_ns": [1e9 * (starts[0] - t_enable)]}
 
 
 def bench_wake(folder):

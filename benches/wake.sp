@@ -47,16 +47,17 @@ cready READY 0 10f
 .control
 * ngspice lowers trtol to 1 in a deck with XSPICE devices, so xtrtol keeps the kit-cell decks' 7.
 set xtrtol=7
-save v(OUT) v(VCM) v(VIN) v(READY) v(CLK)
+save v(OUT) v(VCM) v(VIN) v(READY) v(CLK) v(xdut.en_seq)
 tran 0.2n 2.3u 0 10n
 let out = v(OUT)
 let vcm = v(VCM)
 let vin = v(VIN)
 let ready = v(READY)
 let clk = v(CLK)
+let en_seq = v(xdut.en_seq)
 set wr_singlescale
 set wr_vecnames
-wrdata wake.dat out vcm vin ready clk
+wrdata wake.dat out vcm vin ready clk en_seq
 let threshold = vddd_cs/2
 echo "t_enable 201e-9" > params.dat
 echo "x4 $&x4_cs" >> params.dat

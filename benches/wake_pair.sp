@@ -59,8 +59,8 @@ cready_cosim READY_COSIM 0 10f
 .control
 * ngspice lowers trtol to 1 in a deck with XSPICE devices, so xtrtol keeps the kit-cell decks' 7.
 set xtrtol=7
-save v(OUT_KIT) v(VCM_KIT) v(VIN_KIT) v(READY_KIT) v(CLK_KIT) v(xkit.vdds)
-+ v(OUT_COSIM) v(VCM_COSIM) v(VIN_COSIM) v(READY_COSIM) v(CLK_COSIM) v(xcosim.vdds)
+save v(OUT_KIT) v(VCM_KIT) v(VIN_KIT) v(READY_KIT) v(CLK_KIT) v(xkit.vdds) v(xkit.en_seq)
++ v(OUT_COSIM) v(VCM_COSIM) v(VIN_COSIM) v(READY_COSIM) v(CLK_COSIM) v(xcosim.vdds) v(xcosim.en_seq)
 tran 0.2n 2.3u 0 10n
 let out_kit = v(OUT_KIT)
 let vcm_kit = v(VCM_KIT)
@@ -68,16 +68,18 @@ let vin_kit = v(VIN_KIT)
 let ready_kit = v(READY_KIT)
 let clk_kit = v(CLK_KIT)
 let rail_kit = v(xkit.vdds)
+let en_seq_kit = v(xkit.en_seq)
 let out_cosim = v(OUT_COSIM)
 let vcm_cosim = v(VCM_COSIM)
 let vin_cosim = v(VIN_COSIM)
 let ready_cosim = v(READY_COSIM)
 let clk_cosim = v(CLK_COSIM)
 let rail_cosim = v(xcosim.vdds)
+let en_seq_cosim = v(xcosim.en_seq)
 set wr_singlescale
 set wr_vecnames
-wrdata wake_pair.dat out_kit vcm_kit vin_kit ready_kit clk_kit rail_kit
-+ out_cosim vcm_cosim vin_cosim ready_cosim clk_cosim rail_cosim
+wrdata wake_pair.dat out_kit vcm_kit vin_kit ready_kit clk_kit rail_kit en_seq_kit
++ out_cosim vcm_cosim vin_cosim ready_cosim clk_cosim rail_cosim en_seq_cosim
 let threshold = vddd_cs/2
 echo "t_enable 201e-9" > params.dat
 echo "x4 $&x4_cs" >> params.dat

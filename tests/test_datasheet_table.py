@@ -50,7 +50,8 @@ def test_project_rows(case):
 
 def test_sources(case):
     rows = build(case)[1]
-    assert rows["wake"][-1] == "sd_core extracted, sd_ls, sd_por, sd_pwr and kit cells schematic"
+    assert rows["wake"][-1] == "sd_core extracted, sd_ls, sd_por, sd_pwr and kit cells schematic, sd_seq event-driven"
+    assert rows["iq"][-1] == "sd_core extracted, sd_ls schematic"
     assert rows["phase_margin"][-1] == "sd_core extracted, sd_ls schematic"
     assert rows["startup"][-1] == "schematic (sd_por)"
     assert rows["model_agreement"][-1] == "model"
@@ -126,6 +127,32 @@ def test_missing_run_folder_fails(case):
 def test_differing_runs_fail(case):
     edit(case / "run" / "spec" / "gain" / "tt_x4_0_sample_1" / "cells.spice", "sd_core, extracted by Magic", "sd_core")
     with pytest.raises(TableError, match="different cells"):
+        build(case)
+
+
+@pytest.mark.parametrize("old, new, source", [
+    ("segue_drive_cosim\n+ params", "segue_drive\n+ params", "kit cells schematic"),
+    ("xclk clk_buf CLK VDDS VSS sg13g2_buf_1\n", "xclk clk_buf CLK VDDS VSS sg13g2_buf_1\nxinner CLK sd_seq\n",
+     "as kit cells and event-driven"),
+    ("xdut VDD VDDD 0 VIN VCM OUT IREF EN RANGE CLK READY segue_drive_cosim",
+     "xdut VDD VDDD 0 VIN VCM OUT IREF EN RANGE CLK READY segue_drive_cosim\nxkit CLK segue_drive", "as kit cells and event-driven"),
+])
+def test_sequencer_form_follows_the_top_level(case, old, new, source):
+    edit(case / "run" / "spec" / "wake" / "tt_x4_1" / "run.sp", old, new)
+    assert build(case)[1]["wake"][-1].endswith(source)
+
+
+def test_missing_deck_fails(case):
+    (case / "run" / "spec" / "iq" / "tt" / "run.sp").unlink()
+    with pytest.raises(TableError, match="no such file"):
+        build(case)
+
+
+def test_runs_of_differing_sequencers_fail(case):
+    folder = case / "run" / "spec" / "wake" / "tt_x4_0"
+    shutil.copytree(case / "run" / "spec" / "wake" / "tt_x4_1", folder)
+    edit(folder / "run.sp", "segue_drive_cosim\n+ params", "segue_drive\n+ params")
+    with pytest.raises(TableError, match="different forms"):
         build(case)
 
 

@@ -210,20 +210,22 @@ def short_counts(monkeypatch):
 
 
 def clock_level(time, first=0.226e-6, period=50e-9):
-    return 1.2 if time >= first - 12.5e-9 and (time - first + 12.5e-9) % period < period / 2 else 0.0
+    """A 20 MHz clock whose rising edges lie at first, first + period and so on."""
+    return 1.2 if time >= first and (time - first) % period < period / 2 else 0.0
 
 
-def wake_rows(ready_at, tau=100e-9, step=-1.2, vin_offset=0.3, vcm=1.65, suffix=""):
+def wake_rows(ready_at, tau=100e-9, step=-1.2, vin_offset=0.3, vcm=1.65, suffix="", enable_at=0.22e-6):
     times, values = exponential(tau, step, start=0.2e-6, stop=4e-6)
     ready = [1.2 if sum(start < time for start in ready_at) % 2 else 0.0 for time in times]
     columns = {f"out{suffix}": [vcm + value for value in values], f"vcm{suffix}": [vcm] * len(times),
                f"vin{suffix}": [vcm + vin_offset] * len(times), f"ready{suffix}": ready,
-               f"clk{suffix}": [clock_level(time) for time in times]}
+               f"clk{suffix}": [clock_level(time) for time in times],
+               f"en_seq{suffix}": [1.2 if time >= enable_at else 0.0 for time in times]}
     return times, columns
 
 
-def write_wake(folder, ready_at, tau=100e-9, step=-1.2, vin_offset=1.2, x4=0):
-    times, columns = wake_rows(ready_at, tau, step, vin_offset)
+def write_wake(folder, ready_at, tau=100e-9, step=-1.2, vin_offset=1.2, x4=0, enable_at=0.22e-6):
+    times, columns = wake_rows(ready_at, tau, step, vin_offset, enable_at=enable_at)
     write_table(folder, "wake.dat", ["time", *columns], zip(times, *columns.values()))
     write_params(folder, {"t_enable": 0.2e-6, "ready_threshold": 0.6, "final_0": 3.2e-6, "final_1": 3.8e-6,
                           "x4": x4})
@@ -304,12 +306,26 @@ def test_wake_edge_count_against_the_rtl(tmp_path, short_counts, x4, edges, erro
     assert figures["edge_error"] == [float(error)]
 
 
+# The sequencer's enable rises after the first edge, so the count starts one edge later than
+# from the pin. EN is at 200 ns and the first edge at 226 ns.
+def test_wake_edges_count_from_the_sequencers_enable(tmp_path, short_counts):
+    write_wake(tmp_path, [ready_after(20)], enable_at=0.23e-6)
+    figures = measure.bench_wake(tmp_path)
+    assert figures["ready_edges"] == [19.0]
+    assert figures["edge_error"] == [0.0]
+    assert figures["pin_edges"] == [20.0]
+    assert figures["enable_ns"] == [pytest.approx(30.0, abs=0.5)]
+
+
 def test_wake_edges_before_enable_are_not_counted(tmp_path, short_counts):
-    write_wake(tmp_path, [ready_after(19)])
-    table = measure.read_table(tmp_path / "wake.dat")
-    params = measure._params(tmp_path)
-    params["t_enable"] = 0.3e-6
-    assert measure.wake_figures(table, params)["ready_edges"] == [17.0]
+    write_wake(tmp_path, [ready_after(19)], enable_at=0.3e-6)
+    assert measure.bench_wake(tmp_path)["ready_edges"] == [17.0]
+
+
+def test_wake_enable_after_ready_fails(tmp_path, short_counts):
+    write_wake(tmp_path, [ready_after(19)], enable_at=1.5e-6)
+    with pytest.raises(MeasureError, match="enable does not rise"):
+        measure.bench_wake(tmp_path)
 
 
 # FINAL VALUE

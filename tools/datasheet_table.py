@@ -180,6 +180,41 @@ def cells_of(run_file):
     return tuple(sorted(extracted)), tuple(sorted(schematic)), bool(kit)
 
 
+def reached(deck):
+    """Subcircuits that a run's deck instantiates from its top level, by lower-case name."""
+    if not deck.is_file():
+        raise TableError(f"{deck}: no such file")
+    uses, inside = {"": []}, [""]
+    for line in deck.read_text().replace("\n+", " ").lower().splitlines():
+        words = [word for word in line.split("params:")[0].split() if "=" not in word]
+        if not words:
+            continue
+        if words[0] == ".subckt" and len(words) > 1:
+            inside.append(words[1])
+        elif words[0] == ".ends" and len(inside) > 1:
+            inside.pop()
+        elif words[0].startswith("x") and len(words) > 1:
+            uses.setdefault(inside[-1], []).append(words[-1])
+    found, todo = set(), list(uses[""])
+    while todo:
+        name = todo.pop()
+        if name not in found:
+            found.add(name)
+            todo += uses.get(name, [])
+    return found
+
+
+def sequencer_of(runs):
+    """How the runs simulated sd_seq: as kit cells, event-driven in Icarus, both or not at all."""
+    forms = set()
+    for run in runs:
+        names = reached(run.with_name("run.sp"))
+        forms.add(("sd_seq" in names, "sd_seq_cosim" in names))
+    if len(forms) != 1:
+        raise TableError(f"{runs[0].parent.parent.name}: its runs simulated the sequencer in different forms")
+    return {(False, True): "sd_seq event-driven", (True, True): "sd_seq as kit cells and event-driven"}.get(forms.pop())
+
+
 def source_of(spec_folder, row):
     """Where a row's figure comes from, read from the cells that its bench's runs simulated."""
     if row.bench in MODEL_BENCHES:
@@ -193,13 +228,15 @@ def source_of(spec_folder, row):
     if len(kinds) != 1:
         raise TableError(f"bench {row.bench}: its runs simulated different cells")
     extracted, schematic, kit = kinds.pop()
+    sequencer = sequencer_of(runs)
     plain = [*schematic] + ["kit cells"] * kit
     if not extracted:
-        return f"schematic ({', '.join(plain)})"
-    words = f"{', '.join(extracted)} extracted"
-    if plain:
-        words += f", {', '.join(plain[:-1]) + ' and ' * (len(plain) > 1) + plain[-1]} schematic"
-    return words
+        words = f"schematic ({', '.join(plain)})"
+    else:
+        words = f"{', '.join(extracted)} extracted"
+        if plain:
+            words += f", {', '.join(plain[:-1]) + ' and ' * (len(plain) > 1) + plain[-1]} schematic"
+    return words + f", {sequencer}" * bool(sequencer)
 
 
 # TABLE

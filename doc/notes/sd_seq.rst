@@ -240,6 +240,51 @@ output at 0, in 0.6 s. ``tests/test_seq_reset.py`` runs it on a copy of the netl
 flop's RESET_B tied high, where 112 of the 120 bits stay unknown, and on a missing and a
 truncated netlist, which must fail.
 
+Event-driven form
+-----------------
+
+The wake and function rows run the synthesised netlist event-driven, with the kit's Verilog
+cell models in Icarus through ngspice's d_cosim (``spice/sd_seq_cosim.spice``). function_long,
+power_down and iq keep the 749 kit-cell transistors. In the event-driven form the cells that
+meet the analog blocks stay transistors: the AND of EN and VDD_OK (sg13g2_and2_1), a buffer
+on CLK and one on RANGE, and a buffer after each of the ten outputs, all on VDDS. So sd_pwr's rail
+and READY input and the nine shifters see kit cells, and no bridge stands between two
+analog blocks.
+
+The Verilog wrapper ``spice/sd_seq_cosim.sv`` gives d_cosim one input vector (clk, en, range)
+and one output vector, because the order of separate ports is not kept. It ties sd_seq's
+vdd_ok high and takes the AND's output as en. The logic is the same, since VDD_OK reaches
+the netlist only through that AND. ``make seq`` compiles the wrapper with
+``build/seq/sd_seq_syn.v`` into ``build/seq/sd_seq_cosim.vvp``, and the ``.model`` line names
+it from ``$ROOT``.
+
+.. list-table:: Bridges
+   :header-rows: 1
+
+   * - Element
+     - Setting
+     - Reason
+   * - adc_bridge
+     - in_low = in_high = vddd/2 of the corner, 1 ps delays
+     - two thresholds pass X between them, and a clock then counts each edge twice
+   * - d_cosim
+     - delay 0.15 ns
+     - stands in for the flops' clock-to-output time
+   * - dac_bridge
+     - 0 and vddd, 0.1 ns edges
+     - drives the output buffers' inputs
+
+We ran both forms side by side on a fixed 1.2 V rail at tt, each with its own 50 Ohm and
+0.5 pF on one CLK and 10 fF loads, by hand in ngspice (232 s CPU). The event-driven form
+raised PU 39 ps earlier, PA_IN 91 ps later and READY 29 ps later than the kit cells.
+
+``tests/test_seq_cosim.py`` runs the wrapper alone with its shell at tt, driven by PULSE and
+PWL sources, through a wake at x1 and at x4 and a disable. It checks every output pin low
+before EN, at its expected level a quarter period either side of each change that the RTL's
+N_RST and N_SET give, and low after the disable. Copies with PA_IN and PA_CM swapped on the
+output vector, or EN and RANGE swapped on the input vector, fail it, as do a missing and a
+garbled compiled file. The six cases take about 16 s.
+
 Lessons
 -------
 
@@ -253,3 +298,11 @@ Lessons
   testbench checks for unknown outputs with a reduction XOR compared against ``1'bx``.
 - The testbench first read its cycle counter right after ``@(posedge clk)``, in a race with
   the process that increments it. Every read now waits a moment after the edge.
+- ngspice lowers the case of the strings in sim_args. A path with capitals found no file,
+  and the run finished with every d_cosim output held low and exit status 0. signoff links
+  the compiled file into each run folder, and the wrapper's test links it under a lower-case
+  name.
+- With a missing or garbled compiled file Icarus prints "Unable to open input file" or
+  "syntax error", and the run goes on with the outputs low. One early hand-run deck hung
+  instead. The wake bench then finds no READY, and the wrapper's test fails on those messages
+  or on its time limit.

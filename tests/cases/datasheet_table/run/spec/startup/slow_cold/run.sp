@@ -1,0 +1,2 @@
+* run at slow_cold
+xdut VDD VDDD 0 LOST VDD_OK sd_por

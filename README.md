@@ -102,7 +102,7 @@ While designing, one bench runs at one corner with
 | Folder | Contents |
 |---|---|
 | `xschem/` | leaf schematics: sd_capnet, sd_fc, sd_ab, sd_bias, sd_ls, sd_por, sd_pwr |
-| `spice/` | sd_amp, sd_core, sd_control and segue_drive, the levels above the leaves |
+| `spice/` | sd_amp, sd_core, sd_control and segue_drive, the levels above the leaves, and sd_seq_cosim, the sequencer's event-driven form with its Verilog wrapper |
 | `rtl/` | the sequencer sd_seq |
 | `model/` | the real-number model of the analog part, and its parameters at each corner (`params/`, written by `make model-params`) |
 | `layout/` | the script that draws sd_core from the kit's PCells |

@@ -416,3 +416,61 @@ Findings of the model, sequencer and flow work
        notes).
      - seq_flow (row flow_violations): 0 routing and 0 DRC violations at both Liberty
        corners.
+
+Findings of the review of the whole circuit's cost
+--------------------------------------------------
+
+The plan to run the sequencer event-driven in the whole-circuit rows was reviewed before it
+was built. The review ran one small deck (sd_pwr, the EN shifter and the sequencer's cells at
+slow_cold) and a queue model of the check.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R38
+     - With only wake and iq event-driven, the runs that keep kit cells (func 4 x 950 s,
+       func_long 1450 s, ipd 4 x 520 s) and the gain and offset runs leave 200 to 225
+       CPU-minutes, against an aim of 150.
+     - serious
+     - wake and func both run the sequencer event-driven, iq keeps the kit cells (R39), and
+       the aim is 180 CPU-minutes.
+     - Single runs (bench notes, "Event-driven sequencer"): wake at tt, x1 took 127 s against
+       488 s with kit cells, func at tt 228 s against 964 s. The estimate is 4700 s less CPU
+       for the check. The whole check against 180 CPU-minutes has not been run.
+   * - R39
+     - With the sequencer in Icarus no sequencer current is drawn from VDDD, so iq's VDDD
+       current would lose its meaning. func_long, the longest run, starts late and sets the
+       check's length.
+     - serious
+     - iq, ipd and func_long keep the kit cells (their decks instantiate segue_drive). The
+       lock lists function_long and power_down first, so the longest runs start first.
+     - iq, ipd and function_long rows with sd_seq as kit cells. The CI time in the README
+       is not yet taken with the change.
+   * - R40
+     - A wrapper whose output vector swaps PA_IN and PA_CM settles OUT at VCM + 1.2 V in
+       place of VCM - 1.2 V at x1 in the same time, and the wake row passes. A bridge
+       threshold fixed at 0.6 V at every corner would pass the same way.
+     - serious
+     - The wake bench checks its final value against VCM - G (VIN - VCM) and READY's edge
+       count against the RTL's N_RST and N_SET. One wake per range runs with both forms at
+       tt. The bridges take vddd/2 of the run's corner. The wrapper has a test of its own.
+     - wake_final and wake_ready_edges at every corner, wake_pair_settle and
+       wake_pair_ready at tt (-0.09 to 0.02 ns and -0.04 to -0.03 ns), and
+       ``tests/test_seq_cosim.py``. The swapped wrapper on a scratch copy read
+       final_envelope = 240 and fails wake_final, while its wake figure (1.151 us) met the
+       wake row.
+   * - R41
+     - Output bridges would drive sd_pwr's READY input and the nine core shifters, and
+       input bridges would load EN_SEQ, VDD_OK, CLK and the rail with nothing. On the
+       small deck at slow_cold the rail reached 90% 1.8 ns sooner without the cells' load.
+     - minor
+     - A shell of kit cells stays as transistors around the event-driven core: the AND of
+       EN and VDD_OK, a buffer on CLK and on RANGE, and a buffer after each output, on VDDS.
+     - wake_pair at tt: the rail reaches 90% 0.8 ns sooner with the shell's 13 cells than
+       with the sequencer's 53, and the settling and READY times agree within 0.1 ns.

@@ -291,3 +291,76 @@ the clock of the counter and output flops in amplify would remove their internal
 amplify is only about an eighth of the simulated time of wake and func, and the device count,
 which sets the cost of each timepoint, would not change. The 120 offset runs take about 17 s
 each, of which about 12 s is loading the kit's models, so a shorter offset deck saves little.
+
+Event-driven sequencer
+~~~~~~~~~~~~~~~~~~~~~~
+
+wake and func now run sd_seq event-driven in Icarus, inside its shell of kit cells
+(sequencer notes, "Event-driven form"). function_long, ipd and iq keep the kit cells. ngspice
+lowers trtol from 7 to 1 in any deck with XSPICE devices, which would tighten the step
+control of the analog part too, so the event-driven decks set ``xtrtol = 7`` and run under
+the same solver settings as the kit-cell decks.
+
+Each run below is ``signoff sim signoff/segue.toml BENCH --corner C [--at x4=N] -j 1`` under
+``/usr/bin/time -v``, with four runs at once on the machine's eight cores, at commit ca00788
+(the kit-cell rows on a copy of it whose wake and func decks instantiate segue_drive). The
+CPU is the user time.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Sequencer
+     - Figures
+     - CPU
+   * - wake, tt, x1
+     - kit cells
+     - t_us 1.16024, t_ready_us 1.6263, final_envelope 0.0694
+     - 488 s
+   * - wake, tt, x1
+     - event-driven
+     - t_us 1.15956, t_ready_us 1.6263, final_envelope 0.0717
+     - 127 s
+   * - wake, tt, x4
+     - event-driven
+     - t_us 1.23519, t_ready_us 1.6763, final_envelope 0.0604
+     - 131 s
+   * - wake, slow_cold, x4
+     - event-driven
+     - t_us 1.2982, t_ready_us 1.7272, final_envelope 0.0492
+     - 104 s
+   * - func, tt
+     - kit cells
+     - envelope 0.11024
+     - 964 s
+   * - func, tt
+     - event-driven
+     - envelope 0.10957
+     - 228 s
+   * - func, fast_hot
+     - event-driven
+     - envelope 0.25519
+     - 223 s
+   * - wake_pair, tt, x1
+     - both
+     - settle_diff_ns 0.021, ready_diff_ns -0.044
+     - 826 s
+   * - wake_pair, tt, x4
+     - both
+     - settle_diff_ns -0.086, ready_diff_ns -0.030
+     - 846 s
+
+Every event-driven wake above read edge_error = 0. The CI run of 0a86f47 with kit cells read
+a worst wake of 1.236 us at tt and 1.299 us at slow_cold, and a function envelope of 0.1102 at
+tt and 0.2563 at fast_hot. A wake costs about a quarter and a func run a little under a
+quarter of its kit-cell CPU. Scaled from the CI run of ae488a5 (wake 8 runs of about 610 s,
+func 4 of about 1030 s, eight runs at once), the 12 runs drop from about 9000 s to about
+2200 s, and the two wake_pair runs add about 2100 s (826 and 846 s here, where a kit-cell wake
+took 488 s), so the check should need about 4700 s less CPU. This is an estimate, since no CI
+run has been made with the change.
+
+Inside wake_pair the two forms differ by under 0.1 ns. A separate run of each form differs
+by 0.7 ns in settling (1.15956 against 1.16024 us at tt, x1), because the two decks take
+different time steps. With 13 kit cells on VDDS in place of the sequencer's 53, the rail
+reaches 90% of its level 0.8 ns sooner in the event-driven form at tt (rail_diff_ns in
+wake_pair). The review's small deck with bare bridges read 1.8 ns at slow_cold (R41).

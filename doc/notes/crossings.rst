@@ -143,7 +143,8 @@ while the block bench still had trtol = 1; with the whole circuit's settings it 
 switched off in power-down.
 
 sd_pwr has no block bench, so the whole circuit stands for it: wake at x1
-(``signoff sim crossings/crossings.toml wake --corner C --at x4=0``).
+(``signoff sim crossings/crossings.toml wake --corner C --at x4=0``). These runs had sd_seq
+as kit cells, before wake ran it event-driven.
 
 .. list-table::
    :header-rows: 1

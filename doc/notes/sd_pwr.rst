@@ -219,6 +219,7 @@ sd_pwr's fast_hot figure came from the deck that ``signoff sim`` wrote, run in n
 maxord = 1. OUT sat within 6 uV of VCM in power-down at every corner.
 
 With sd_pwr as built, wake at tt read 1.156 us (x1) and 1.232 us (x4), with READY at
-1.676 us (x4), from ``signoff sim signoff/segue.toml wake --corner tt``. The other
-whole-circuit figures come from the CI run in the README. por_block's new threshold
+1.676 us (x4), from ``signoff sim signoff/segue.toml wake --corner tt`` with sd_seq as kit
+cells. The other whole-circuit figures come from the CI run in the README. por_block's new
+threshold
 figures at slow_hot and fast_hot have not been run.

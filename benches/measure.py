@@ -247,8 +247,9 @@ def rtl_counts(path=None):
 
 
 def ready_edges(n_rst, n_set, x4):
-    """Rising CLK edges from EN to READY: two synchroniser edges bring up pu, and the count then
-    runs to N_RST + N_SET + 3. pu clears the latched range to x1, so a wake at x4 restarts once."""
+    """Rising CLK edges from the sequencer's enable to READY: two synchroniser edges bring up pu,
+    and the count then runs to N_RST + N_SET + 3. pu clears the latched range to x1, so a wake at
+    x4 restarts once."""
     if x4 not in (0, 1):
         raise MeasureError(f"x4 is {x4:g}, not 0 or 1")
     return n_rst + n_set + 5 + int(x4)

@@ -350,7 +350,9 @@ CPU is the user time.
      - settle_diff_ns -0.086, ready_diff_ns -0.030
      - 846 s
 
-Every event-driven wake above read edge_error = 0. The CI run of 0a86f47 with kit cells read
+Every event-driven wake above read edge_error = 0. iq at tt, which keeps the kit cells, read
+147.815 uA after sd_control lost its sequencer to the two top levels (469 s of CPU), as in
+the CI run of 0a86f47 (147.8 uA). The CI run of 0a86f47 with kit cells read
 a worst wake of 1.236 us at tt and 1.299 us at slow_cold, and a function envelope of 0.1102 at
 tt and 0.2563 at fast_hot. A wake costs about a quarter and a func run a little under a
 quarter of its kit-cell CPU. Scaled from the CI run of ae488a5 (wake 8 runs of about 610 s,

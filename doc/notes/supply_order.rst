@@ -4,9 +4,9 @@ Supply order
 Bench
 -----
 
-The supply-order decks run sd_control alone (sd_por, sd_pwr, sd_seq as kit transistors and
-the eleven shifters), with 20 fF on every core control and the pins behind 50 Ohm and
-0.5 pF. The core is left out because the checks read only the controls, and a deck with it
+The supply-order decks run the controls alone: sd_control (sd_por, sd_pwr and the eleven
+shifters) with sd_seq beside it as kit transistors, 20 fF on every core control and the pins
+behind 50 Ohm and 0.5 pF. The core is left out because the checks read only the controls, and a deck with it
 costs about five times as much. ``make supply-order`` runs every deck through
 ``signoff sim`` at the corners in ORDER_CORNERS (tt, slow_cold and fast_hot by default), two
 at a time, outside CI. ORDER_OUT moves the run folders out of build/.
@@ -542,6 +542,11 @@ The decks not run are ramp_0v8 and ramp_0v9 at tt, ramp_0v6, ramp_0v7 and ramp_1
 ramp_0v7, ramp_0v8 and ramp_1v0 at fast_hot, and at both slow_cold and fast_hot vdd_first,
 vddd_first, vddd_lost, dropout_200us, en_toggle and preset_amplify, with dropout_2us at
 slow_cold.
+
+When sd_seq moved out of sd_control into the decks, en_toggle at tt was run again (``signoff
+sim benches/supply_order/supply_order.toml order_en_toggle --corner tt -j 1``, 430 s of CPU).
+It read the same figures as above, with the core's lead at 0.60039 us. The other decks were
+not run again.
 
 What passes
 ~~~~~~~~~~~

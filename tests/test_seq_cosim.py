@@ -27,12 +27,12 @@ class RunError(Exception):
     pass
 
 
-def run_wake(folder, x4, compiled=COMPILED, timeout=60):
+def run_wake(folder, x4, compiled=COMPILED, wrapper=WRAPPER, timeout=60):
     """Run the wrapper alone through a wake; return its pins' table."""
     assert shutil.which("ngspice"), "ngspice is not on PATH"
-    text = WRAPPER.read_text()
+    text = wrapper.read_text()
     if text.count(MODEL_PATH) != 1:
-        raise RunError(f"{WRAPPER} does not name {MODEL_PATH} exactly once")
+        raise RunError(f"{wrapper} does not name {MODEL_PATH} exactly once")
 
     # ngspice lowers the case of sim_args, so the compiled file is linked under a lower-case name.
     (folder / "sd_seq_cosim.spice").write_text(text.replace(MODEL_PATH, "./sd_seq_cosim.vvp"))
@@ -117,31 +117,27 @@ def test_wrapper_pins_follow_the_rtl(tmp_path, compiled, x4):
     assert check_pins(run_wake(tmp_path, x4), x4) == []
 
 
-# A copy of the wrapper's SPICE with PA_IN and PA_CM swapped on the output vector.
-def test_swapped_outputs_are_caught(tmp_path, compiled, monkeypatch):
-    swapped = tmp_path / "swapped.spice"
+def swapped_copy(folder, vector, swapped):
     text = WRAPPER.read_text()
-    vector = "pain_d pacm_d pbin_d pbcm_d pcin_d pccm_d ready_d] null"
     assert text.count(vector) == 1
-    swapped.write_text(text.replace(vector, "pacm_d pain_d pbin_d pbcm_d pcin_d pccm_d ready_d] null"))
-    monkeypatch.setattr(sys.modules[__name__], "WRAPPER", swapped)
-    work = tmp_path / "run"
+    copy = folder / "swapped.spice"
+    copy.write_text(text.replace(vector, swapped))
+    work = folder / "run"
     work.mkdir()
-    misses = check_pins(run_wake(work, 0), 0)
+    return copy, work
+
+
+def test_swapped_outputs_are_caught(tmp_path, compiled):
+    copy, work = swapped_copy(tmp_path, "pain_d pacm_d pbin_d pbcm_d pcin_d pccm_d ready_d] null",
+                              "pacm_d pain_d pbin_d pbcm_d pcin_d pccm_d ready_d] null")
+    misses = check_pins(run_wake(work, 0, wrapper=copy), 0)
     assert any(miss.startswith("pa_in") for miss in misses)
     assert any(miss.startswith("pa_cm") for miss in misses)
 
 
-def test_range_swapped_with_enable_is_caught(tmp_path, compiled, monkeypatch):
-    swapped = tmp_path / "swapped.spice"
-    text = WRAPPER.read_text()
-    vector = "[clk_buf enable range_buf]"
-    assert text.count(vector) == 1
-    swapped.write_text(text.replace(vector, "[clk_buf range_buf enable]"))
-    monkeypatch.setattr(sys.modules[__name__], "WRAPPER", swapped)
-    work = tmp_path / "run"
-    work.mkdir()
-    assert check_pins(run_wake(work, 1), 1) != []
+def test_range_swapped_with_enable_is_caught(tmp_path, compiled):
+    copy, work = swapped_copy(tmp_path, "[clk_buf enable range_buf]", "[clk_buf range_buf enable]")
+    assert check_pins(run_wake(work, 1, wrapper=copy), 1) != []
 
 
 # Icarus has also been seen to hang on a missing file, which the time limit turns into a failure.

@@ -289,8 +289,54 @@ So the cost is set by the sequencer's transistors at each clock edge, and the fi
 the whole-circuit rows run sd_seq as kit cells leaves no large saving in the circuit. Gating
 the clock of the counter and output flops in amplify would remove their internal edges, but
 amplify is only about an eighth of the simulated time of wake and func, and the device count,
-which sets the cost of each timepoint, would not change. The 120 offset runs take about 17 s
-each, of which about 12 s is loading the kit's models, so a shorter offset deck saves little.
+which sets the cost of each timepoint, would not change.
+
+Gain and offset decks
+~~~~~~~~~~~~~~~~~~~~~
+
+The gain and offset rows run 360 times in a check. The earlier estimate that loading the
+kit's models took 12 s of an offset run's 17 s was wrong: in ngspice's own count the offset
+transient took 12.4 s of the 13.1 s run, at a 1 ns maximum step over 3 us (3597
+timepoints). In the gain deck the bias start from IREF took about 480 of its 1968
+timepoints, and the release and the plate edges about 800.
+
+- The offset deck now ends at 2 us with a 20 ns maximum step, and averages OUT - VCM from
+  1.6 to 2.0 us in place of 2.5 to 3.0 us. The release is at 1 us as before, so the bias and
+  the reset's charge injection are those of the former deck.
+- The gain deck starts from an operating point with the bias on and every plate at VCM
+  (``awake = 1`` of ctl_seq), releases at 0.3 us, and reads the same two windows 0.8 and
+  1.8 us after the release, so it ends at 2.3 us. Its figure is a ratio of two DC levels,
+  which the bias start does not touch. reltol stays at 1e-5.
+
+One run of each deck, run alone in ngspice from the decks that ``signoff sim`` wrote (tt
+sample 1 for offset, fast_hot, x1, sample 1 for gain):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Deck
+     - Timepoints
+     - CPU
+   * - offset, 3 us at a 1 ns step (former)
+     - 3597
+     - 12.1 s
+   * - offset, 2 us at a 20 ns step
+     - 725
+     - 5.1 s
+   * - gain, bias from IREF, release at 1 us (former)
+     - 1968
+     - 8.7 s
+   * - gain, bias on from the operating point, release at 0.3 us
+     - 1342
+     - 6.8 s
+
+``signoff sim signoff/segue.toml offset --corner tt,slow_cold,slow_hot,fast_hot --samples 3``
+with each deck gave the same 12 figures within 3.4 uV (worst 1.1099 against 1.1091 mV at
+slow_cold, sample 1), and the same command for gain the same 24 figures within 0.0004 %
+(tt, x4, sample 1: -0.1206 against -0.1202 %). A reltol of 3e-5 in the gain deck would have
+cut another quarter of its timepoints, but moved the figure by up to 0.0016 %, so it was
+not taken. Together the two decks save about 1300 s of CPU in a check (240 x 1.9 s and
+120 x 7 s).
 
 Event-driven sequencer
 ~~~~~~~~~~~~~~~~~~~~~~

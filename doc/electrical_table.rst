@@ -10,6 +10,34 @@
      - slow_hot
      - fast_hot
      - Source
+   * - function_long
+     - at most 1
+     - 0.08464
+     - n/a
+     - n/a
+     - n/a
+     - sd_core extracted, sd_ls, sd_por, sd_pwr and kit cells schematic
+   * - power_down
+     - at most 100 nA
+     - 40.83
+     - 31.95
+     - 31.95
+     - 63.22
+     - sd_core extracted, sd_ls, sd_por, sd_pwr and kit cells schematic
+   * - function
+     - at most 1
+     - 0.1096
+     - 0.0741
+     - 0.159
+     - 0.2552
+     - sd_core extracted, sd_ls, sd_por, sd_pwr and kit cells schematic, sd_seq event-driven
+   * - iq
+     - at most 250 uA
+     - 147.8
+     - n/a
+     - n/a
+     - n/a
+     - sd_core extracted, sd_ls, sd_por, sd_pwr and kit cells schematic
    * - gain_error
      - -0.5 to 0.5 %
      - 0.2371
@@ -20,9 +48,9 @@
    * - offset
      - -4 to 4 mV
      - -2.638
-     - -2.53
-     - -2.821
-     - -2.65
+     - -2.531
+     - -2.822
+     - -2.647
      - sd_core extracted, sd_ls schematic
    * - swing
      - -1 to 1 %
@@ -33,11 +61,11 @@
      - sd_core extracted, sd_ls schematic
    * - wake
      - at most 2 us
-     - 1.236
-     - 1.299
-     - 1.363
+     - 1.235
+     - 1.298
+     - 1.362
      - 1.209
-     - sd_core extracted, sd_ls, sd_por, sd_pwr and kit cells schematic
+     - sd_core extracted, sd_ls, sd_por, sd_pwr and kit cells schematic, sd_seq event-driven
    * - step
      - at most 500 ns
      - 158.3
@@ -59,27 +87,13 @@
      - 0.4476
      - 0.4955
      - sd_core extracted, sd_ls schematic
-   * - iq
-     - at most 250 uA
-     - 147.8
-     - n/a
-     - n/a
-     - n/a
-     - sd_core extracted, sd_ls, sd_por, sd_pwr and kit cells schematic
-   * - power_down
-     - at most 100 nA
-     - 40.84
-     - 31.95
-     - 31.95
-     - 63.24
-     - sd_core extracted, sd_ls, sd_por, sd_pwr and kit cells schematic
    * - wake_1us (stretch)
      - at most 1 us
-     - 1.236
-     - 1.299
-     - 1.363
+     - 1.235
+     - 1.298
+     - 1.362
      - 1.209
-     - sd_core extracted, sd_ls, sd_por, sd_pwr and kit cells schematic
+     - sd_core extracted, sd_ls, sd_por, sd_pwr and kit cells schematic, sd_seq event-driven
    * - drift (stretch)
      - -0.5 to 0.5 mV
      - -2.623
@@ -87,20 +101,6 @@
      - -1.957
      - -4.684
      - sd_core extracted, sd_ls schematic
-   * - function
-     - at most 1
-     - 0.1102
-     - 0.07421
-     - 0.1594
-     - 0.2563
-     - sd_core extracted, sd_ls, sd_por, sd_pwr and kit cells schematic
-   * - function_long
-     - at most 1
-     - 0.08469
-     - n/a
-     - n/a
-     - n/a
-     - sd_core extracted, sd_ls, sd_por, sd_pwr and kit cells schematic
    * - stability_reset
      - at least 45 deg
      - 58.55
@@ -145,18 +145,53 @@
      - logic bench
    * - flow_setup_slack
      - at least 0 ns
-     - 9.404
+     - 9.399
      - n/a
      - n/a
      - n/a
      - logic bench
    * - flow_hold_slack
      - at least 0 ns
-     - 0.1011
+     - 0.101
      - n/a
      - n/a
      - n/a
      - logic bench
+   * - wake_final
+     - at most 1
+     - 0.07172
+     - 0.06102
+     - 0.1183
+     - 0.1427
+     - sd_core extracted, sd_ls, sd_por, sd_pwr and kit cells schematic, sd_seq event-driven
+   * - wake_ready_edges
+     - 0 to 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - sd_core extracted, sd_ls, sd_por, sd_pwr and kit cells schematic, sd_seq event-driven
+   * - ready_after_enable
+     - at most 2 us
+     - 1.676
+     - 1.727
+     - 1.727
+     - 1.676
+     - sd_core extracted, sd_ls, sd_por, sd_pwr and kit cells schematic, sd_seq event-driven
+   * - wake_pair_settle
+     - -5 to 5 ns
+     - -0.08407
+     - n/a
+     - n/a
+     - n/a
+     - sd_core extracted, sd_ls, sd_por, sd_pwr and kit cells schematic, sd_seq as kit cells and event-driven
+   * - wake_pair_ready
+     - -5 to 5 ns
+     - -0.0893
+     - n/a
+     - n/a
+     - n/a
+     - sd_core extracted, sd_ls, sd_por, sd_pwr and kit cells schematic, sd_seq as kit cells and event-driven
    * - model_step
      - at most 500 ns
      - 164.1
@@ -164,3 +199,10 @@
      - 203.6
      - 173.1
      - model
+   * - sequencer_reset_routed
+     - at most 0
+     - 0
+     - n/a
+     - n/a
+     - n/a
+     - logic bench

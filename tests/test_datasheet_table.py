@@ -162,3 +162,11 @@ def test_failure_writes_nothing(case, tmp_path, capsys):
     assert datasheet_table.main(["datasheet_table.py", str(case / "run"), str(output), "--limits", str(case / "limits.toml")]) == 1
     assert not output.exists()
     assert "no such file" in capsys.readouterr().err
+
+
+def test_rounded_worst_near_its_limit_agrees():
+    # 1.72724 printed as 1.7272 lies 0.27 from a 2.0 limit, where its margin differs by 1.5e-4
+    assert datasheet_table.same_figure(1.7272, 1.72724)
+    assert datasheet_table.same_figure(-0.084074, -0.0840745)
+    assert not datasheet_table.same_figure(1.7272, 1.7372)
+    assert not datasheet_table.same_figure(0.084074, -0.084074)

@@ -51,6 +51,11 @@ class Row:
         return f"at least {self.minimum:g}{unit}"
 
 
+def same_figure(printed, value):
+    """True where table.md's figure, rounded to five digits, is the value that values.csv gives."""
+    return math.isclose(printed, value, rel_tol=1e-4, abs_tol=1e-12)
+
+
 def read_toml(path):
     path = Path(path)
     if not path.is_file():
@@ -265,7 +270,7 @@ def build(run_folder, limits_path, config_path=None):
             raise TableError(f"row {row.name} has figures at {', '.join(extra)}, which it does not name")
         worst = {corner: row.worst(found) for corner, found in values[row.name].items()}
         overall = row.worst(worst.values())
-        if not math.isclose(row.margin(overall), row.margin(summary[row.name]), rel_tol=1e-4, abs_tol=1e-9 * max(1.0, abs(overall))):
+        if not same_figure(summary[row.name], overall):
             raise TableError(f"row {row.name}: table.md gives {summary[row.name]:g} as worst, values.csv {overall:g}")
         cells = [row.name + " (stretch)" * row.stretch, row.limit_text()]
         cells += [figure_text(worst[corner]) if corner in worst else "n/a" for corner in corners]

@@ -129,9 +129,14 @@ counts follow from the RTL and are checked exactly by the sequencer's bench arou
      - Value
      - Rests on
    * - EN high to READY
-     - 33 edges at x1, 34 at x4. The time from EN is given once, in the electrical table.
+     - 33 edges at x1, 34 at x4, counted from the sequencer's own enable. The electrical
+       table gives the time (row ready_after_enable) with the first CLK edge 25 ns after EN.
+       Over the EN phase the longest is 1.74 us (slow_cold, x4), when the sequencer's enable
+       rises just after an edge.
      - two synchroniser edges, 16 of reset, one of release, one with the plates open and 12
-       of settling. A wake at x4 restarts once from x1.
+       of settling. A wake at x4 restarts once from x1. The sequencer's enable follows EN
+       through sd_pwr by 12 to 35 ns over the corners (wake runs), and the longest time is
+       that delay plus 34 cycles.
    * - RANGE change to READY
      - READY low at once, high again after 34 edges
      - two synchroniser edges and the restart edge, then the wake's sequence
@@ -163,7 +168,7 @@ Electrical characteristics
 --------------------------
 
 The electrical table is written by ``make datasheet-table`` (tools/datasheet_table.py) from
-the whole sign-off run of ``.ci/run`` on a clean clone of commit 0a86f47 (8 cores, empty
+the whole sign-off run of ``.ci/run`` on a clean clone of commit ab7ceb1 (8 cores, empty
 HOME), which ended SIGNOFF PASS on ``signoff/segue.toml`` and on ``signoff/sd_core.toml``. The
 corners are:
 
@@ -203,6 +208,16 @@ noise at OUT and the noise of the charge on FG with the reset switch and cx clos
 power. The hold row runs at 85 C at every corner.
 
 .. include:: electrical_table.rst
+
+The Source column names the sequencer's form where a row simulates it. wake and function run
+sd_seq's synthesised netlist event-driven in Icarus, inside a shell of kit cells that meets
+the analog blocks, and function_long, power_down and iq run it as kit-cell transistors. At tt
+the two forms give the same wake settling and READY times within 0.1 ns (rows wake_pair_settle
+and wake_pair_ready).
+
+In amplify at tt, with OUT at VCM, the iq run of the same CI run draws 147.8 uA from VDD and
+7.26 uA from VDDD. The VDDD current is mostly the sequencer's clock, which runs through
+amplify, and is not a row.
 
 Model
 -----
@@ -344,7 +359,8 @@ Curves
 
 All curves are made by ``make datasheet-plots`` at tt on the extracted core with its supply
 compensation, with sd_ls, sd_por, sd_pwr and the sequencer's kit cells from their
-schematics.
+schematics. The wake curve was made before the wake bench ran the sequencer event-driven,
+and was not made again. Its settling differs from the event-driven run by under 1 ns.
 
 Wake from EN at x1 and x4, with the 0.1% band and READY (wake bench):
 

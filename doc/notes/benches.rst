@@ -412,3 +412,74 @@ by 0.7 ns in settling (1.15956 against 1.16024 us at tt, x1), because the two de
 different time steps. With 13 kit cells on VDDS in place of the sequencer's 53, the rail
 reaches 90% of its level 0.8 ns sooner in the event-driven form at tt (rail_diff_ns in
 wake_pair). The review's small deck with bare bridges read 1.8 ns at slow_cold (R41).
+
+The CI run of ab7ceb1
+~~~~~~~~~~~~~~~~~~~~~
+
+``.ci/run`` on a clean clone of ab7ceb1 (8 cores, empty HOME) took 2606 s and 205.6 min of
+user CPU, with both configurations SIGNOFF PASS. The spec check of ``signoff/segue.toml``
+took 2002 s and its five planted faults 519 s. The times below are each run's wall time in
+that check, from its deck to its last output file, with eight runs at once on eight cores,
+so they stand for its CPU. The earlier figures are those of the CI runs of ae488a5 and
+cd82f7a given above, with the sequencer as kit cells in every whole-circuit run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Runs
+     - Sequencer
+     - Before, a run
+     - ab7ceb1, a run
+     - ab7ceb1, all runs
+   * - function_long (1)
+     - kit cells
+     - 1470 s
+     - 1562 s
+     - 1562 s
+   * - ipd (4)
+     - kit cells
+     - about 560 s
+     - 463 to 474 s
+     - 1874 s
+   * - iq (1)
+     - kit cells
+     - 589 s
+     - 527 s
+     - 527 s
+   * - func (4)
+     - event-driven
+     - about 1030 s
+     - 190 to 220 s
+     - 820 s
+   * - wake (8)
+     - event-driven
+     - 599 to 648 s
+     - 106 to 123 s
+     - 920 s
+   * - wake_pair (2, new)
+     - both
+     -
+     - 803 and 829 s
+     - 1632 s
+   * - gain (240)
+     - none
+     - 8.7 s
+     - 8.8 s with signoff's own work
+     - 2121 s
+   * - offset (120)
+     - none
+     - 17 s
+     - 6.7 s with signoff's own work
+     - 800 s
+
+The runs of the spec check add up to 11580 s (193 min), against 16500 s in the CI run of
+fbcfe66. The whole-circuit runs took 7340 s of it. function_long, the only run over 20
+minutes, starts first and ends at 1562 s. The wake_pair rows are the project's own, and
+signoff starts the rows of the locked limits first, so wake_pair started at 1144 s and ended
+the spec check at 2000 s. The faults then took 519 s, most of it the model fault, whose four
+model runs (158 to 281 s) ran two at a time.
+
+So the check misses the aim of 180 CPU-minutes by about 26 min and the 30 minute aim on 8
+cores by 13 min. On 2 cores it would take about 105 min of the 120 allowed, from its CPU.
+function_long sets the length on 8 cores. It wakes three times, and each wake is to end
+about 0.7 us earlier with a faster bias start, which should bring it under 20 minutes.

@@ -472,6 +472,10 @@ cd82f7a given above, with the sequencer as kit cells in every whole-circuit run.
      - 6.7 s with signoff's own work
      - 800 s
 
+The gain row shows no saving in this table. Its earlier 8.7 s a run was taken four runs at a
+time, and runs are slower eight at a time beside the whole circuit. Run alone in ngspice, the
+new gain deck takes 6.8 s against 8.7 s for the former one (above).
+
 The runs of the spec check add up to 11580 s (193 min), against 16500 s in the CI run of
 fbcfe66. The whole-circuit runs took 7340 s of it. function_long, the only run over 20
 minutes, starts first and ends at 1562 s. The wake_pair rows are the project's own, and

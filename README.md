@@ -35,29 +35,31 @@ rail is up.
 The datasheet (`doc/datasheet.rst`) gives every row at every corner, the model's parameters,
 the conditions of use and the main curves. Its electrical table comes from
 `signoff run signoff/segue.toml` in the CI run of `.ci/run` on a clean clone of commit
-0a86f47 (8 cores, empty HOME), which ended SIGNOFF PASS on `signoff/segue.toml` and on
-`signoff/sd_core.toml` and caught all four planted faults (miller_cap_digit,
-miller_cap_copied, ready_pin_term, missing_fg_via). sd_core is simulated as extracted from its
-layout, and sd_por, sd_pwr, sd_ls and the sequencer's kit cells from their schematics, so
-signoff's own table marks the transistor rows as met on the schematic. The worst of each row
-in that run:
+ab7ceb1 (8 cores, empty HOME), which ended SIGNOFF PASS on `signoff/segue.toml` and on
+`signoff/sd_core.toml` and caught all six planted faults (miller_cap_digit,
+miller_cap_copied, ready_pin_term, ready_early, n_set_default, missing_fg_via). sd_core is
+simulated as extracted from its layout, and sd_por, sd_pwr and sd_ls from their schematics,
+so signoff's own table marks the transistor rows as met on the schematic. The wake and
+function rows run the sequencer's synthesised netlist event-driven in Icarus inside a shell
+of kit cells, and function_long, power_down and iq run its kit cells as transistors. The worst
+of each row in that run:
 
 | Row | Limit | Worst | Where | Source | Status |
 |---|---|---|---|---|---|
 | gain error, x1 and x4, 30 samples a corner | within 0.5% | -0.315% | fast_hot, x1, sample 22 | extracted core | met |
 | offset, 30 samples a corner, with injection | within 4 mV | -2.82 mV | slow_hot, sample 21 | extracted core | met |
 | gain error at the swing ends | within 1% | -0.177% | fast_hot, x4 | extracted core | met |
-| wake to 0.1% | 2 us | 1.363 us | slow_hot, x4 | extracted core | met |
-| wake to 0.1% (stretch) | 1 us | 1.363 us | slow_hot, x4 | extracted core | missed (stretch) |
+| wake to 0.1% | 2 us | 1.362 us | slow_hot, x4 | extracted core, event-driven sequencer | met |
+| wake to 0.1% (stretch) | 1 us | 1.362 us | slow_hot, x4 | extracted core, event-driven sequencer | missed (stretch) |
 | 1 V step at x4 to 0.1% | 500 ns | 226 ns | slow_hot | extracted core | met |
 | phase margin, x1 and x4 | 55 deg or more | 66.6 deg | fast_hot, x1 | extracted core | met |
 | phase margin in reset | 45 deg or more | 57.6 deg | fast_hot | extracted core | met |
 | output noise at x4 (.noise estimate) | 0.6 mV | 0.496 mV | fast_hot | extracted core | met |
-| quiescent current | 250 uA | 147.8 uA | tt | extracted core | met |
+| quiescent current (VDDD draws 7.26 uA beside it, no row) | 250 uA | 147.8 uA | tt | extracted core, sequencer kit cells | met |
 | power-down current at 85 C | 100 nA | 63.2 nA | fast_hot | extracted core | met |
 | drift over 1 ms at 85 C (stretch) | 0.5 mV | -4.68 mV | fast_hot, OUT high | extracted core | missed (stretch) |
-| function (envelope) | 1 | 0.256 | fast_hot | extracted core | met |
-| function, long sequence (envelope) | 1 | 0.085 | tt | extracted core | met |
+| function (envelope) | 1 | 0.255 | fast_hot | extracted core, event-driven sequencer | met |
+| function, long sequence (envelope) | 1 | 0.085 | tt | extracted core, sequencer kit cells | met |
 | supply detector start-up | 1 | 1 | every corner | schematic | met |
 | model against transistors, 1 V step at x4 | within 15% | -10.0% | slow_hot | model | met |
 | model's own 1 V step (project row) | 500 ns | 204 ns | slow_hot | model | met |
@@ -66,6 +68,12 @@ in that run:
 | flow violations, routing and DRC | 0 | 0 | | OpenROAD | met |
 | flow setup slack, slow and fast Liberty, 5% derate | 0 ns or more | 9.40 ns | slow | OpenROAD | met |
 | flow hold slack, slow and fast Liberty, 5% derate | 0 ns or more | 0.101 ns | fast | OpenROAD | met |
+| reset test on the routed netlist (project row) | 0 | 0 | | OpenROAD, logic | met |
+| wake's final value against the ideal, share of the envelope (project row) | 1 | 0.143 | fast_hot, x1 | extracted core, event-driven sequencer | met |
+| CLK edges to READY less the RTL's count (project row) | 0 | 0 | every corner and range | extracted core, event-driven sequencer | met |
+| EN to READY, first CLK edge 25 ns after EN (project row) | 2 us | 1.727 us | slow_cold, x4 | extracted core, event-driven sequencer | met |
+| wake settling, event-driven less kit cells (project row) | within 5 ns | -0.084 ns | tt, x4 | extracted core, both sequencer forms | met |
+| READY time, event-driven less kit cells (project row) | within 5 ns | -0.089 ns | tt, x1 | extracted core, both sequencer forms | met |
 
 The crossings of the specification's ranges and the supply-order cases run outside CI; their
 results are in `doc/notes/crossings.rst` and `doc/notes/supply_order.rst`. The items that
@@ -116,18 +124,20 @@ While designing, one bench runs at one corner with
 
 ## CI time
 
-The CI run above took 3175 s, of which the spec check of `signoff/segue.toml` took 2928 s
-and its three planted faults 223 s. It misses the specification's 30 minute aim. The run of
-d50b57f took 2926 s with 2900 s in the spec check, so the model bench, the sequencer's bench,
-the reset test and the flow, which run beside the whole-circuit benches, added 28 s to the
-spec check, and the whole run grew by 249 s, mostly in the two new planted faults (the model
-fault rebuilds the layout and runs the model bench again at four corners). The gain row's 240
-mismatch runs take about 35 minutes of CPU, 8.7 s a run (bench notes). The whole-circuit
-benches (wake, func, func_long, iq and ipd) take most of the CPU, at 3 to 4 minutes of one
-core a simulated microsecond, and the check starts func_long, the longest single run, after
-most other benches. In the CI run of fbcfe66 the check's runs added up to 16500 s, which
-would take 34 minutes even packed perfectly on eight cores. The whole circuit runs with
-chgtol = 1e-16, the only setting that finished every whole-circuit run. Most of each
-timepoint's cost is the 749 transistors of the sequencer's kit cells, which the
-whole-circuit rows run as transistors, and nearly all timepoints fall in the CLK edges. The
-bench notes give the attempts and this analysis under 'CI time'.
+The CI run above took 2606 s (43 min) on 8 cores and 205.6 min of user CPU. The spec check
+of `signoff/segue.toml` took 2002 s and its five planted faults 519 s, and the unit tests,
+the kit rule script and `signoff/sd_core.toml` the rest. The runs of the spec check add up
+to 11580 s, against 16500 s in the CI run of fbcfe66, because wake and func now run the
+sequencer event-driven (about a quarter of their former CPU) and the offset and gain decks
+are shorter. The check still misses the specification's 30 minute aim, and the whole check
+misses the aim of 180 CPU-minutes:
+
+- function_long keeps the sequencer's kit cells as transistors and is the one run over 20
+  minutes (1562 s). It starts first and sets the length of the spec check.
+- The two wake_pair runs (about 820 s each) compare the two forms of the sequencer. Their
+  rows are the project's own, which signoff starts after the locked rows, so they began at
+  1144 s and ended the spec check at 2000 s.
+- The model fault reruns the model bench at four corners, two at a time, for 519 s.
+
+On 2 cores the check would take about 105 minutes, from its CPU. The bench notes give each
+run's CPU before and after under 'CI time'.

@@ -456,8 +456,9 @@ Findings of the review of the model and the sequencer
        routed netlist can use it. The kit models the flow's fill, decap and antenna cells.
      - seq_reset (row sequencer_reset), 0 unknown outputs (``signoff sim
        signoff/segue.toml seq_reset --corner tt -j 1``, 2026f78). tests/test_seq_reset.py
-       reads 980 with the count resets tied off and 3102 with VDD_OK cut. The routed
-       netlist has not been run here.
+       reads 980 with the count resets tied off and 3102 with VDD_OK cut. seq_flow runs the
+       same test on its routed netlist (row sequencer_reset_routed), 0 in the CI run of
+       ab7ceb1.
    * - R30
      - READY ANDed ready_q with the pin, range_meta and range_sync. A pulse ending in
        range_meta's setup window could pass a metastable range_meta to READY, and on the
@@ -468,8 +469,8 @@ Findings of the review of the model and the sequencer
        term can only pull READY low (sd_seq notes, "READY").
      - The unit bench on the RTL and the Yosys netlist checks that ready_q is low on every
        cycle before range_q moves (22 errors on the former RTL) and that READY rises only on
-       an edge or when RANGE returns. seq_tb at every corner. The flow's timing of the new
-       path has not been run here.
+       an edge or when RANGE returns. seq_tb at every corner. seq_flow times the new path
+       at both corners: 38.40 ns of clocked setup slack in the CI run of ab7ceb1.
    * - R31
      - The flow timed both Liberty corners on one SPEF from the nominal rules. An
        unannotated net was printed but not parsed, the setup figure was the slack of the
@@ -482,8 +483,8 @@ Findings of the review of the model and the sequencer
        clocked paths' setup slack and the bound's are printed apart. Density markers are
        printed on their own, and violations counts the other rules (flow notes).
      - seq_flow (rows flow_violations, flow_setup_slack, flow_hold_slack) and its unit tests.
-       On 2026-12-25: clocked 38.23 ns, bound 9.40 ns, hold 0.1001 ns at the fast corner
-       with minimum RC, still on the repair margin. The row's own text about density is in
+       In the CI run of ab7ceb1: clocked 38.40 ns, bound 9.40 ns, hold 0.101 ns at the fast
+       corner with minimum RC, still on the repair margin. The row's own text about density is in
        the locked limits and was not changed.
    * - R32
      - The datasheet gave no minimum EN low time, no RANGE glitch behaviour, no time for VIN
@@ -519,8 +520,10 @@ slow_cold) and a queue model of the check.
      - wake and func both run the sequencer event-driven, iq keeps the kit cells (R39), and
        the aim is 180 CPU-minutes.
      - Single runs (bench notes, "Event-driven sequencer"): wake at tt, x1 took 127 s against
-       488 s with kit cells, func at tt 228 s against 964 s. The estimate is 4700 s less CPU
-       for the check. The whole check against 180 CPU-minutes has not been run.
+       488 s with kit cells, func at tt 228 s against 964 s. In the CI run of ab7ceb1 the
+       spec check's runs added up to 11580 s against 16500 s before, and the whole run took
+       205.6 CPU-minutes and 2606 s, so the aims of 180 CPU-minutes and 30 minutes are not
+       met and stand in pending as ci-time (bench notes, CI time).
    * - R39
      - With the sequencer in Icarus no sequencer current is drawn from VDDD, so iq's VDDD
        current would lose its meaning. func_long, the longest run, starts late and sets the
@@ -528,8 +531,8 @@ slow_cold) and a queue model of the check.
      - serious
      - iq, ipd and func_long keep the kit cells (their decks instantiate segue_drive). The
        lock lists function_long and power_down first, so the longest runs start first.
-     - iq, ipd and function_long rows with sd_seq as kit cells. The CI time in the README
-       is not yet taken with the change.
+     - iq, ipd and function_long rows with sd_seq as kit cells, in the CI run of ab7ceb1:
+       function_long started first and took 1562 s, the one run over 20 minutes.
    * - R40
      - A wrapper whose output vector swaps PA_IN and PA_CM settles OUT at VCM + 1.2 V in
        place of VCM - 1.2 V at x1 in the same time, and the wake row passes. A bridge

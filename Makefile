@@ -13,7 +13,7 @@ LEAVES := sd_capnet sd_fc sd_ab sd_bias sd_ls sd_por sd_pwr
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 
 .PHONY: all deps netlists seq flow flow-png model-params lvs-netlist layout layout-png kit-rules unit signoff pending check \
-	demo crossings supply-order datasheet-plots datasheet-table clean
+	demo crossings por-spread supply-order datasheet-plots datasheet-table clean
 .DELETE_ON_ERROR:
 
 all: netlists seq build/blocks/sd_capnet.spice
@@ -156,6 +156,14 @@ crossings: all layout
 	@for corner in $(CROSS_CORNERS); do for bench in $(CROSS_BENCHES); do \
 		echo "== $$bench at $$corner"; grep -v '^Not a sign-off' build/crossings/$$bench-$$corner.log | tail -n 6; \
 	done; done | tee build/crossings/summary.txt
+
+# DETECTOR SPREAD (outside CI)
+# The supply detector's four thresholds over the mismatch samples of detector_at_minimum.
+SPREAD_OUT ?= build/por_spread
+
+por-spread: all layout
+	signoff sim benches/por_spread/por_spread.toml por_thresholds -j $(SIGNOFF_JOBS) --out $(SPREAD_OUT)
+	@cat $(SPREAD_OUT)/spec/table.md
 
 # SUPPLY ORDER (outside CI)
 # Each supply first, VDDD lost and returning, dropouts, a slow VDDD ramp, EN pulses during the

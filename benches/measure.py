@@ -411,6 +411,21 @@ def bench_startup(folder):
     return found
 
 
+def bench_por_minimum(folder):
+    """The detector after both supplies rose together to their minimums: up or not, and how far
+    VDD/2 lies above the top tap (in VDD, so twice the tap's distance) and VDDD above the lhi tap.
+    The margins are the taps' alone; the comparators' offsets are not in them."""
+    table, params = read_table(Path(folder, "por_minimum.dat")), _params(folder)
+    start, stop = _need(params, "win_0", "win_1")
+    time = column(table, "time")
+    level = {name: mean(time, column(table, name), start, stop)
+             for name in ("vdd", "vddd", "ok", "lost", "mid", "top", "lhi", "iref")}
+    awake = supply_started(level["ok"], level["lost"], level["vddd"], level["vdd"], 1e9 * level["iref"])
+    return {"awake": [awake],
+            "vdd_tap_margin_mv": [2e3 * (level["mid"] - level["top"])],
+            "vddd_tap_margin_mv": [1e3 * (level["vddd"] - level["lhi"])]}
+
+
 def joined_groups(table, vdd):
     """Samples at which one group's in and cm switches are both closed."""
     count = 0
@@ -550,6 +565,7 @@ BENCHES = {
     "iq": lambda folder: bench_supply(folder, "iq", "idd_ua", 1e6),
     "ipd": lambda folder: bench_supply(folder, "ipd", "idd_na", 1e9),
     "startup": bench_startup,
+    "por_minimum": bench_por_minimum,
     "supply_order": bench_supply_order,
     "func": lambda folder: bench_function(folder, "func"),
     "func_long": lambda folder: bench_function(folder, "func_long"),

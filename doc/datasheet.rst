@@ -345,11 +345,24 @@ Conditions of use
   =========================  ===============  ====================  =======================
 
   Below 85 C the leakage, and so the drift, is smaller.
-- EN is ignored while VDD is low or VDDD is absent. VDD is read good above 2.66 to 2.86 V
-  and bad below 2.41 to 2.55 V, and VDDD is read lost below 0.85 to 0.94 V and good again
-  above 0.95 to 1.03 V, over the four corners on slow ramps (por_block). While VDDD is lost,
-  READY is held low from the VDD domain, and it rises again only after a full reset. After a
-  power-up with VDDD absent, the detector holds LOST for a few hundred us once VDDD arrives.
+- EN is ignored while VDD is low or VDDD is absent. The thresholds below are read on slow
+  ramps (VDD at 0.25 V/ms, VDDD over 1 ms from its corner value), at the four corners on
+  nominal devices (por_block) and over 30 mismatch samples at ff and at ss, each at 85 C and
+  -40 C, with VDD at 3.0 V and VDDD at 1.08 V (``make por-spread``). Every sample of the row
+  detector_at_minimum wakes when both supplies rise together to 3.0 V and 1.08 V.
+
+  ==========================  ==================  =========================  ============
+  Threshold                   Four corners        Over mismatch              Sigma
+  ==========================  ==================  =========================  ============
+  VDD good (VDD_OK rises)     2.63 to 2.78 V      2.55 to 2.87 V             40 to 41 mV
+  VDD bad (VDD_OK falls)      2.38 to 2.47 V      2.32 to 2.54 V             32 to 33 mV
+  VDDD good (LOST falls)      0.89 to 1.00 V      0.87 to 1.03 V             13 mV
+  VDDD lost (LOST rises)      0.81 to 0.92 V      0.79 to 0.97 V             14 to 16 mV
+  ==========================  ==================  =========================  ============
+
+  While VDDD is lost, READY is held low from the VDD domain, and it rises again only after a
+  full reset. After a power-up with VDDD absent, the detector holds LOST for a few hundred us
+  once VDDD arrives. After a power-up VDD_OK rises up to 0.4 ms after VDD is up (slow_cold).
 - A change of VDD within 3.0 to 3.6 V while READY is high moves OUT by at most 2.2 mV
   (core_supply_block, fast_hot, extracted core). A wake or range change after the supply
   has settled removes it.

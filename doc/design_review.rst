@@ -52,8 +52,8 @@ Findings of the first review
      - sd_por forces the off pattern into every sd_ls while VDDD is absent, and VDD_OK
        gates EN in sd_seq.
      - por_block and ls_block (block benches), and vdd_first, vddd_first and vddd_lost of the
-       supply-order bench (``make supply-order``, outside CI; vdd_first has no figure at
-       slow_cold, see O2).
+       supply-order bench (``make supply-order``, outside CI), which pass at tt, slow_cold
+       and fast_hot.
    * - R6
      - READY fell 2 to 3 clock edges after RANGE moved, and never with CLK stopped.
      - serious
@@ -315,9 +315,9 @@ Findings of the supply-order runs
      - minor
      - Both decks set abstol = 1e-16 and vntol = 1e-9, so that ngspice takes sd_por's nA
        transitions in short steps. gmin = 1e-15 moved no stop.
-     - vddd_first passes at tt, slow_cold and fast_hot, and vdd_first at tt and fast_hot
-       (supply-order notes). vdd_first at slow_cold still stops at 151 ns on sd_por's pnp
-       while VDD rises, and stays listed under supply-order-bench.
+     - vddd_first and vdd_first pass at tt, slow_cold and fast_hot (supply-order notes).
+       vdd_first at slow_cold stopped at 151 ns on sd_por's pnp until sd_por's mirror was
+       enlarged (D1). Why the stop went away was not studied.
 
 Findings of the review of the drawn core
 ----------------------------------------
@@ -555,3 +555,22 @@ slow_cold) and a queue model of the check.
        EN and VDD_OK, a buffer on CLK and on RANGE, and a buffer after each output, on VDDS.
      - wake_pair at tt: the rail reaches 90% 0.8 ns sooner with the shell's 13 cells than
        with the sequencer's 53, and the settling and READY times agree within 0.1 ns.
+
+Findings of the supply detector's mismatch run
+----------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - One of 30 mismatch samples at ff, 3.0 V and 1.08 V never woke: VDD_OK low at 85 C,
+       LOST high at -40 C.
+     - serious
+     - Mirror 6.25 times larger, taps lowered, C4 larger.
+     - detector_at_minimum

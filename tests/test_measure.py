@@ -544,6 +544,65 @@ def test_startup_without_supplies_fails(tmp_path):
         measure.bench_startup(tmp_path)
 
 
+# DETECTOR AT THE SUPPLY MINIMUMS
+
+def write_por_minimum(folder, ok=1.08, lost=0.0, iref=5e-9, top=1.36, lhi=0.99, rows=None):
+    header = ["time", "vdd", "vddd", "ok", "lost", "mid", "top", "tf", "lhi", "llo", "iref"]
+    rows = rows or [(time, 3.0, 1.08, ok, lost, 1.5, top, top - 0.1, lhi, lhi - 0.03, iref)
+                    for time in (0.0, 2.95e-3, 3.01e-3)]
+    write_table(folder, "por_minimum.dat", header, rows)
+    write_params(folder, {"win_0": 2.9e-3, "win_1": 3.01e-3})
+
+
+def test_por_minimum_awake_with_its_tap_margins(tmp_path):
+    write_por_minimum(tmp_path)
+    found = measure.bench_por_minimum(tmp_path)
+    assert found["awake"] == [1.0]
+    assert found["vdd_tap_margin_mv"] == pytest.approx([280.0])
+    assert found["vddd_tap_margin_mv"] == pytest.approx([90.0])
+
+
+def test_por_minimum_margins_turn_negative_above_the_supply(tmp_path):
+    write_por_minimum(tmp_path, top=1.52, lhi=1.1)
+    found = measure.bench_por_minimum(tmp_path)
+    assert found["vdd_tap_margin_mv"] == pytest.approx([-40.0])
+    assert found["vddd_tap_margin_mv"] == pytest.approx([-20.0])
+
+
+@pytest.mark.parametrize("change", [
+    {"ok": 0.0},
+    {"lost": 3.0},
+    {"iref": 1e-11},
+])
+def test_por_minimum_reads_zero_when_the_detector_stays_off(tmp_path, change):
+    write_por_minimum(tmp_path, **change)
+    assert measure.bench_por_minimum(tmp_path)["awake"] == [0.0]
+
+
+def test_por_minimum_reads_the_late_window_only(tmp_path):
+    header_rows = [(0.0, 3.0, 1.08, 0.0, 3.0, 1.5, 1.36, 1.26, 0.99, 0.96, 5e-9),
+                   (2.8e-3, 3.0, 1.08, 0.0, 3.0, 1.5, 1.36, 1.26, 0.99, 0.96, 5e-9),
+                   (2.85e-3, 3.0, 1.08, 1.08, 0.0, 1.5, 1.36, 1.26, 0.99, 0.96, 5e-9),
+                   (3.01e-3, 3.0, 1.08, 1.08, 0.0, 1.5, 1.36, 1.26, 0.99, 0.96, 5e-9)]
+    write_por_minimum(tmp_path, rows=header_rows)
+    assert measure.bench_por_minimum(tmp_path)["awake"] == [1.0]
+
+
+def test_por_minimum_without_a_tap_fails(tmp_path):
+    write_table(tmp_path, "por_minimum.dat", ["time", "vdd", "vddd", "ok", "lost", "iref"],
+                [(0.0, 3.0, 1.08, 1.08, 0.0, 5e-9), (3.01e-3, 3.0, 1.08, 1.08, 0.0, 5e-9)])
+    write_params(tmp_path, {"win_0": 2.9e-3, "win_1": 3.01e-3})
+    with pytest.raises(MeasureError, match="no column"):
+        measure.bench_por_minimum(tmp_path)
+
+
+def test_por_minimum_without_its_window_fails(tmp_path):
+    write_por_minimum(tmp_path)
+    Path(tmp_path, "params.dat").unlink()
+    with pytest.raises(MeasureError):
+        measure.bench_por_minimum(tmp_path)
+
+
 # SUPPLY ORDER
 
 ORDER_HEADER = ["time", "vdd", "vddd", "en", "ready", "pu", "rst", "pa_in", "pa_cm", "pb_in", "pb_cm", "pc_in", "pc_cm"]

@@ -10,13 +10,13 @@ C {iopin.sym} -400 60 0 0 {name=p3 lab=VSS}
 C {opin.sym} -400 90 0 0 {name=p4 lab=LOST}
 C {opin.sym} -400 120 0 0 {name=p5 lab=VDD_OK}
 T {REFERENCE} 0 -80 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 0 0 0 {name=M1 l=10u w=3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 0 0 0 {name=M1 l=25u w=7.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=VDD}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=pg}
 C {lab_pin.sym} 20 30 0 1 {name=l3 lab=ng}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=VDD}
-T {long mirror, matched at nA} 40 -60 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 260 0 0 0 {name=M2 l=10u w=3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {large, because every tap carries about 13 times its offset} 40 -60 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 260 0 0 0 {name=M2 l=25u w=7.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 280 -30 0 1 {name=l5 lab=VDD}
 C {lab_pin.sym} 240 0 0 0 {name=l6 lab=pg}
 C {lab_pin.sym} 280 30 0 1 {name=l7 lab=pg}
@@ -78,28 +78,28 @@ C {lab_pin.sym} 800 270 0 1 {name=l41 lab=top}
 C {lab_pin.sym} 800 240 0 1 {name=l42 lab=VDD}
 T {holds the string at VDD until start charges, so neither VDD_OK comparator can see VDD above it} 820 180 0 0 0.15 0.15 {}
 T {BANDGAP STRING} 0 400 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 480 0 0 {name=M8 l=10u w=12u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 480 0 0 {name=M8 l=25u w=30u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 450 0 1 {name=l43 lab=VDD}
 C {lab_pin.sym} -20 480 0 0 {name=l44 lab=pg}
 C {lab_pin.sym} 20 510 0 1 {name=l45 lab=top}
 C {lab_pin.sym} 20 480 0 1 {name=l46 lab=VDD}
-T {4x the branch current} 40 420 0 0 0.15 0.15 {}
-C {sg13g2_pr/rhigh.sym} 260 480 0 0 {name=R2 w=0.5e-6 l=2820u model=rhigh body=VSS spiceprefix=X b=0 m=1}
+T {4x the branch current, large to match M2} 40 420 0 0 0.15 0.15 {}
+C {sg13g2_pr/rhigh.sym} 260 480 0 0 {name=R2 w=0.5e-6 l=2725u model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 260 450 0 0 {name=l47 lab=top}
 C {lab_pin.sym} 260 510 0 0 {name=l48 lab=tf}
 T {VDD_OK rising tap, 0.1 V above tf} 300 420 0 0 0.15 0.15 {}
-C {sg13g2_pr/rhigh.sym} 520 480 0 0 {name=R3 w=0.5e-6 l=7900u model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 520 480 0 0 {name=R3 w=0.5e-6 l=8256u model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 520 450 0 0 {name=l49 lab=tf}
 C {lab_pin.sym} 520 510 0 0 {name=l50 lab=lhi}
-T {tf near 1.25 V, flat within 70 mV} 560 420 0 0 0.15 0.15 {}
-C {sg13g2_pr/rhigh.sym} 780 480 0 0 {name=R4 w=0.5e-6 l=1410u model=rhigh body=VSS spiceprefix=X b=0 m=1}
+T {tf near 1.22 V, flat within 50 mV} 560 420 0 0 0.15 0.15 {}
+C {sg13g2_pr/rhigh.sym} 780 480 0 0 {name=R4 w=0.5e-6 l=900u model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 780 450 0 0 {name=l51 lab=lhi}
 C {lab_pin.sym} 780 510 0 0 {name=l52 lab=llo}
-T {LOST hysteresis, 50 mV} 820 420 0 0 0.15 0.15 {}
-C {sg13g2_pr/rhigh.sym} 1040 480 0 0 {name=R5 w=0.5e-6 l=8650u model=rhigh body=VSS spiceprefix=X b=0 m=1}
+T {LOST hysteresis, 25 to 40 mV} 820 420 0 0 0.15 0.15 {}
+C {sg13g2_pr/rhigh.sym} 1040 480 0 0 {name=R5 w=0.5e-6 l=7744u model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1040 450 0 0 {name=l53 lab=llo}
 C {lab_pin.sym} 1040 510 0 0 {name=l54 lab=e3}
-T {llo near 0.92 V at tt} 1080 420 0 0 0.15 0.15 {}
+T {llo near 0.89 V at tt} 1080 420 0 0 0.15 0.15 {}
 C {sg13g2_pr/pnpMPA.sym} 1300 480 0 0 {name=Q3 model=pnpMPA spiceprefix=X w=1u l=2u m=1}
 C {lab_pin.sym} 1320 450 0 1 {name=l55 lab=e3}
 C {lab_pin.sym} 1280 480 0 0 {name=l56 lab=VSS}
@@ -157,10 +157,10 @@ C {lab_pin.sym} 1580 930 0 1 {name=l90 lab=above_f}
 C {lab_pin.sym} 1540 960 0 0 {name=l91 lab=of}
 C {lab_pin.sym} 1580 990 0 1 {name=l92 lab=VSS}
 C {lab_pin.sym} 1580 960 0 1 {name=l93 lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 1820 960 0 0 {name=C4 model=cap_cmim w=3u l=3u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1820 960 0 0 {name=C4 model=cap_cmim w=8u l=8u m=1 spiceprefix=X}
 C {lab_pin.sym} 1820 930 0 0 {name=l94 lab=above_f}
 C {lab_pin.sym} 1820 990 0 0 {name=l95 lab=VSS}
-T {holds above_f low while VDD ramps} 1860 900 0 0 0.15 0.15 {}
+T {holds above_f low while VDD ramps, and after a dip until the string is up} 1860 900 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2080 960 0 0 {name=M18 l=10u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2100 930 0 1 {name=l96 lab=VDD}
 C {lab_pin.sym} 2060 960 0 0 {name=l97 lab=pg}
@@ -266,13 +266,13 @@ C {lab_pin.sym} -20 1840 0 0 {name=l173 lab=pg}
 C {lab_pin.sym} 20 1870 0 1 {name=l174 lab=tail_l}
 C {lab_pin.sym} 20 1840 0 1 {name=l175 lab=VDD}
 T {tail, 2 nA at tt} 40 1780 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 260 1840 0 0 {name=M38 l=1u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 260 1840 0 0 {name=M38 l=2u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 280 1810 0 1 {name=l176 lab=tail_l}
 C {lab_pin.sym} 240 1840 0 0 {name=l177 lab=VDDD}
 C {lab_pin.sym} 280 1870 0 1 {name=l178 lab=d_l}
 C {lab_pin.sym} 280 1840 0 1 {name=l179 lab=VDD}
-T {small, so the output moves within 20 us on a 1 ms ramp} 300 1780 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 520 1840 0 0 {name=M39 l=1u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {2/2 um, so the offset stays near 3 mV and the output still follows a 1 ms ramp} 300 1780 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 520 1840 0 0 {name=M39 l=2u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 540 1810 0 1 {name=l180 lab=tail_l}
 C {lab_pin.sym} 500 1840 0 0 {name=l181 lab=llo}
 C {lab_pin.sym} 540 1870 0 1 {name=l182 lab=o_l}
@@ -324,13 +324,13 @@ C {lab_pin.sym} -20 2040 0 0 {name=l215 lab=pg}
 C {lab_pin.sym} 20 2070 0 1 {name=l216 lab=tail_h}
 C {lab_pin.sym} 20 2040 0 1 {name=l217 lab=VDD}
 T {tail, 1 nA at tt} 40 1980 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 260 2040 0 0 {name=M48 l=1u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 260 2040 0 0 {name=M48 l=2u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 280 2010 0 1 {name=l218 lab=tail_h}
 C {lab_pin.sym} 240 2040 0 0 {name=l219 lab=VDDD}
 C {lab_pin.sym} 280 2070 0 1 {name=l220 lab=d_h}
 C {lab_pin.sym} 280 2040 0 1 {name=l221 lab=VDD}
 T {VDDD against lhi, the rising tap} 300 1980 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 520 2040 0 0 {name=M49 l=1u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 520 2040 0 0 {name=M49 l=2u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 540 2010 0 1 {name=l222 lab=tail_h}
 C {lab_pin.sym} 500 2040 0 0 {name=l223 lab=lhi}
 C {lab_pin.sym} 540 2070 0 1 {name=l224 lab=o_h}

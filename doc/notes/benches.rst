@@ -487,3 +487,12 @@ So the check misses the aim of 180 CPU-minutes by about 26 min and the 30 minute
 cores by 13 min. On 2 cores it would take about 105 min of the 120 allowed, from its CPU.
 function_long sets the length on 8 cores. It wakes three times, and each wake is to end
 about 0.7 us earlier with a faster bias start, which should bring it under 20 minutes.
+
+The supply detector at its minimums
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The row detector_at_minimum adds 60 runs of sd_por alone (bench por_minimum), each 3.01 ms
+long with a 1 us maximum step. One run took 8.7 s of CPU with signoff's own work (``signoff
+sim signoff/segue.toml por_minimum --corner fast_hot --at temp=-40``, 5727 timepoints), so
+the row costs about 9 min of CPU. A 5 us step saved 1.5 s a run but stopped one sample with
+'timestep too small' at 20 us (sd_por notes), so the deck keeps 1 us.

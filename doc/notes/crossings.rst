@@ -93,8 +93,13 @@ figure of the crossings, at 64% of the 0.5% limit.
 Supply detector, sequencer and whole circuit
 --------------------------------------------
 
-por_block ran with the bandgap detector (``signoff sim crossings/crossings.toml por_block
---corner C``). Every threshold stays within the aims of the four corners of the check.
+por_block ran with the bandgap detector, after its mirror was enlarged and its taps moved
+for the mismatch row detector_at_minimum (``signoff sim crossings/crossings.toml por_block
+--corner C``). Every threshold stays within the aims of the four corners of the check, except
+the hysteresis at slow_fast_passives, 0.226 V against 0.25 V, as with the detector before
+(2.663 less 2.437 V). The idle current is read from 23.5 to 24 ms. At slow_cold_high the
+bench's early window, 0.5 to 0.7 ms after the start-up ramp, reads 46.0 nA while above_f
+still crosses the latch's threshold (sd_por notes).
 
 .. list-table::
    :header-rows: 1
@@ -105,35 +110,35 @@ por_block ran with the bandgap detector (``signoff sim crossings/crossings.toml 
      - slow_fast_passives
      - fast_slow_passives
    * - VDD_OK falls, slow ramp
-     - 2.406 V
-     - 2.549 V
-     - 2.437 V
-     - 2.518 V
+     - 2.379 V
+     - 2.469 V
+     - 2.410 V
+     - 2.438 V
    * - VDD_OK rises, slow ramp
-     - 2.656 V
-     - 2.863 V
-     - 2.663 V
-     - 2.855 V
+     - 2.629 V
+     - 2.778 V
+     - 2.636 V
+     - 2.771 V
    * - LOST rises, VDDD on a 1 ms ramp
-     - 0.928 V
-     - 0.873 V
-     - 0.961 V
-     - 0.849 V
+     - 0.909 V
+     - 0.836 V
+     - 0.942 V
+     - 0.812 V
    * - LOST falls, VDDD on a 1 ms ramp
-     - 1.026 V
-     - 0.957 V
-     - 1.032 V
-     - 0.953 V
+     - 0.998 V
+     - 0.901 V
+     - 1.002 V
+     - 0.896 V
    * - LOST delay, 100 ns and 1 us drops
-     - 42, 296 ns
-     - 46, 311 ns
-     - 70, 571 ns
-     - 23, 86 ns
+     - 42, 297 ns
+     - 46, 312 ns
+     - 70, 572 ns
+     - 23, 87 ns
    * - Idle current
-     - 18.2 nA
-     - 45.7 nA
-     - 24.0 nA
-     - 31.4 nA
+     - 18.6 nA
+     - 46.2 nA
+     - 24.8 nA
+     - 31.7 nA
 
 seq_block (wake time and leakage of sd_seq on a fixed rail) read READY 1.625 us after EN at
 every crossing. The run at slow_cold_high stopped with 'timestep too small' on CLK at 1.55 us

@@ -35,10 +35,16 @@ The block has six parts:
   tt, 1.5 nA at slow_cold and 5.1 nA at fast_hot. C1 holds pg to VDD, and C2 couples ng
   to ea.
 - Bandgap string. M8 feeds four times the branch current through R2 to R5 into a third unit
-  pnp (Q3). The tap tf sits near 1.25 V, which is Vbe plus about 11 times delta-Vbe, and
-  moves by 70 mV over the four corners. The top of the string is 0.1 V (at tt) above tf. The
-  taps llo and lhi, 50 mV apart, sit near 0.92 and 0.97 V at tt. They are mostly Vbe, so they
-  fall by about 0.8 mV/K.
+  pnp (Q3). The tap tf sits near 1.22 V, which is Vbe plus about 11 times delta-Vbe, and
+  moves by 46 mV over the four corners. The top of the string is 0.1 V (at tt) above tf. The
+  taps llo and lhi, 25 to 40 mV apart, sit near 0.90 and 0.93 V at tt. They are mostly Vbe,
+  so they fall by about 0.8 mV/K.
+- Matching. The string multiplies an offset in the loop about 13 times into the top tap, and
+  a mismatch of M8 against M2 scales the whole PTAT part of every tap. M1 and M2 are
+  therefore 7.5/25 um and M8 is 30/25 um, the same W/L as before at 6.25 times the area,
+  which gives a sigma of 18 to 19 mV on the top tap and 9 mV on lhi (mismatch run below).
+  The other mirrors of pg keep their small sizes, so the reference's gate node grows by
+  about four times and not more.
 - VDD divider. Two identical hv PMOS of 0.3/1280 um (M9, M10), each with its gate at its
   lower end and in its own well, divide VDD by two whatever their current. The divider draws
   1 to 5 nA.
@@ -65,12 +71,12 @@ down through C7 (12 x 12 um MIM), and M55 raises lost_n within ns. M54 restores 
 (tt), so kick stays down for about 100 us after a drop of 100 ns or of 1 us, and the
 comparator has taken over by then. On a 1 ms ramp the restore current exceeds the current
 through C7, so kick stays at VDD and the comparators alone set the thresholds. The LOST
-comparators' input devices and loads are small so that their outputs move within about
-20 us on a 1 ms ramp.
+comparators' input pairs are 2/2 um, which keeps their offset near 3 mV, and their loads are
+small, so their outputs trail a 1 ms ramp by about 20 mV.
 
-The resistors are rhigh of 0.5 um width, 26.9 mm in all (R1 6156 um, R2 2820 um, R3 7900
-um, R4 1410 um, R5 8650 um), about 79 MOhm at the typical sheet resistance. Drawn as
-serpentines at the PCell's 0.18 um spacing they take about 0.018 mm2. The layout of sd_por
+The resistors are rhigh of 0.5 um width, 25.8 mm in all (R1 6156 um, R2 2725 um, R3 8256
+um, R4 900 um, R5 7744 um), about 76 MOhm at the typical sheet resistance. Drawn as
+serpentines at the PCell's 0.18 um spacing they take about 0.017 mm2. The layout of sd_por
 is not drawn.
 
 Results
@@ -93,52 +99,55 @@ delays count from VDDD passing 0.9 V on a drop from its corner value to 0 in 100
      - Delay, 1 us drop
      - Idle current
    * - tt
-     - 2.476 V
-     - 2.763 V
-     - 0.287 V
-     - 0.899 V
-     - 0.988 V
+     - 2.422 V
+     - 2.706 V
+     - 0.284 V
+     - 0.871 V
+     - 0.943 V
      - 44 ns
-     - 304 ns
-     - 27.2 nA
+     - 305 ns
+     - 27.7 nA
    * - slow_cold
-     - 2.406 V
-     - 2.656 V
+     - 2.379 V
+     - 2.629 V
      - 0.250 V
-     - 0.937 V
-     - 1.024 V
+     - 0.919 V
+     - 0.995 V
      - 70 ns
      - 569 ns
-     - 15.6 nA
+     - 16.0 nA
    * - slow_hot
-     - 2.511 V
-     - 2.847 V
-     - 0.337 V
-     - 0.850 V
-     - 0.946 V
+     - 2.430 V
+     - 2.763 V
+     - 0.333 V
+     - 0.813 V
+     - 0.890 V
      - 59 ns
      - 430 ns
-     - 27.4 nA
+     - 27.7 nA
    * - fast_hot
-     - 2.549 V
-     - 2.863 V
-     - 0.314 V
-     - 0.872 V
-     - 0.962 V
+     - 2.469 V
+     - 2.778 V
+     - 0.309 V
+     - 0.835 V
+     - 0.905 V
      - 23 ns
      - 88 ns
-     - 48.3 nA
+     - 48.7 nA
 
 Every aim is met at the four corners: VDD_OK falls within 2.3 to 2.7 V and rises at most at
-2.95 V with a hysteresis of 0.25 V or more, and VDDD is read good from 0.95 to 1.02 V and lost
-below 0.85 to 0.94 V, inside 0.80 to 1.08 V. LOST trails the taps by 20 to 35 mV on the 1 ms
-ramp, which is the comparator's delay. The idle current is flat in time, because the
-reference settles within the start-up.
+2.95 V with a hysteresis of 0.25 V or more, and VDDD is read lost below 0.81 to 0.92 V and good
+from 0.89 to 1.00 V, inside 0.80 to 1.08 V. The hysteresis at slow_cold is 0.2503 V, on the
+aim. LOST trails the taps by about 20 mV on the 1 ms ramp, which is the comparator's delay.
+The idle current is read from 23.5 to 24 ms. At slow_cold the window the bench also prints,
+0.5 to 0.7 ms after the 1 ms start-up ramp, reads 29.1 nA, because above_f is then still
+crossing the latch's threshold (start-up below).
 
 The bench also prints figures on faster ramps, which are not aims. On the 1 ms VDD ramp of
-the start-up VDD_OK rises as VDD reaches 2.94 to 3.07 V, because above_f is charged by
-0.5 nA into C4. On the 100 us VDDD ramps LOST rises at 0.72 to 0.77 V and falls at 1.02 to 1.08 V.
-After a VDDD return within 1 us VDD_OK stays low through the ramp and rises 4.3 to 10.1 us
+the start-up VDD_OK rises as VDD reaches 3.0 V at the slow corners and 3.14 V at fast_hot,
+and at tt only once the ramp has ended at 3.3 V, because above_f is charged by 0.5 nA into
+C4. On the 100 us VDDD ramps LOST rises at 0.69 to 0.74 V and falls at 0.93 to 1.07 V.
+After a VDDD return within 1 us VDD_OK stays low through the ramp and rises 4.2 to 10.0 us
 later, once LOST has fallen.
 
 Start-up and special cases
@@ -152,6 +161,15 @@ Start-up and special cases
   the way up M5 and M7 act again until the loop runs.
 - VDD below about 2 V. C4 holds above_f low while the comparator has no bias, and a low
   above_f sets the VDD_OK latch to bad.
+- Shallow dips. After a dip to about 1 V start stays near the dip's floor, so M7 cannot hold
+  the string until VDD is about 0.75 V above it (slow_cold). The reference then starts by
+  itself from about 1.4 V, and for a while the comparators have bias while the string is
+  still low. C4 (8 x 8 um) makes above_f take about C4 times 1 V over a sixth of a branch
+  to rise, which is longer than the string takes to come up: after the dip of por_block at
+  slow_cold above_f peaked at 0.57 V, against the latch's threshold of 0.88 V, before the
+  string was up at 1.77 V. Without it VDD_OK rose at 1.69 V (attempts below). On a power-up
+  the slow rise of above_f holds VDD_OK low for up to 0.4 ms after VDD is up (slow_cold),
+  and the latch input draws up to about 30 uA while it crosses the threshold.
 - VDDD absent at power-up. kick starts at 0 V and M55 holds LOST high until M54 has raised
   kick, a few hundred us into the ramp. C5 and C6 keep lost_n and below_h at VDD until the
   comparators are biased. Both are the safe state.
@@ -189,6 +207,77 @@ backward Euler.
    * - fast_hot
      - 1
      - 5.09 nA
+
+Over mismatch
+-------------
+
+The row detector_at_minimum runs 30 fixed-seed mismatch samples at ff with bcs passives, at
+85 C and at -40 C, with VDD and VDDD ramped together from 0 V in 10 us to 3.0 V and 1.08 V and
+held. It reads 1 only if VDD_OK is high, LOST is low and M3 carries 0.3 to 15 nA from 2.9 to
+3.01 ms. Every one of the 60 runs reads 1 (``signoff sim signoff/segue.toml por_minimum``).
+The deck also prints how far VDD/2 lies above the top tap, doubled to VDD, and VDDD above lhi.
+These margins leave out the comparators' offsets.
+
+.. list-table:: ``signoff sim signoff/segue.toml por_minimum``, 30 samples each
+   :header-rows: 1
+
+   * - Condition
+     - VDD/2 above top, in VDD
+     - Sigma
+     - VDDD above lhi
+     - Sigma
+   * - ff, 85 C
+     - 193 to 353 mV
+     - 37.5 mV
+     - 172 to 205 mV
+     - 8.5 mV
+   * - ff, -40 C
+     - 328 to 490 mV
+     - 39.1 mV
+     - 72 to 106 mV
+     - 8.9 mV
+
+The thresholds over the same samples come from ``make por-spread``, which runs
+benches/por_spread/thresholds.sp outside CI: both supplies up as in the row, then VDD down to
+2.0 V and back at 0.25 V/ms, then VDDD down to 0.6 V and back at the block bench's 1 ms ramp
+rate (1.08 V/ms). It ran at ff and ss, each at 85 C and -40 C, 30 samples each, and every
+one of the 120 runs measured all four thresholds. Each cell gives the least and greatest
+value and the sigma.
+
+.. list-table:: ``signoff sim benches/por_spread/por_spread.toml por_thresholds``
+   :header-rows: 1
+
+   * - Condition
+     - VDD_OK rises
+     - VDD_OK falls
+     - LOST falls (VDDD good)
+     - LOST rises (VDDD lost)
+   * - ff, 85 C
+     - 2.701 to 2.874 V, 40 mV
+     - 2.403 to 2.538 V, 32 mV
+     - 0.875 to 0.931 V, 13 mV
+     - 0.814 to 0.862 V, 14 mV
+   * - ff, -40 C
+     - 2.554 to 2.737 V, 41 mV
+     - 2.346 to 2.483 V, 33 mV
+     - 0.976 to 1.033 V, 13 mV
+     - 0.918 to 0.971 V, 16 mV
+   * - ss, 85 C
+     - 2.685 to 2.860 V, 40 mV
+     - 2.366 to 2.499 V, 32 mV
+     - 0.865 to 0.921 V, 13 mV
+     - 0.791 to 0.839 V, 14 mV
+   * - ss, -40 C
+     - 2.547 to 2.730 V, 41 mV
+     - 2.316 to 2.451 V, 33 mV
+     - 0.970 to 1.026 V, 13 mV
+     - 0.893 to 0.949 V, 16 mV
+
+The highest rising threshold, 2.874 V, leaves 126 mV to the 3.0 V minimum, and the highest
+VDDD-good threshold, 1.033 V, leaves 47 mV to 1.08 V. Both are read on ramps, so they hold
+the comparators' lag as well as their offset. Over mismatch the hysteresis of VDD_OK falls
+to 0.191 V (ff, -40 C) against the 0.25 V aim of the corners, and that of LOST to 33 mV. In
+7 of the 30 samples at ss and 85 C LOST rises below the 0.80 V aim, at 0.791 V at least.
 
 Failed attempts
 ---------------
@@ -320,16 +409,55 @@ later ones also in por_block, startup and ipd.
   the ordering of the netlist rather than a fault of the circuit, so it stays a risk for
   the other whole-circuit benches.
 
+Thresholds over mismatch
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first bandgap design had no mismatch run. On it the row detector_at_minimum failed in 2
+of its 60 runs (``signoff sim signoff/segue.toml por_minimum``): sample 13 kept VDD_OK low at
+85 C, with its top tap at 1.4988 V against 1.4978 V at mid, and kept LOST high at -40 C, with
+lhi at 1.068 V. Over the 30 samples the top tap had a sigma of 34 to 36 mV and lhi of 17 to
+18 mV. The taps then sat at 2.86 V (VDD_OK rising at fast_hot) and 1.02 V (VDDD good, cold),
+140 and 60 mV inside the supply minimums, which is two to four sigma.
+
+A gate offset of 1 mV, in a run at ff and 85 C, moved the top tap by -16.7 mV (M1), +34.3 mV
+(M2), +10.8 mV (M4) and -17.2 mV (M8). With the kit's mismatch (4.5 mV um for the hv PMOS,
+7 mV um for the hv NMOS) these account for the whole sigma, most of it from M2, whose offset
+moves both M1 and M8 against it. So the mirror was made larger and the taps were moved, in
+these steps, each run through por_block at the four corners and the mismatch run:
+
+- Strong inversion. M1 and M2 at 1/100 um, M8 at 4/100 um, M3 and M4 at 12/20 um, and every
+  other mirror of pg rescaled to the same ratios (L up to 300 um). The top tap's sigma fell
+  to 10 mV. The gate node of pg grew by about five times, and the reference needed about
+  0.2 V more headroom. After the dip of por_block at slow_cold VDD_OK rose at 1.76 V: M6, at
+  0.3/300 um, charged start up with VDD from the reference's leakage, so M7 never held the
+  string. With M6 at 0.3/30 um (a whole branch) VDD_OK rose at 2.02 V on the 1 ms start-up
+  ramp at fast_hot, because start charged before the slower reference had brought the string
+  up.
+- The former W/L at 6.25 times the area for M1, M2 and M8, M3 and M4 at 12/20 um, and R2 to
+  R5 set for the new taps. The top tap's sigma was 14 mV. After the dip at slow_cold the
+  reference stayed near zero current up to 2.8 V, with start following VDD, and VDD_OK rose
+  at 2.80 V with the string still down.
+- M3 and M4 back at 6/10 um. After the dip the reference now started by itself from about
+  1.4 V, slowly, and start charged with it, so VDD_OK rose at 1.69 V and fell again 0.27 ms
+  later, when the string came up. A four times larger C3 kept start low, but with start at
+  the dip's floor M7 still could not act below about 1.75 V, and VDD_OK rose at 1.69 V again.
+- C4 at 8 x 8 um with C3 at its former size, the design kept (shallow dips above).
+
+With a 20 us maximum step the mismatch deck stopped once in 60 runs with 'timestep too small'
+on node bad (-40 C, sample 18), and the threshold deck once in 120 at a 2 us step (slow_cold,
+-40 C, sample 22), each while above_f crossed the latch's threshold. Both decks now hold the
+step to 1 us, as the startup deck does, and those samples finish.
+
 Open points
 -----------
 
-- The rising threshold of VDD_OK (2.66 to 2.85 V) is below the 2.85 to 2.95 V that the supply
-  review (P3) asked for. Its spread of 0.19 V over the corners is wider than that window,
-  because the top tap carries more PTAT voltage than tf.
-- The trip points come from corners only. No mismatch run has been made, and the loop's
-  delta-Vbe of 55 mV is multiplied about 11 times into tf, so an offset in M1 to M4 moves both
-  thresholds.
-- Of the whole-circuit benches only ipd at fast_hot has been run with the final design, and
-  iq at slow_cold with the first version of it (140.9 uA, met). ipd at fast_hot reads
-  64.6 nA against 100 nA (``signoff sim signoff/segue.toml ipd --corner fast_hot``).
-- The supply-order decks and the review's dropout cases have not been run with this design.
+- The rising threshold of VDD_OK (2.63 to 2.78 V on the slow ramps) is below the 2.85 to
+  2.95 V that the supply review (P3) asked for. A rising threshold that high would sit within
+  three sigma of the 3.0 V minimum over mismatch, which is the fault that detector_at_minimum
+  now holds.
+- The hysteresis of VDD_OK is 0.250 V at slow_cold, on its aim, and 0.226 V at the crossing
+  slow_fast_passives, below it (crossings notes).
+- The mismatch runs cover ff and ss at 85 C and -40 C with VDD at 3.0 V. No mismatch run was
+  made at the other crossings.
+- On a power-up the latch input draws up to about 30 uA for a few hundred us while above_f
+  crosses its threshold. A Schmitt stage on above_f would remove it and was not tried.

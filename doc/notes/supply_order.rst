@@ -129,10 +129,13 @@ Results with the bandgap detector and the LOST clamps
 
 sd_por compares VDDD and VDD with taps of a bandgap string (sd_por notes), and sd_pwr clamps
 READY and EN_SEQ while LOST is high (sd_pwr notes). Every figure below comes from ``signoff
-sim benches/supply_order/supply_order.toml BENCH --corner C -j 1`` on that design. A pass
-means early_ready = 0, joined = 0, ready_ahead = 0 and core_missing = 0, unforced_returns = 0
-where the deck prints it, and a READY rise where the deck ends enabled above LOST's
-threshold, in every case with the core in amplify 0.600 to 0.601 us before READY.
+sim benches/supply_order/supply_order.toml BENCH --corner C -j 1`` on that design, after the
+detector's mirror was enlarged and its taps moved for the row detector_at_minimum (sd_por
+notes). All 42 runs were made again on that design, seven at a time, and took 11574 s of CPU
+in all (12.5 to 499 s a run). A pass means early_ready = 0, joined = 0, ready_ahead = 0 and
+core_missing = 0, unforced_returns = 0 where the deck prints it, and a READY rise where the
+deck ends enabled above LOST's threshold, in every case with the core in amplify 0.600 to
+0.602 us before READY.
 
 .. list-table::
    :header-rows: 1
@@ -163,11 +166,11 @@ threshold, in every case with the core in amplify 0.600 to 0.601 us before READY
      - pass, READY held low
    * - ramp_1v0
      - pass, one READY rise
-     - pass, READY held low (LOST releases at 1.02 V)
+     - pass, one READY rise (LOST releases at 0.995 V)
      - pass, one READY rise
    * - vdd_first (abstol = 1e-16, vntol = 1e-9)
      - pass (stop at 17.7 us without)
-     - stop at 151 ns (171 ns without)
+     - pass
      - pass (stop at 190.8 us without)
    * - vddd_first (abstol = 1e-16, vntol = 1e-9)
      - pass
@@ -185,8 +188,9 @@ vdd_first and vddd_first now wake at 3 ms. With the whole-circuit solver setting
 run of them stopped with 'timestep too small' on a node of sd_por (ng, of, good) or on LOST,
 where the reference starts or a latch of the detector releases, at a time that moved with the
 maximum step. With abstol = 1e-16 and vntol = 1e-9 both decks pass at tt and fast_hot, and
-vddd_first at slow_cold too, so both decks now set them. vdd_first still stops at slow_cold
-while VDD rises, and has no figures there (below). The runs of the ramp decks
+vddd_first at slow_cold too, so both decks now set them. vdd_first stopped at slow_cold
+while VDD rose (below) until the detector's mirror was enlarged, and now passes there. The
+runs of the ramp decks
 pass through LOST's release at 0.6 V/ms with the 100 ns step.
 
 Tighter tolerances on the power-up decks
@@ -310,7 +314,11 @@ rise. The runs that finished cost about as much as a deck with one wake (8 to 12
   floor setting reaches it. The deck keeps abstol and vntol, which give it figures at tt
   and fast_hot, and vdd_first at slow_cold stays open. With the line in the deck, ``signoff
   sim benches/supply_order/supply_order.toml order_vdd_first`` passed at tt (core_lead_us
-  0.600) and stopped at slow_cold at 151.1 ns on the pnp xq1 of sd_por.
+  0.600) and stopped at slow_cold at 151.1 ns on the pnp xq1 of sd_por. With the larger
+  mirror of M1, M2 and M8 (sd_por notes) the same deck runs through at slow_cold
+  (core_lead_us 0.601). Why the stop went away was not studied. The larger devices change
+  the nodes' capacitances, on which the stop depended, so it may come back with another
+  change of sd_por.
 
 Results with the first detector
 -------------------------------

@@ -104,6 +104,7 @@ While designing, one bench runs at one corner with
 | `make datasheet-plots` | runs the wake, step, loop, noise and hold benches at tt and plots the datasheet's curves |
 | `make datasheet-table` | writes the datasheet's electrical table from the last `make check` |
 | `make crossings`, `make supply-order` | the crossing corners and the supply-order cases |
+| `make por-spread` | the supply detector's thresholds over the mismatch samples of its row |
 
 ## Files
 
@@ -116,7 +117,7 @@ While designing, one bench runs at one corner with
 | `layout/` | the script that draws sd_core from the kit's PCells |
 | `flow/` | the sequencer's OpenROAD flow: configuration, SDC, the flow script and its timing script |
 | `tools/` | Yosys script, the Verilog-to-SPICE netlister, the plot scripts, the kit rule script (LU.b and wide-metal spacing) |
-| `benches/` | one ngspice deck a row, block benches, the supply-order decks (`make supply-order`, outside CI), `measure.py`, which turns each deck's vectors into figures, the model bench (`model/`) and the sequencer's bench and reset test (`seq/`) |
+| `benches/` | one ngspice deck a row, block benches, the supply-order decks (`make supply-order`, outside CI), the supply detector's threshold deck (`make por-spread`, outside CI), `measure.py`, which turns each deck's vectors into figures, the model bench (`model/`) and the sequencer's bench and reset test (`seq/`) |
 | `tests/` | unit tests of the measurements, the model bench's fits and the model, the netlister, the sequencer, the flow's report parsing, the datasheet table and the kit rule script; the planted faults |
 | `crossings/` | the crossing corners, for `make crossings` (outside CI) |
 | `signoff/` | `segue.toml`, `sd_core.toml`, the locked limits and `pending` |

@@ -200,7 +200,8 @@ datasheet-plots: deps all layout
 
 # The datasheet's electrical table from the last whole sign-off run of signoff/segue.toml.
 datasheet-table:
-	$(PYTHON) tools/datasheet_table.py build/signoff/segue doc/electrical_table.rst --config signoff/segue.toml
+	$(PYTHON) tools/datasheet_table.py build/signoff/segue doc/electrical_table.rst --config signoff/segue.toml \
+		--note 'gain_error=referred to the VCM pin' --note 'swing=referred to the VCM pin'
 	@echo "table: doc/electrical_table.rst"
 
 clean:

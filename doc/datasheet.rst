@@ -56,7 +56,7 @@ Pins
      - sequencer and level-shifter inputs
    * - VIN
      - analog
-     - input. x1: 0.15 V to VDD - 0.15 V. x4: VCM +- (VDD - 0.3)/8
+     - input, driven through 1 kOhm or less. x1: 0.15 V to VDD - 0.15 V. x4: VCM +- (VDD - 0.3)/8
    * - VCM
      - analog
      - mid-supply reference, also the return of the load
@@ -328,7 +328,17 @@ Conditions of use
 - The IREF pin, its wiring and the source must not exceed 2 pF, because the bias settles
   from the reference current itself.
 - The VCM source impedance must stay at or below 10 Ohm with 100 pF at the pin. The load
-  current returns through VCM.
+  current returns through VCM, so a source impedance R moves the pin by R (OUT - VCM) / 10 kOhm.
+  The gain and swing figures are referred to the VCM pin, because every bench takes the ideal
+  output from v(VCM) at the pin. Against the VCM source the gain reads larger by about
+  (1 + G) R / 10 kOhm, which is 0.5% at x4 and 0.2% at x1 with 10 Ohm. With the electrical
+  table's worst gain error, 0.315% in magnitude, the gain against the source stays within 0.5%
+  for R up to about 3.7 Ohm at x4 and 9 Ohm at x1. These two values are derived, not
+  simulated.
+- VIN must be driven through 1 kOhm or less, the source of every bench, and every wake, READY
+  and step figure assumes it. At x4 the selected plates (four 400 fF units with their
+  parasitics) join VIN 12 cycles before READY and charge from the source, so a source of tens
+  of kOhm delays OUT's settling past READY.
 - The gate holds its charge only between resets, and OUT drifts by leakage into FG. A new
   wake or range change must follow the last one within the time below. It comes from the
   hold bench at 85 C with OUT near each end of its swing (the CI run named under Electrical

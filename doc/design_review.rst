@@ -574,3 +574,22 @@ Findings of the supply detector's mismatch run
      - serious
      - Mirror 6.25 times larger, taps lowered, C4 larger.
      - detector_at_minimum
+
+Findings of the datasheet's conditions of use
+---------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - U1
+     - Gain against a 10 Ohm VCM source reads 0.5% more at x4 than against the pin. VIN's
+       source was unstated, and tens of kOhm delay OUT past READY.
+     - minor
+     - Conditions of use state both.
+     - Datasheet only, no run.

@@ -82,6 +82,27 @@ def test_rst_output(case, tmp_path):
 
 # BROKEN INPUT
 
+def test_notes_follow_their_rows(case):
+    corners, lines, report = datasheet_table.build(case / "run", case / "limits.toml", case / "config.toml",
+                                                   ["gain_error=referred to the VCM pin", "wake=from EN"])
+    rows = {cells[0]: cells[1:] for cells in lines}
+    assert rows["gain_error, referred to the VCM pin"][:2] == ["-0.5 to 0.5 %", "-0.3"]
+    assert rows["wake, from EN"][:2] == ["at most 2 us", "1.5"]
+    assert "phase_margin" in rows
+
+
+@pytest.mark.parametrize("notes, words", [
+    (["gain_error"], "not ROW=TEXT"),
+    (["gain_error= "], "not ROW=TEXT"),
+    (["=referred to the VCM pin"], "not ROW=TEXT"),
+    (["gain=referred to the VCM pin"], "names no row"),
+    (["gain_error=one", "gain_error=two"], "two notes"),
+])
+def test_garbled_notes_fail(case, notes, words):
+    with pytest.raises(TableError, match=words):
+        datasheet_table.build(case / "run", case / "limits.toml", case / "config.toml", notes)
+
+
 @pytest.mark.parametrize("file, old, new, words", [
     ("spec/values.csv", "iq,tt,147.8,", "iq,tt,14x7.8,", "not a number"),
     ("spec/values.csv", "iq,tt,147.8,uA,schematic", "iq,tt,147.8,uA", "4 fields"),

@@ -250,11 +250,28 @@ def figure_text(value):
     return f"{value:.4g}"
 
 
-def build(run_folder, limits_path, config_path=None):
+def read_notes(texts, rows):
+    """{row name: note} from NAME=TEXT arguments, each naming a row of the table once."""
+    names = {row.name for row in rows}
+    notes = {}
+    for text in texts:
+        name, equals, note = text.partition("=")
+        if not equals or not name or not note.strip():
+            raise TableError(f"note '{text}' is not ROW=TEXT")
+        if name not in names:
+            raise TableError(f"note '{text}' names no row of the table")
+        if name in notes:
+            raise TableError(f"row {name} has two notes")
+        notes[name] = note.strip()
+    return notes
+
+
+def build(run_folder, limits_path, config_path=None, notes=()):
     run_folder = Path(run_folder)
     corners, rows = read_limits(limits_path)
     if config_path:
         rows += read_project_rows(config_path, corners)
+    notes = read_notes(notes, rows)
     report = read_report(run_folder / "report.json")
     values = read_values(run_folder / "spec" / "values.csv", rows, corners)
     summary = read_summary(run_folder / "spec" / "table.md", rows)
@@ -272,7 +289,8 @@ def build(run_folder, limits_path, config_path=None):
         overall = row.worst(worst.values())
         if not same_figure(summary[row.name], overall):
             raise TableError(f"row {row.name}: table.md gives {summary[row.name]:g} as worst, values.csv {overall:g}")
-        cells = [row.name + " (stretch)" * row.stretch, row.limit_text()]
+        label = row.name + " (stretch)" * row.stretch + (f", {notes[row.name]}" if row.name in notes else "")
+        cells = [label, row.limit_text()]
         cells += [figure_text(worst[corner]) if corner in worst else "n/a" for corner in corners]
         cells.append(source_of(run_folder / "spec", row))
         lines.append(cells)
@@ -297,9 +315,11 @@ def main(argv):
     parser.add_argument("output", help="the reStructuredText file to write")
     parser.add_argument("--limits", default="signoff/segue.limits.toml")
     parser.add_argument("--config", help="a configuration whose own [[spec]] rows are added, such as signoff/segue.toml")
+    parser.add_argument("--note", action="append", default=[], metavar="ROW=TEXT",
+                        help="words added to a row's name in the table, such as the point that its figure is referred to")
     args = parser.parse_args(argv[1:])
     try:
-        table = rst(*build(args.run, args.limits, args.config))
+        table = rst(*build(args.run, args.limits, args.config, args.note))
     except TableError as error:
         print(f"datasheet_table.py: error: {error}", file=sys.stderr)
         return 1

@@ -168,7 +168,7 @@ Electrical characteristics
 --------------------------
 
 The electrical table is written by ``make datasheet-table`` (tools/datasheet_table.py) from
-the whole sign-off run of ``.ci/run`` on a clean clone of commit ab7ceb1 (8 cores, empty
+the whole sign-off run of ``.ci/run`` on a clean clone of commit 013fab6 (8 cores, empty
 HOME), which ended SIGNOFF PASS on ``signoff/segue.toml`` and on ``signoff/sd_core.toml``. The
 corners are:
 

@@ -12,24 +12,24 @@
      - Source
    * - function_long
      - at most 1
-     - 0.08464
+     - 0.08463
      - n/a
      - n/a
      - n/a
      - sd_core extracted, sd_ls, sd_por, sd_pwr and kit cells schematic
    * - power_down
      - at most 100 nA
-     - 40.83
-     - 31.95
-     - 31.95
-     - 63.22
+     - 41.16
+     - 32.2
+     - 32.2
+     - 63.69
      - sd_core extracted, sd_ls, sd_por, sd_pwr and kit cells schematic
    * - function
      - at most 1
-     - 0.1096
-     - 0.0741
-     - 0.159
-     - 0.2552
+     - 0.1097
+     - 0.07411
+     - 0.1589
+     - 0.2554
      - sd_core extracted, sd_ls, sd_por, sd_pwr and kit cells schematic, sd_seq event-driven
    * - iq
      - at most 250 uA
@@ -38,7 +38,7 @@
      - n/a
      - n/a
      - sd_core extracted, sd_ls, sd_por, sd_pwr and kit cells schematic
-   * - gain_error
+   * - gain_error, referred to the VCM pin
      - -0.5 to 0.5 %
      - 0.2371
      - 0.2533
@@ -52,7 +52,7 @@
      - -2.822
      - -2.647
      - sd_core extracted, sd_ls schematic
-   * - swing
+   * - swing, referred to the VCM pin
      - -1 to 1 %
      - -0.08088
      - -0.06811
@@ -159,10 +159,10 @@
      - logic bench
    * - wake_final
      - at most 1
-     - 0.07172
-     - 0.06102
-     - 0.1183
-     - 0.1427
+     - 0.07141
+     - 0.06166
+     - 0.1179
+     - 0.1398
      - sd_core extracted, sd_ls, sd_por, sd_pwr and kit cells schematic, sd_seq event-driven
    * - wake_ready_edges
      - 0 to 0
@@ -180,18 +180,25 @@
      - sd_core extracted, sd_ls, sd_por, sd_pwr and kit cells schematic, sd_seq event-driven
    * - wake_pair_settle
      - -5 to 5 ns
-     - -0.08407
+     - -0.09291
      - n/a
      - n/a
      - n/a
      - sd_core extracted, sd_ls, sd_por, sd_pwr and kit cells schematic, sd_seq as kit cells and event-driven
    * - wake_pair_ready
      - -5 to 5 ns
-     - -0.0893
+     - -0.08712
      - n/a
      - n/a
      - n/a
      - sd_core extracted, sd_ls, sd_por, sd_pwr and kit cells schematic, sd_seq as kit cells and event-driven
+   * - detector_at_minimum
+     - at least 1
+     - n/a
+     - n/a
+     - n/a
+     - 1
+     - schematic (sd_por)
    * - model_step
      - at most 500 ns
      - 164.1

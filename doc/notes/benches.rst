@@ -492,7 +492,66 @@ The supply detector at its minimums
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The row detector_at_minimum adds 60 runs of sd_por alone (bench por_minimum), each 3.01 ms
-long with a 1 us maximum step. One run took 8.7 s of CPU with signoff's own work (``signoff
-sim signoff/segue.toml por_minimum --corner fast_hot --at temp=-40``, 5727 timepoints), so
-the row costs about 9 min of CPU. A 5 us step saved 1.5 s a run but stopped one sample with
-'timestep too small' at 20 us (sd_por notes), so the deck keeps 1 us.
+long with a 1 us maximum step and about 5700 timepoints. Before it went in, one run took
+8.7 s of CPU with signoff's own work (``signoff sim signoff/segue.toml por_minimum --corner
+fast_hot --at temp=-40``), so the row was priced at about 9 min. A 5 us step saved 1.5 s a
+run but stopped one sample with 'timestep too small' at 20 us (sd_por notes), so the deck
+keeps 1 us. In the CI run of 013fab6 the 60 runs took 6.9 to 7.7 s each, 437 s in all.
+
+The CI run of 013fab6
+~~~~~~~~~~~~~~~~~~~~~
+
+``.ci/run`` on a clean clone of 013fab6 (8 cores, empty HOME) took 2145 s and 176.3 min of
+user CPU, with both configurations SIGNOFF PASS. The spec check took 1607 s and its five
+planted faults 449 s. The times below are taken as for the CI run of ab7ceb1 above. The
+only design change in these runs is sd_por, which draws nA, yet every run took about a fifth
+less time, so this machine was faster than the one of the earlier run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Runs
+     - ab7ceb1, a run
+     - 013fab6, a run
+     - 013fab6, all runs
+   * - function_long (1)
+     - 1562 s
+     - 1226 s
+     - 1226 s
+   * - ipd (4)
+     - 463 to 474 s
+     - 363 to 378 s
+     - 1495 s
+   * - iq (1)
+     - 527 s
+     - 385 s
+     - 385 s
+   * - func (4)
+     - 190 to 220 s
+     - 171 to 183 s
+     - 708 s
+   * - wake (8)
+     - 106 to 123 s
+     - 91 to 98 s
+     - 756 s
+   * - wake_pair (2)
+     - 803 and 829 s
+     - 648 and 657 s
+     - 1305 s
+   * - gain (240)
+     - 8.8 s
+     - 6.3 to 9.6 s
+     - 1729 s
+   * - offset (120)
+     - 6.7 s
+     - 4.6 to 6.9 s
+     - 651 s
+   * - por_minimum (60, new)
+     -
+     - 6.9 to 7.7 s
+     - 437 s
+
+The runs of the spec check add up to 9849 s. Without por_minimum they come to 9412 s,
+against 11580 s in the CI run of ab7ceb1, a ratio of 1.23. At the earlier run's speed the
+whole check would therefore need about 215 CPU-minutes, 10 more than then, of which the new
+row is about 9.

@@ -43,8 +43,8 @@ The block has six parts:
   a mismatch of M8 against M2 scales the whole PTAT part of every tap. M1 and M2 are
   therefore 7.5/25 um and M8 is 30/25 um, the same W/L as before at 6.25 times the area,
   which gives a sigma of 18 to 19 mV on the top tap and 9 mV on lhi (mismatch run below).
-  The other mirrors of pg keep their small sizes, so the reference's gate node grows by
-  about four times and not more.
+  The other mirrors of pg keep their small sizes, so the gate area on pg grows from about
+  260 to 1200 um2 and not more.
 - VDD divider. Two identical hv PMOS of 0.3/1280 um (M9, M10), each with its gate at its
   lower end and in its own well, divide VDD by two whatever their current. The divider draws
   1 to 5 nA.
@@ -279,6 +279,10 @@ the comparators' lag as well as their offset. Over mismatch the hysteresis of VD
 to 0.191 V (ff, -40 C) against the 0.25 V aim of the corners, and that of LOST to 33 mV. In
 7 of the 30 samples at ss and 85 C LOST rises below the 0.80 V aim, at 0.791 V at least.
 
+In the CI run of 013fab6 every row met with this design. power_down reads 63.69 nA at
+fast_hot (63.22 nA before), and the wake and function rows moved by at most 0.003 of their
+envelopes.
+
 Failed attempts
 ---------------
 
@@ -416,8 +420,8 @@ The first bandgap design had no mismatch run. On it the row detector_at_minimum 
 of its 60 runs (``signoff sim signoff/segue.toml por_minimum``): sample 13 kept VDD_OK low at
 85 C, with its top tap at 1.4988 V against 1.4978 V at mid, and kept LOST high at -40 C, with
 lhi at 1.068 V. Over the 30 samples the top tap had a sigma of 34 to 36 mV and lhi of 17 to
-18 mV. The taps then sat at 2.86 V (VDD_OK rising at fast_hot) and 1.02 V (VDDD good, cold),
-140 and 60 mV inside the supply minimums, which is two to four sigma.
+18 mV. The thresholds then sat at 2.86 V (VDD_OK rising, fast_hot) and 1.02 V (VDDD good,
+cold), 140 and 60 mV inside the supply minimums, which is two to four sigma.
 
 A gate offset of 1 mV, in a run at ff and 85 C, moved the top tap by -16.7 mV (M1), +34.3 mV
 (M2), +10.8 mV (M4) and -17.2 mV (M8). With the kit's mismatch (4.5 mV um for the hv PMOS,
@@ -429,8 +433,8 @@ these steps, each run through por_block at the four corners and the mismatch run
   other mirror of pg rescaled to the same ratios (L up to 300 um). The top tap's sigma fell
   to 10 mV. The gate node of pg grew by about five times, and the reference needed about
   0.2 V more headroom. After the dip of por_block at slow_cold VDD_OK rose at 1.76 V: M6, at
-  0.3/300 um, charged start up with VDD from the reference's leakage, so M7 never held the
-  string. With M6 at 0.3/30 um (a whole branch) VDD_OK rose at 2.02 V on the 1 ms start-up
+  0.3/300 um, charged start up with VDD from the few pA that the stalled reference still
+  carried, so M7 never held the string. With M6 at 0.3/30 um (a whole branch) VDD_OK rose at 2.02 V on the 1 ms start-up
   ramp at fast_hot, because start charged before the slower reference had brought the string
   up.
 - The former W/L at 6.25 times the area for M1, M2 and M8, M3 and M4 at 12/20 um, and R2 to

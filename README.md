@@ -35,7 +35,7 @@ rail is up.
 The datasheet (`doc/datasheet.rst`) gives every row at every corner, the model's parameters,
 the conditions of use and the main curves. Its electrical table comes from
 `signoff run signoff/segue.toml` in the CI run of `.ci/run` on a clean clone of commit
-ab7ceb1 (8 cores, empty HOME), which ended SIGNOFF PASS on `signoff/segue.toml` and on
+013fab6 (8 cores, empty HOME), which ended SIGNOFF PASS on `signoff/segue.toml` and on
 `signoff/sd_core.toml` and caught all six planted faults (miller_cap_digit,
 miller_cap_copied, ready_pin_term, ready_early, n_set_default, missing_fg_via). sd_core is
 simulated as extracted from its layout, and sd_por, sd_pwr and sd_ls from their schematics,
@@ -56,7 +56,7 @@ of each row in that run:
 | phase margin in reset | 45 deg or more | 57.6 deg | fast_hot | extracted core | met |
 | output noise at x4 (.noise estimate) | 0.6 mV | 0.496 mV | fast_hot | extracted core | met |
 | quiescent current (VDDD draws 7.26 uA beside it, no row) | 250 uA | 147.8 uA | tt | extracted core, sequencer kit cells | met |
-| power-down current at 85 C | 100 nA | 63.2 nA | fast_hot | extracted core | met |
+| power-down current at 85 C | 100 nA | 63.7 nA | fast_hot | extracted core | met |
 | drift over 1 ms at 85 C (stretch) | 0.5 mV | -4.68 mV | fast_hot, OUT high | extracted core | missed (stretch) |
 | function (envelope) | 1 | 0.255 | fast_hot | extracted core, event-driven sequencer | met |
 | function, long sequence (envelope) | 1 | 0.085 | tt | extracted core, sequencer kit cells | met |
@@ -69,11 +69,12 @@ of each row in that run:
 | flow setup slack, slow and fast Liberty, 5% derate | 0 ns or more | 9.40 ns | slow | OpenROAD | met |
 | flow hold slack, slow and fast Liberty, 5% derate | 0 ns or more | 0.101 ns | fast | OpenROAD | met |
 | reset test on the routed netlist (project row) | 0 | 0 | | OpenROAD, logic | met |
-| wake's final value against the ideal, share of the envelope (project row) | 1 | 0.143 | fast_hot, x1 | extracted core, event-driven sequencer | met |
+| wake's final value against the ideal, share of the envelope (project row) | 1 | 0.140 | fast_hot, x1 | extracted core, event-driven sequencer | met |
 | CLK edges to READY less the RTL's count (project row) | 0 | 0 | every corner and range | extracted core, event-driven sequencer | met |
 | EN to READY, first CLK edge 25 ns after EN (project row) | 2 us | 1.727 us | slow_cold, x4 | extracted core, event-driven sequencer | met |
-| wake settling, event-driven less kit cells (project row) | within 5 ns | -0.084 ns | tt, x4 | extracted core, both sequencer forms | met |
-| READY time, event-driven less kit cells (project row) | within 5 ns | -0.089 ns | tt, x1 | extracted core, both sequencer forms | met |
+| wake settling, event-driven less kit cells (project row) | within 5 ns | -0.093 ns | tt, x4 | extracted core, both sequencer forms | met |
+| READY time, event-driven less kit cells (project row) | within 5 ns | -0.087 ns | tt, x1 | extracted core, both sequencer forms | met |
+| supply detector over mismatch, both supplies ramped to 3.0 V and 1.08 V, awake 3 ms later (project row) | 1 | 1 | ff at 85 C and -40 C, all 60 samples | schematic | met |
 
 The crossings of the specification's ranges and the supply-order cases run outside CI; their
 results are in `doc/notes/crossings.rst` and `doc/notes/supply_order.rst`. The items that
@@ -125,20 +126,23 @@ While designing, one bench runs at one corner with
 
 ## CI time
 
-The CI run above took 2606 s (43 min) on 8 cores and 205.6 min of user CPU. The spec check
-of `signoff/segue.toml` took 2002 s and its five planted faults 519 s, and the unit tests,
+The CI run above took 2145 s (36 min) on 8 cores and 176.3 min of user CPU. The spec check
+of `signoff/segue.toml` took 1608 s and its five planted faults 449 s, and the unit tests,
 the kit rule script and `signoff/sd_core.toml` the rest. The runs of the spec check add up
-to 11580 s, against 16500 s in the CI run of fbcfe66, because wake and func now run the
-sequencer event-driven (about a quarter of their former CPU) and the offset and gain decks
-are shorter. The check still misses the specification's 30 minute aim, and the whole check
-misses the aim of 180 CPU-minutes:
+to 9849 s. The 60 runs of the new row detector_at_minimum took 437 s of it. Every run that
+the change did not touch took about a fifth less time than in the CI run of ab7ceb1
+(function_long 1226 against 1562 s, ipd 363 to 378 against 463 to 474 s), so the drop from
+205.6 CPU-minutes comes from the machine. At that run's speed this check would need about
+215 CPU-minutes. The check still misses the specification's 30 minute aim:
 
 - function_long keeps the sequencer's kit cells as transistors and is the one run over 20
-  minutes (1562 s). It starts first and sets the length of the spec check.
-- The two wake_pair runs (about 820 s each) compare the two forms of the sequencer. Their
+  minutes (1226 s). It starts first.
+- The two wake_pair runs (about 650 s each) compare the two forms of the sequencer. Their
   rows are the project's own, which signoff starts after the locked rows, so they began at
-  1144 s and ended the spec check at 2000 s.
-- The model fault reruns the model bench at four corners, two at a time, for 519 s.
+  929 and 959 s and ended the spec check at 1607 s.
+- The model fault reruns the model bench at four corners, two at a time, for most of the
+  faults' 449 s.
 
-On 2 cores the check would take about 105 minutes, from its CPU. The bench notes give each
-run's CPU before and after under 'CI time'.
+On 2 cores the check would take about 90 minutes from this run's CPU, and about 108 minutes
+at the speed of the CI run of ab7ceb1, against the 120 allowed. The bench notes give each
+run's CPU under 'CI time'.

@@ -46,11 +46,7 @@ let lost_hyst_v = lost_fall_v - lost_rise_v
 * Up at the end of the hold: VDD_OK high and LOST low
 let up_before = (up_at_hold gt 0.9 * vddd_v) * (lost_at_hold lt 0.1 * vdd_v)
 echo "up_before = $&up_before"
-echo "vdd_ok_fall_v = $&vdd_ok_fall_v"
-echo "vdd_ok_rise_v = $&vdd_ok_rise_v"
 echo "vdd_ok_hyst_v = $&vdd_ok_hyst_v"
-echo "lost_rise_v = $&lost_rise_v"
-echo "lost_fall_v = $&lost_fall_v"
 echo "lost_hyst_v = $&lost_hyst_v"
 .endc
 .end

@@ -372,7 +372,10 @@ Conditions of use
 
   While VDDD is lost, READY is held low from the VDD domain, and it rises again only after a
   full reset. After a power-up with VDDD absent, the detector holds LOST for a few hundred us
-  once VDDD arrives. After a power-up VDD_OK rises up to 0.4 ms after VDD is up (slow_cold).
+  once VDDD arrives. After a power-up with VDDD present VDD_OK is high by 2.8 ms from the
+  start of a 10 us or 1 ms VDD ramp (startup, four corners). No bench times its rise, which
+  at tt and the slow corners comes only after a 1 ms ramp has ended (por_block), and EN is
+  ignored until then.
 - A change of VDD within 3.0 to 3.6 V while READY is high moves OUT by at most 2.2 mV
   (core_supply_block, fast_hot, extracted core). A wake or range change after the supply
   has settled removes it.

@@ -593,3 +593,9 @@ Findings of the datasheet's conditions of use
      - minor
      - Conditions of use state both.
      - Datasheet only, no run.
+   * - U2
+     - The datasheet gave VDD_OK's release after a power-up as 0.4 ms, the former detector's
+       figure. The present one releases later, and no bench times it.
+     - minor
+     - Datasheet and sd_por notes give what the startup row shows.
+     - startup

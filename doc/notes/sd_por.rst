@@ -144,9 +144,10 @@ The idle current is read from 23.5 to 24 ms. At slow_cold the window the bench a
 crossing the latch's threshold (start-up below).
 
 The bench also prints figures on faster ramps, which are not aims. On the 1 ms VDD ramp of
-the start-up VDD_OK rises as VDD reaches 3.0 V at the slow corners and 3.14 V at fast_hot,
-and at tt only once the ramp has ended at 3.3 V, because above_f is charged by 0.5 nA into
-C4. On the 100 us VDDD ramps LOST rises at 0.69 to 0.74 V and falls at 0.93 to 1.07 V.
+the start-up VDD_OK rises at 3.14 V of VDD at fast_hot, before the ramp ends at 3.6 V. At tt
+and at the slow corners it rises only after the ramp has ended, because above_f is charged
+by 0.5 nA into C4, so the bench reads VDD's final value (3.3 V, 3.0 V) and does not time the
+rise. On the 100 us VDDD ramps LOST rises at 0.69 to 0.74 V and falls at 0.93 to 1.07 V.
 After a VDDD return within 1 us VDD_OK stays low through the ramp and rises 4.2 to 10.0 us
 later, once LOST has fallen.
 
@@ -168,8 +169,9 @@ Start-up and special cases
   to rise, which is longer than the string takes to come up: after the dip of por_block at
   slow_cold above_f peaked at 0.57 V, against the latch's threshold of 0.88 V, before the
   string was up at 1.77 V. Without it VDD_OK rose at 1.69 V (attempts below). On a power-up
-  the slow rise of above_f holds VDD_OK low for up to 0.4 ms after VDD is up (slow_cold),
-  and the latch input draws up to about 30 uA while it crosses the threshold.
+  the slow rise of above_f holds VDD_OK low after VDD is up, and the latch input draws up
+  to about 30 uA while it crosses the threshold. No bench times that delay: the startup row
+  shows that VDD_OK is high by 2.8 ms from the start of a 10 us or 1 ms VDD ramp.
 - VDDD absent at power-up. kick starts at 0 V and M55 holds LOST high until M54 has raised
   kick, a few hundred us into the ramp. C5 and C6 keep lost_n and below_h at VDD until the
   comparators are biased. Both are the safe state.

@@ -368,7 +368,8 @@ current. Each was run at the four corners in decks of our own with the kit's cor
 The kit's pnpMPA is the tightest element found: at 1 nA its emitter-base voltage is 0.402 V
 (fast_hot) and 0.405 V (slow_hot), so process moves it by 3 mV. It falls by about 2.3 mV/K,
 and the PTAT term that a bandgap trip needs takes either a resistor of tens of MOhm at nA
-(about 20 000 squares of rhigh for 27 MOhm) or a chain of MOS delta-Vgs stages. The present design takes the resistor.
+(about 20 000 squares of rhigh for 27 MOhm) or a chain of MOS delta-Vgs stages. The present
+design takes the resistor.
 
 Attempts on the bandgap design
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -436,9 +437,9 @@ these steps, each run through por_block at the four corners and the mismatch run
   to 10 mV. The gate node of pg grew by about five times, and the reference needed about
   0.2 V more headroom. After the dip of por_block at slow_cold VDD_OK rose at 1.76 V: M6, at
   0.3/300 um, charged start up with VDD from the few pA that the stalled reference still
-  carried, so M7 never held the string. With M6 at 0.3/30 um (a whole branch) VDD_OK rose at 2.02 V on the 1 ms start-up
-  ramp at fast_hot, because start charged before the slower reference had brought the string
-  up.
+  carried, so M7 never held the string. With M6 at 0.3/30 um (a whole branch) VDD_OK rose
+  at 2.02 V on the 1 ms start-up ramp at fast_hot, because start charged before the slower
+  reference had brought the string up.
 - The former W/L at 6.25 times the area for M1, M2 and M8, M3 and M4 at 12/20 um, and R2 to
   R5 set for the new taps. The top tap's sigma was 14 mV. After the dip at slow_cold the
   reference stayed near zero current up to 2.8 V, with start following VDD, and VDD_OK rose

@@ -555,3 +555,60 @@ The runs of the spec check add up to 9849 s. Without por_minimum they come to 94
 against 11580 s in the CI run of ab7ceb1, a ratio of 1.23. At the earlier run's speed the
 whole check would therefore need about 215 CPU-minutes, 10 more than then, of which the new
 row is about 9.
+
+The CI run of 3df9787
+~~~~~~~~~~~~~~~~~~~~~
+
+``.ci/run`` on a clean clone of 3df9787 (8 cores, empty HOME) took 2309 s and 190.1 min of
+user CPU, with both configurations SIGNOFF PASS. 3df9787 changes documents alone, so its
+netlists and decks are those of 013fab6, and every row's worst figure is the same. The spec
+check took 1751 s and its five planted faults 468 s. Times are taken as above.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Runs
+     - 013fab6, all runs
+     - 3df9787, a run
+     - 3df9787, all runs
+   * - function_long (1)
+     - 1226 s
+     - 1363 s
+     - 1363 s
+   * - ipd (4)
+     - 1495 s
+     - 431 to 442 s
+     - 1749 s
+   * - iq (1)
+     - 385 s
+     - 428 s
+     - 428 s
+   * - func (4)
+     - 708 s
+     - 201 to 233 s
+     - 844 s
+   * - wake (8)
+     - 756 s
+     - 94 to 104 s
+     - 791 s
+   * - wake_pair (2)
+     - 1305 s
+     - 688 and 699 s
+     - 1387 s
+   * - gain (240)
+     - 1729 s
+     - 6.3 to 10.5 s
+     - 1831 s
+   * - offset (120)
+     - 651 s
+     - 4.7 to 7.2 s
+     - 666 s
+   * - por_minimum (60)
+     - 437 s
+     - 6.8 to 8.4 s
+     - 441 s
+
+The runs of the spec check add up to 10582 s, 7% more than the 9849 s of the run of
+013fab6 with the same netlists, so the machine or its load differed. Without por_minimum
+they come to 10141 s, against 11580 s in the CI run of ab7ceb1, a ratio of 1.14, so at that
+run's speed the check would need about 217 CPU-minutes.

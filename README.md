@@ -126,23 +126,27 @@ While designing, one bench runs at one corner with
 
 ## CI time
 
-The CI run above took 2145 s (36 min) on 8 cores and 176.3 min of user CPU. The spec check
-of `signoff/segue.toml` took 1608 s and its five planted faults 449 s, and the unit tests,
-the kit rule script and `signoff/sd_core.toml` the rest. The runs of the spec check add up
-to 9849 s. The 60 runs of the new row detector_at_minimum took 437 s of it. Every run that
-the change did not touch took about a fifth less time than in the CI run of ab7ceb1
-(function_long 1226 against 1562 s, ipd 363 to 378 against 463 to 474 s), so the drop from
-205.6 CPU-minutes comes from the machine. At that run's speed this check would need about
-215 CPU-minutes. The check still misses the specification's 30 minute aim:
+The last CI run, `.ci/run` on a clean clone of 3df9787 (8 cores, empty HOME), took 2309 s
+(38 min) and 190.1 min of user CPU, and ended SIGNOFF PASS on both configurations. 3df9787
+has the design of 013fab6, whose run the table above gives, and changes documents alone;
+every row's worst figure is the same in both runs to the table's digits. The spec check of
+`signoff/segue.toml` took 1751 s and its five planted faults 468 s, and the unit tests, the
+kit rule script and `signoff/sd_core.toml` the rest. The runs of the spec check add up to
+10582 s, of which the 60 runs of detector_at_minimum took 441 s. Each bench's runs took 1 to
+19% longer in all than in the run of 013fab6, which took 176.3 CPU-minutes (por_minimum 441
+against 437 s, func 844 against 708 s, function_long 1363 against 1226 s). The netlists are
+the same, so the difference comes from the machine and its load. At the speed of the CI run
+of ab7ceb1 this check would need about 217 CPU-minutes. The check still misses the
+specification's 30 minute aim:
 
 - function_long keeps the sequencer's kit cells as transistors and is the one run over 20
-  minutes (1226 s). It starts first.
-- The two wake_pair runs (about 650 s each) compare the two forms of the sequencer. Their
+  minutes (1363 s). It starts first.
+- The two wake_pair runs (about 690 s each) compare the two forms of the sequencer. Their
   rows are the project's own, which signoff starts after the locked rows, so they began at
-  929 and 959 s and ended the spec check at 1607 s.
+  1017 and 1051 s and ended the spec check at 1750 s.
 - The model fault reruns the model bench at four corners, two at a time, for most of the
-  faults' 449 s.
+  faults' 468 s.
 
-On 2 cores the check would take about 90 minutes from this run's CPU, and about 108 minutes
+On 2 cores the check would take about 95 minutes from this run's CPU, and about 109 minutes
 at the speed of the CI run of ab7ceb1, against the 120 allowed. The bench notes give each
 run's CPU under 'CI time'.
